@@ -1,0 +1,51 @@
+# ronask build and checks
+
+CELLS := bias s2d rect peakdet bpf comp
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/bpf_vm.spice
+STIMULUS := build/stim/envelope.inc
+
+.PHONY: all netlist test check demo clean
+
+all: netlist
+
+netlist: $(NETLISTS) $(LOOPS) $(STIMULUS)
+
+# xschem needs a writable .xschem under HOME, so it gets one of its own
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/loops/s2d_%.spice: build/xschem/s2d.spice ronask/loopbreak.py
+	@mkdir -p build/loops
+	$(PYTHON) -m ronask.loopbreak $< s2d $* $@
+
+build/loops/bpf_%.spice: build/xschem/bpf.spice ronask/loopbreak.py
+	@mkdir -p build/loops
+	$(PYTHON) -m ronask.loopbreak $< bpf $* $@
+
+$(STIMULUS): ronask/stimulus.py
+	@mkdir -p build/stim
+	$(PYTHON) -m ronask.stimulus $@
+
+test:
+	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+
+check: netlist test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+demo: netlist
+	$(PYTHON) -m ronask.demo
+
+clean:
+	rm -rf build

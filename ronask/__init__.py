@@ -1,0 +1,1 @@
+"""ronask receiver: stimulus, waveform measurements and the behavioural model."""

@@ -1,0 +1,123 @@
+"""Waveform measurements for the benches"""
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def window(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points between {start:g} and {stop:g} s")
+    return time[inside], value[inside]
+
+
+def mean(time, value, start, stop):
+    """Time average over [start, stop] (trapezoidal, for uneven steps)."""
+    t, v = window(time, value, start, stop)
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def half_cycle_peaks(time, value, period, start, stop, phase=0.0):
+    """Peaks of each half cycle: (first halves, second halves).
+
+    Half cycle k spans [start + phase + k period/2, ... + period/2); even k are the first
+    halves (the positive carrier half when start is a carrier zero crossing).
+    """
+    half = period / 2
+    count = int(np.floor((stop - start - phase) / half + 1e-9))
+    if count < 4:
+        raise MeasureError("fewer than two whole carrier cycles in the window")
+    first, second = [], []
+    for k in range(count):
+        lo = start + phase + k * half
+        t, v = window(time, value, lo, lo + half)
+        (first if k % 2 == 0 else second).append(float(np.max(v)))
+    return np.array(first), np.array(second)
+
+
+def imbalance_pct(time, value, period, start, stop, phase=0.0):
+    """100 (Ia - Ib) / mean of the two half-cycle peaks."""
+    first, second = half_cycle_peaks(time, value, period, start, stop, phase)
+    a, b = np.mean(first), np.mean(second)
+    if a + b <= 0:
+        raise MeasureError("half-cycle peaks are not positive")
+    return float(100 * (a - b) / ((a + b) / 2))
+
+
+def step(time, value, at, before, after):
+    """Signed peak deviation after `at` from the mean level over `before` s ahead of it."""
+    level = mean(time, value, at - before, at)
+    t, v = window(time, value, at, at + after)
+    deviation = v - level
+    return float(deviation[np.argmax(np.abs(deviation))]), level
+
+
+def crossings(time, value, threshold):
+    """Times where value crosses threshold: (rising, falling), linearly interpolated."""
+    above = value > threshold
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    rising, falling = [], []
+    for i in change:
+        t0, t1, v0, v1 = time[i], time[i + 1], value[i], value[i + 1]
+        t = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        (rising if above[i + 1] else falling).append(t)
+    return np.array(rising), np.array(falling)
+
+
+def trip_points(time, signal, output, vdd, start, stop):
+    """Input levels at the output's rising and falling edges, and their centre."""
+    t, out = window(time, output, start, stop)
+    rising, falling = crossings(t, out, vdd / 2)
+    if len(rising) == 0 or len(falling) == 0:
+        raise MeasureError("the output did not switch both ways in the window")
+    at_rising = float(np.mean(np.interp(rising, time, signal)))
+    at_falling = float(np.mean(np.interp(falling, time, signal)))
+    return at_rising, at_falling, (at_rising + at_falling) / 2
+
+
+def settle_time(time, value, final_start, final_stop, tolerance=0.01):
+    """Last time the value lies outside tolerance of its mean over the final window."""
+    final = mean(time, value, final_start, final_stop)
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = np.nonzero(np.abs(value - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return float(time[0]), final
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("value still outside its band at the end")
+    return float(time[last + 1]), final
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain."""
+    magnitude = np.abs(loop_gain)
+    above = magnitude >= 1
+    if not above[0]:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    down = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(down) == 0:
+        raise MeasureError("loop gain never falls through 1")
+    i = down[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    x0, x1 = np.log(magnitude[i]), np.log(magnitude[i + 1])
+    share = x0 / (x0 - x1)
+    crossing = phase[i] + share * (phase[i + 1] - phase[i])
+    # Wrap the phase at DC into (-180, 180] so a sign convention of the probe cannot add 360
+    crossing -= 2 * np.pi * np.floor((phase[0] + np.pi) / (2 * np.pi))
+    return float(180 + np.degrees(crossing)), float(np.exp(np.log(frequency[i]) + share * (np.log(frequency[i + 1]) - np.log(frequency[i]))))
+
+
+def tian(vdriver_v, vreceiver_v, iprobe_i):
+    """Loop gain from the voltage-injection and current-injection runs of Tian's method.
+
+    vdriver_v, vreceiver_v: driver- and receiver-side voltages with the series source driven;
+    iprobe_i: current through the series source (receiver to driver) with the shunt source driven.
+    """
+    tv = -vdriver_v / vreceiver_v
+    # (Tv Ti - 1) / (Tv + Ti + 2) with Ti = -(1 + i) / i, multiplied through by -i so that a
+    # receiver of pure gates (i near 0) gives Tv
+    i = iprobe_i
+    return (tv * (1 + i) + i) / (1 - i - tv * i)

@@ -1,0 +1,108 @@
+"""Figures of the benches from the waveforms they write"""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import bits, measure, stimulus, waveform
+
+CHAIN_END = 160e-6
+FINAL_WINDOW = (150e-6, 160e-6)
+PATTERN_WINDOW = (60e-6, 160e-6)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def chain(folder):
+    path = os.path.join(folder, "wave.txt")
+    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"])
+    waveform.require_span(time, CHAIN_END, path)
+    key = int(round(c["v(patid)"][-1]))
+    if key not in stimulus.PATTERNS:
+        raise waveform.WaveformError(f"unknown pattern {key}")
+    sequence = stimulus.sequence(stimulus.PATTERNS[key])
+    vdd = float(c["v(vdd)"][-1])
+
+    print(f"counting {len(sequence) - len(stimulus.PREAMBLE)} payload bits of pattern {key}")
+    result = bits.count(time, c["v(data)"], vdd, sequence, len(stimulus.PREAMBLE))
+    for t, bit, seen in zip(stimulus.decision_times(sequence), sequence, result.decisions):
+        print(f"  {t * 1e6:6.1f} us  bit {bit}  data {'-' if seen is None else seen}")
+    settle, _ = measure.settle_time(time, c["v(xdut.xbias.vr)"], *FINAL_WINDOW)
+    idd = -measure.mean(time, c["i(vsupply)"], *PATTERN_WINDOW)
+
+    report("errors", result.errors)
+    report("first_good_us", result.first_good_us)
+    report("bias_settle_us", settle * 1e6)
+    report("idd_ua", idd * 1e6)
+
+
+def imbalance(folder):
+    path = os.path.join(folder, "wave.txt")
+    time, c = waveform.read(path, ["i(vimon)"])
+    period = 1 / stimulus.CARRIER_HZ
+    start, stop = 6e-6, 10e-6
+    waveform.require_span(time, stop, path)
+    first, second = measure.half_cycle_peaks(time, c["i(vimon)"], period, start, stop)
+    print(f"half-cycle peaks {np.mean(first) * 1e6:.4f} uA and {np.mean(second) * 1e6:.4f} uA")
+    report("imbalance_pct", measure.imbalance_pct(time, c["i(vimon)"], period, start, stop))
+
+
+SLICER_DIP = 70e-6
+SLICER_END = 90e-6
+TRIANGLE = (60e-6, 90e-6)
+
+
+def slicer(folder):
+    path = os.path.join(folder, "wave.txt")
+    time, c = waveform.read(path, ["v(xdut.bp)", "v(bpt)", "v(datat)", "v(vdd)"])
+    waveform.require_span(time, SLICER_END, path)
+    vdd = float(c["v(vdd)"][-1])
+    step, level = measure.step(time, c["v(xdut.bp)"], SLICER_DIP, 4e-6, 10e-6)
+    quiescent = measure.mean(time, c["v(bpt)"], TRIANGLE[0] - 4e-6, TRIANGLE[0])
+    at_rising, at_falling, centre = measure.trip_points(time, c["v(bpt)"], c["v(datat)"], vdd, *TRIANGLE)
+    print(f"step {step * 1e3:.3f} mV from {level:.4f} V, data rises at {at_rising:.5f} V and falls at {at_falling:.5f} V, "
+          f"quiescent {quiescent:.5f} V")
+    report("step_mv", step * 1e3)
+    report("hysteresis_mv", abs(at_rising - at_falling) * 1e3)
+    report("error_pct", 100 * (centre - quiescent) / step)
+
+
+LOOPS = ("replica", "cz", "bandpass")
+
+
+def loops(folder):
+    names = []
+    for loop in LOOPS:
+        names += [f"v(drv_{loop})", f"v(rcv_{loop})"]
+    frequency, voltage_run = waveform.read(os.path.join(folder, "loop_v.txt"), names, complex_values=True)
+    _, current_run = waveform.read(os.path.join(folder, "loop_i.txt"),
+                                   [f"i(vbreak_{loop})" for loop in LOOPS], complex_values=True)
+    for loop in LOOPS:
+        gain = measure.tian(voltage_run[f"v(drv_{loop})"], voltage_run[f"v(rcv_{loop})"],
+                            current_run[f"i(vbreak_{loop})"])
+        margin, crossing = measure.phase_margin(frequency.real, gain)
+        print(f"{loop}: dc loop gain {20 * np.log10(abs(gain[0])):.1f} dB, unity at {crossing / 1e3:.1f} kHz")
+        report(f"pm_{loop}_deg", margin)
+
+
+BENCHES = {"chain": chain, "imbalance": imbalance, "slicer": slicer, "loops": loops}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args.folder)
+    except (waveform.WaveformError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from ronask import measure
+
+PERIOD = 0.5e-6
+
+
+def rectified(a, b, stop=10e-6, step=2e-9):
+    """Full-wave rectified carrier, first halves of peak a, second halves of peak b."""
+    time = np.arange(0, stop + step / 2, step)
+    wave = np.sin(2 * np.pi * time / PERIOD)
+    return time, np.where(wave >= 0, a * wave, -b * wave)
+
+
+@pytest.mark.parametrize("a, b, expected", [(1.02, 0.98, 4.0), (0.98, 1.02, -4.0), (1.0, 0.5, 200 / 3)])
+def test_imbalance_known_answer_both_orders(a, b, expected):
+    print(f"imbalance of halves {a} and {b}")
+    time, value = rectified(a, b)
+    assert measure.imbalance_pct(time, value, PERIOD, 6e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_half_cycle_peaks_need_whole_cycles():
+    time, value = rectified(1, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.half_cycle_peaks(time, value, PERIOD, 9.5e-6, 10e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_keeps_its_sign(sign):
+    time = np.linspace(0, 20e-6, 2001)
+    pulse = np.where(time > 10e-6, np.exp(-(time - 10e-6) / 3e-6) * (1 - np.exp(-(time - 10e-6) / 0.3e-6)), 0)
+    value = 0.9 + sign * 0.05 * pulse / pulse.max()
+    step, level = measure.step(time, value, 10e-6, 4e-6, 10e-6)
+    assert level == pytest.approx(0.9)
+    assert step == pytest.approx(sign * 0.05, rel=1e-3)
+
+
+def comparator(signal, upper, lower):
+    out, state = [], 0
+    for v in signal:
+        state = 1 if v > upper else 0 if v < lower else state
+        out.append(state * 1.8)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.915, 0.885), (0.922, 0.888), (0.895, 0.870)])
+def test_trip_points_of_a_known_hysteresis(upper, lower):
+    time = np.linspace(0, 30e-6, 30001)
+    phase = (time / 10e-6) % 1
+    signal = 0.9 + 0.04 * (4 * np.abs(phase - 0.5) - 1)
+    out = comparator(signal, upper, lower)
+    got_upper, got_lower, centre = measure.trip_points(time, signal, out, 1.8, 0, 30e-6)
+    assert got_upper == pytest.approx(upper, abs=2e-5)
+    assert got_lower == pytest.approx(lower, abs=2e-5)
+    assert centre == pytest.approx((upper + lower) / 2, abs=2e-5)
+
+
+def test_trip_points_fail_without_both_edges():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_points(time, time, np.zeros_like(time), 1.8, 0, 10e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    time = np.linspace(0, 160e-6, 160001)
+    value = 1e-6 * (1 - sign * 0.5 * np.exp(-time / 3e-6))
+    settle, final = measure.settle_time(time, value, 150e-6, 160e-6)
+    assert final == pytest.approx(1e-6)
+    assert settle == pytest.approx(3e-6 * np.log(50), rel=1e-3)
+
+
+def test_settle_fails_when_still_outside_at_the_end():
+    time = np.linspace(0, 160e-6, 1601)
+    value = np.ones_like(time)
+    value[-1] = 2
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 150e-6, 160e-6)
+
+
+def two_pole(f, dc, p1, p2):
+    s = 2j * np.pi * f
+    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_phase_margin_of_two_pole_loops():
+    f = np.logspace(0, 9, 900)
+    margin, crossing = measure.phase_margin(f, two_pole(f, 1e3, 1e3, 1e6))
+    assert margin == pytest.approx(51.83, abs=0.3)
+    assert crossing == pytest.approx(786e3, rel=0.01)
+    margin, _ = measure.phase_margin(f, two_pole(f, 1e3, 1e3, 1e5))
+    assert margin == pytest.approx(18.0, abs=0.5)
+
+
+def test_phase_margin_fails_without_a_crossing():
+    f = np.logspace(0, 9, 90)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(f, two_pole(f, 0.5, 1e3, 1e6))
+
+
+def test_tian_gives_the_loop_gain_for_any_split():
+    f = np.logspace(0, 8, 50)
+    loop = two_pole(f, 1e3, 1e3, 1e6)
+    # Ideal gate receiver: no current through the series source
+    assert np.allclose(measure.tian(-loop, np.ones_like(loop), np.zeros_like(loop)), loop)
+    # Driver -k v_r behind r, receiver q to ground: true loop gain k q / (q + r)
+    r, q, k = 2e3, 8e3, 10.0
+    rcv_v = 1 / (1 + k + r / q)
+    drv_v = rcv_v - 1
+    shorted = 1 / ((1 + k) / r + 1 / q)
+    i_probe = -shorted / q
+    gain = measure.tian(np.array([drv_v]), np.array([rcv_v]), np.array([i_probe]))
+    assert gain[0] == pytest.approx(k * q / (q + r), rel=1e-9)
+
+
+def test_trip_points_of_an_inverting_comparator_swap_edges():
+    time = np.linspace(0, 30e-6, 30001)
+    phase = (time / 10e-6) % 1
+    signal = 0.9 + 0.04 * (4 * np.abs(phase - 0.5) - 1)
+    out = 1.8 - comparator(signal, 0.915, 0.885)
+    at_rising, at_falling, centre = measure.trip_points(time, signal, out, 1.8, 0, 30e-6)
+    assert at_rising == pytest.approx(0.885, abs=2e-5)
+    assert at_falling == pytest.approx(0.915, abs=2e-5)
+    assert centre == pytest.approx(0.9, abs=2e-5)

@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ronask import post, stimulus
+from waves import data_wave, write
+
+NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"]
+
+
+def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
+    bits = stimulus.sequence(stimulus.PATTERNS[key])
+    time, data = data_wave(bits, end=end, invert=invert)
+    vdd = np.full_like(time, 1.8)
+    vr = 0.1 * (1 - np.exp(-time / 2e-6))
+    idd = np.full_like(time, -300e-6)
+    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key)])
+    return tmp_path
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("key", [0, 1])
+def test_chain_figures_of_a_clean_run(tmp_path, capsys, key):
+    print(f"chain post script on pattern {key}")
+    assert post.main(["chain", str(chain_folder(tmp_path, key))]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["errors"] == 0
+    assert got["first_good_us"] == 0
+    assert got["idd_ua"] == pytest.approx(300)
+    assert got["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+
+
+def test_chain_inverted_polarity_counts_every_bit(tmp_path, capsys):
+    assert post.main(["chain", str(chain_folder(tmp_path, invert=True))]) == 0
+    assert figures(capsys.readouterr().out)["errors"] == 10
+
+
+def test_truncated_chain_run_gives_no_figure(tmp_path, capsys):
+    assert post.main(["chain", str(chain_folder(tmp_path, end=100e-6))]) != 0
+    assert "errors" not in figures(capsys.readouterr().out)
+
+
+def test_garbled_chain_waveform_fails(tmp_path, capsys):
+    garbled = Path(__file__).parent / "cases" / "garbled_wave.txt"
+    (tmp_path / "wave.txt").write_text(garbled.read_text())
+    assert post.main(["chain", str(tmp_path)]) != 0
+    assert figures(capsys.readouterr().out) == {}
+
+
+def test_missing_waveform_fails(tmp_path):
+    assert post.main(["chain", str(tmp_path)]) != 0
+    assert post.main(["slicer", str(tmp_path)]) != 0
+    assert post.main(["imbalance", str(tmp_path)]) != 0
+    assert post.main(["loops", str(tmp_path)]) != 0
+
+
+def test_imbalance_post_reads_the_monitor_current(tmp_path, capsys):
+    time = np.arange(0, 10e-6, 2e-9)
+    wave = np.sin(2 * np.pi * 2e6 * time)
+    current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
+    assert post.main(["imbalance", str(tmp_path)]) != 0
+    time = np.arange(0, 10.01e-6, 2e-9)
+    wave = np.sin(2 * np.pi * 2e6 * time)
+    current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
+    assert post.main(["imbalance", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
