@@ -68,7 +68,7 @@ C {lab_pin.sym} 300 640 0 0 {name=l22 lab=right}
 C {lab_pin.sym} 340 610 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 340 640 0 1 {name=l24 lab=vdd}
 T {same as MP1} 260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 640 0 0 {name=MP3 L=2 W=13.0 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 640 0 0 {name=MP3 L=2 W=14.63 nf=11 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -76,8 +76,8 @@ C {lab_pin.sym} 660 670 0 1 {name=l25 lab=left}
 C {lab_pin.sym} 620 640 0 0 {name=l26 lab=right}
 C {lab_pin.sym} 660 610 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 660 640 0 1 {name=l28 lab=vdd}
-T {10 fingers, ratio 10/7 to MP1 sets hysteresis} 580 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 640 0 0 {name=MP4 L=2 W=13.0 nf=10 mult=1
+T {11 fingers of 1.33/2, W ratio 1.61 to MP1 sets 32 mV hysteresis} 580 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 640 0 0 {name=MP4 L=2 W=14.63 nf=11 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -1,0 +1,109 @@
+# Design notes
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix. Figures
+are from schematic simulations of the block named.
+
+## Chain
+
+- `data` came out inverted, high for a dip. The band-pass is inverting, so a dip in `env` drives
+  `bp` up. `bp` now goes to the comparator's `ref` pin and the band-pass `ref` to its `in` pin, at
+  the top level and in every bench.
+
+## bias
+
+- A pfet of L = 40 um has no model bin (the pfet maximum is 20 um). The ramp charger is 1/20 with a
+  larger ramp capacitor.
+- A pfet of W = 0.42 um and L = 20 um stops ngspice at ss with a negative Pclm. It is W = 1 um.
+- `ready`, `acquire` and `run` followed the supply to 1.1 V before the reference started, because
+  the inverter chain floats below the pfet threshold. The first inverter is skewed, carries a
+  0.13 pF MIM from vdd to its output, and an nfet driven by `start` holds the gain node low.
+- `ready` came at 18.5 us because the ramp charger gave 0.135 uA, not 0.1 uA. The ramp capacitor
+  is 69 um by 69 um.
+- The 1 uA outputs ran 10% high, because a lone finger conducts more than a unit inside the
+  five-finger diode. Those two output devices are W = 1.8 um.
+- Mismatch spread the timer intervals over 7.2 to 8.8 us through the 4 um2 comparator pairs. The
+  pairs are 16 um2 and their loads 8 um2.
+- The wrdata output held kilovolt values and idle outputs rang with `option interp` and
+  trapezoidal integration in the block deck. The block deck uses gear integration without interp.
+
+## s2d
+
+- The C_z loop ran away, because the transconductor's inputs were swapped. The gates of M26 and
+  M27 were exchanged.
+- Both outputs carried -4 uA of common-mode DC from mirror errors, which held both rectifier halves
+  off. The pfet folding sources are wider, so the common mode is slightly positive at every corner.
+- The main tail ran 5% off the replica because the finger widths differed. The main and replica
+  fingers now have equal width.
+- The 200 kOhm sense resistors took 15% of the signal and added second harmonic. They are 1 MOhm.
+- A DC error of 0.1 uA (3 to 4% imbalance) came from unequal drain voltages on the transconductor's
+  input pair. The pair is cascoded (M33, M34).
+- At 400 mV the transconductor's input devices entered triode at the higher mean rectifier-node
+  voltage. The cascodes are wider with a lower gate drive (20/0.5).
+- `vb` was pulled by 30 to 50 mV before `ready`, because the transconductor's current flowed
+  through the hold switch. The sense inputs are shorted until `ready`.
+- The C_z loop had 0 to 18 degrees of phase margin at 276 to 446 kHz, because its small-signal gain
+  is much higher than its large-signal gain. C_z is 16.7 pF, the sense pole is 530 kHz and the
+  transconductor current is lower.
+- The C_z crossover fell to 1.9 kHz at ss, because negative common-mode DC left both rectifier
+  inputs in hold. The common-mode bias was raised.
+- A larger replica capacitor (5 pF) raised the output noise. It is 1 pF.
+- The input noise was 296 nV/sqrt(Hz) at 2 MHz, mostly from the bias and replica path into the
+  folding sources, class-A sinks and main tails. RC filters on those three gate lines, bypassed by
+  switches until `ready`, bring it to 129 nV/sqrt(Hz).
+- With 1 MOhm gate filters the 1% chain lost 4 bits, because their 10 to 20 us time constant carried a
+  slow common-mode drift after `ready`. The filters use 200 kOhm.
+- A version with degenerated sources, sinks and tails reached 55 nV/sqrt(Hz) but moved the
+  common-mode output current toward zero under mismatch, which blinds the C_z loop, and the
+  imbalance rose to 4 to 6%. It was not adopted.
+
+## peakdet
+
+- The band-pass output noise was 15.7 mV rms at tt (`.noise` estimate), almost all from the 300 nA
+  attack follower and the hold comparator's mirrors. The attack runs at ten times the current into
+  ten times the capacitor (same time constant), the hold tail is 4 uA, both pairs have their wells
+  tied to their sources, and the mirrors are L = 16 um. The estimate fell to 4.8 mV.
+- `env` overshot by about 25% on each rising step, and at 200 and 400 mV with 5% index the
+  band-pass turned that overshoot into a false edge (7 errors at tt). The 1:50 charge mirror gave
+  the hold loop about 8 degrees of phase margin. The charge mirror is 1:8 of small units.
+- Charge-mirror units of L = 1 um slowed the short charge pulses at each carrier peak, and the first
+  good bit moved to 70 us. The units are L = 0.5 um.
+- The pfet W = 4 um, nf = 2, L = 2 um and W = 0.5 um, L = 1 um bins stop ngspice with fatal
+  errors. Those sizes are avoided.
+- The noise deck failed without an ac input source, and its operating point needed more iterations.
+  The supply source carries `ac 1` and the deck raises `itl1` and `gminsteps`.
+
+- The detector held the log average rather than the peak, and `env` settled over about 100 us.
+  Exponential charging without a dead zone has a small-signal time constant equal to the release.
+  The hold comparator's output sinks only while the attack node is above `crel`, and a mirror of 50
+  charges `crel`.
+- Acquisition took 6 us with a 1 uA comparator tail and a charge mirror of 20. They are 2 uA and
+  50, which gives 2 us.
+
+## bpf
+
+- The first band-pass had 41.7 dB of gain with its tail in triode. A pfet input pair needs about
+  0.9 V of gate drive at a 0.9 V common mode. The pair is nfet with pfet folding.
+- A divider-fed `ref` added 4.3 mV rms at `bp`, because `ref` reaches the output at the filter's
+  gain through the non-inverting input. That input takes `ref` through five series pfets and 5 pF,
+  preset while `run` is low.
+- The non-inverting input sat 0.3 V below `ref`, because an off device cannot hold a node against
+  junction leakage. The series pfets are biased by a replica, which leaves 0.5 mV.
+- Recovery after a large negative swing ran at about 7 mV/us, because the pfet pseudo-resistor
+  saturates when `out` is below `vm`. An nfet pseudo-resistor with its own replica is in parallel.
+- The ss corner stopped with "Pclm is not positive", because the 0.42/20 bins are invalid at ss.
+  The pseudo-resistors are L = 8 um devices in series.
+- `ref` moved by 11 to 14 mV, because the nfet replica's 143 nA went into `ref` against a 56 nA pfet
+  replica sink. Three series source devices bring it to about 50 nA, so the two balance.
+
+## comp
+
+- The static hysteresis was 23 mV through 30 kOhm, because a load ratio of 10/7 gives only about
+  25 mV from a stiff source and the source resistance takes a few more. The ratio is 1.61, which
+  gives 29 to 36 mV at every corner.
+- A ratio of 12/7 gave 42 mV at ff and 70 C, since the width grows faster than the log of the ratio
+  and rises with temperature.
+
+- The delay was 217 ns with a 5 uA tail. The tail is 10 uA.
+- The hysteresis measured through 30 kOhm differs from the static value, because the input pair's
+  gate-drain capacitance kicks the input. MIM neutralisation over-compensated (centre 4 to 11 mV)
+  and a faster variant moved the centre to 2 mV, so both were dropped.
