@@ -5,7 +5,6 @@ CARRIER_HZ = 2e6
 BIT_S = 10e-6
 EDGE_S = 0.5e-6
 DECISION_S = 7e-6
-RAMP_S = 10e-6
 
 PREAMBLE = (0, 1, 0, 1, 0, 1)
 PATTERN = (0, 1, 0, 0, 0, 1, 1, 1, 0, 1)
@@ -30,10 +29,6 @@ def prbs10(count=1023, seed=0x3FF):
 def sequence(payload):
     """Preamble followed by the payload bits."""
     return tuple(PREAMBLE) + tuple(payload)
-
-
-def payload_start(bits_before=len(PREAMBLE)):
-    return bits_before * BIT_S
 
 
 def decision_times(bits):
