@@ -70,3 +70,49 @@ def test_imbalance_post_reads_the_monitor_current(tmp_path, capsys):
     write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
     assert post.main(["imbalance", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
+    print("slicer post script on a known step and trip centre")
+    time = np.arange(0, 90.005e-6, 10e-9)
+    bp = np.full_like(time, 0.9)
+    after = time > 70e-6
+    bp[after] += 0.04 * np.exp(-(time[after] - 70e-6) / 5e-6) * (1 - np.exp(-(time[after] - 70e-6) / 0.3e-6))
+    phase = ((time - 60e-6) / 10e-6 + 0.25) % 1
+    bpt = np.where(time > 60e-6, 0.902 + 0.06 * (4 * np.abs(phase - 0.5) - 1), 0.902)
+    state, datat = 1, []
+    for v in bpt:
+        state = 0 if v > 0.920 else 1 if v < 0.888 else state
+        datat.append(1.8 * state)
+    write(tmp_path / "wave.txt", ["time", "v(xdut.bp)", "v(bpt)", "v(datat)", "v(vdd)"],
+          [time, bp, bpt, np.array(datat), np.full_like(time, 1.8)])
+    assert post.main(["slicer", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    step = got["step_mv"]
+    assert 0.03e3 < step < 0.04e3
+    assert got["hysteresis_mv"] == pytest.approx(32, abs=0.2)
+    assert got["error_pct"] == pytest.approx(100 * 2 / step, rel=0.02)
+
+
+def test_loops_post_reports_each_margin(tmp_path, capsys):
+    f = np.logspace(0, 9, 400)
+    s = 2j * np.pi * f
+    gains = {"replica": 1e3 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e6 / np.pi)),
+             "cz": 1e2 / ((1 + s / 2e2 / np.pi) * (1 + s / 2e5 / np.pi)),
+             "bandpass": 1e3 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e5 / np.pi))}
+    names, columns = ["frequency"], [f]
+    for loop, gain in gains.items():
+        for side, value in (("drv", -gain), ("rcv", np.ones_like(gain))):
+            names += [f"v({side}_{loop})"] * 2
+            columns += [value.real, value.imag]
+    write(tmp_path / "loop_v.txt", names, columns)
+    names, columns = ["frequency"], [f]
+    for loop in gains:
+        names += [f"i(vbreak_{loop})"] * 2
+        columns += [np.zeros_like(f), np.zeros_like(f)]
+    write(tmp_path / "loop_i.txt", names, columns)
+    assert post.main(["loops", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["pm_replica_deg"] == pytest.approx(51.8, abs=0.5)
+    assert got["pm_bandpass_deg"] == pytest.approx(18.0, abs=0.6)
+    assert got["pm_cz_deg"] == pytest.approx(84.9, abs=0.5)
