@@ -69,6 +69,10 @@ are from schematic simulations of the block named.
   good bit moved to 70 us. The units are L = 0.5 um.
 - The pfet W = 4 um, nf = 2, L = 2 um and W = 0.5 um, L = 1 um bins stop ngspice with fatal
   errors. Those sizes are avoided.
+- At ff and 70 C `env` kept charging during a dip and crept down at about 0.02 mV/us, because the
+  charge-mirror gate cannot rise above the hold pair's tail node and the charge device then leaks
+  about the release current. The charge mirror is 1:16 of L = 1 um units, which cuts the leakage
+  and lets `env` follow a dip faster at every corner. The noise estimate rose from 5.1 to 5.6 mV.
 - The noise deck failed without an ac input source, and its operating point needed more iterations.
   The supply source carries `ac 1` and the deck raises `itl1` and `gminsteps`.
 
