@@ -369,102 +369,108 @@ C {lab_pin.sym} 980 1300 0 0 {name=l164 lab=senn}
 C {lab_pin.sym} 1020 1330 0 1 {name=l165 lab=zsb}
 C {lab_pin.sym} 1020 1300 0 1 {name=l166 lab=vss}
 T {matches M26} 960 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R8 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R8 W=0.35 L=320.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1270 0 1 {name=l167 lab=zsa}
-C {lab_pin.sym} 1260 1330 0 1 {name=l168 lab=zsb}
+C {lab_pin.sym} 1260 1330 0 1 {name=l168 lab=zt}
 C {lab_pin.sym} 1240 1300 0 0 {name=l169 lab=vss}
-T {1 M widens the linear range for the ripple} 1220 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1300 0 0 {name=M33 L=0.5 W=20 nf=1 mult=1
+T {0.29 M a side, linear range for the ripple} 1220 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1520 1300 0 0 {name=R12 W=0.35 L=320.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1520 1270 0 1 {name=l170 lab=zsb}
+C {lab_pin.sym} 1520 1330 0 1 {name=l171 lab=zt}
+C {lab_pin.sym} 1500 1300 0 0 {name=l172 lab=vss}
+T {matches R8} 1480 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 0 {name=M33 L=0.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 1270 0 1 {name=l170 lab=zm}
-C {lab_pin.sym} 1500 1300 0 0 {name=l171 lab=vcn}
-C {lab_pin.sym} 1540 1330 0 1 {name=l172 lab=za}
-C {lab_pin.sym} 1540 1300 0 1 {name=l173 lab=vss}
-T {wide cascode, low Vgs keeps M26 saturated} 1480 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 0 {name=M34 L=0.5 W=20 nf=1 mult=1
+C {lab_pin.sym} 1800 1270 0 1 {name=l173 lab=zm}
+C {lab_pin.sym} 1760 1300 0 0 {name=l174 lab=vcn}
+C {lab_pin.sym} 1800 1330 0 1 {name=l175 lab=za}
+C {lab_pin.sym} 1800 1300 0 1 {name=l176 lab=vss}
+T {wide cascode, low Vgs keeps M26 saturated} 1740 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 1300 0 0 {name=M34 L=0.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 1 {name=l174 lab=vx}
-C {lab_pin.sym} 1760 1300 0 0 {name=l175 lab=vcn}
-C {lab_pin.sym} 1800 1330 0 1 {name=l176 lab=zb}
-C {lab_pin.sym} 1800 1300 0 1 {name=l177 lab=vss}
-T {matches M33} 1740 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 1300 0 0 {name=M28 L=4 W=2 nf=1 mult=1
+C {lab_pin.sym} 2060 1270 0 1 {name=l177 lab=vx}
+C {lab_pin.sym} 2020 1300 0 0 {name=l178 lab=vcn}
+C {lab_pin.sym} 2060 1330 0 1 {name=l179 lab=zb}
+C {lab_pin.sym} 2060 1300 0 1 {name=l180 lab=vss}
+T {matches M33} 2000 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 1300 0 0 {name=R13 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 1270 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2300 1330 0 1 {name=l182 lab=zla}
+C {lab_pin.sym} 2280 1300 0 0 {name=l183 lab=vss}
+T {0.84 M, degenerates the load mirror} 2260 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2560 1300 0 0 {name=R14 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2560 1270 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 2560 1330 0 1 {name=l185 lab=zlb}
+C {lab_pin.sym} 2540 1300 0 0 {name=l186 lab=vss}
+T {matches R13} 2520 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 1300 0 0 {name=M28 L=16 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 1330 0 1 {name=l178 lab=zm}
-C {lab_pin.sym} 2020 1300 0 0 {name=l179 lab=zm}
-C {lab_pin.sym} 2060 1270 0 1 {name=l180 lab=vdd}
-C {lab_pin.sym} 2060 1300 0 1 {name=l181 lab=vdd}
-T {small, mirror pole above 5 MHz} 2000 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1300 0 0 {name=M29 L=4 W=2 nf=1 mult=1
+C {lab_pin.sym} 2840 1330 0 1 {name=l187 lab=zm}
+C {lab_pin.sym} 2800 1300 0 0 {name=l188 lab=zm}
+C {lab_pin.sym} 2840 1270 0 1 {name=l189 lab=zla}
+C {lab_pin.sym} 2840 1300 0 1 {name=l190 lab=vdd}
+T {W/L 2/16, low gm/Id for a small offset} 2780 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 1300 0 0 {name=M29 L=16 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1330 0 1 {name=l182 lab=vx}
-C {lab_pin.sym} 2280 1300 0 0 {name=l183 lab=zm}
-C {lab_pin.sym} 2320 1270 0 1 {name=l184 lab=vdd}
-C {lab_pin.sym} 2320 1300 0 1 {name=l185 lab=vdd}
-T {matches M28} 2260 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1300 0 0 {name=M30 L=8 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 3100 1330 0 1 {name=l191 lab=vx}
+C {lab_pin.sym} 3060 1300 0 0 {name=l192 lab=zm}
+C {lab_pin.sym} 3100 1270 0 1 {name=l193 lab=zlb}
+C {lab_pin.sym} 3100 1300 0 1 {name=l194 lab=vdd}
+T {matches M28} 3040 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 1300 0 0 {name=M30 L=8 W=0.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1270 0 1 {name=l186 lab=zsa}
-C {lab_pin.sym} 2540 1300 0 0 {name=l187 lab=ibias}
-C {lab_pin.sym} 2580 1330 0 1 {name=l188 lab=vss}
-C {lab_pin.sym} 2580 1300 0 1 {name=l189 lab=vss}
-T {L=8, 0.1 uA sets the C_z corner} 2520 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 1300 0 0 {name=M35 L=8 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2840 1270 0 1 {name=l190 lab=zsb}
-C {lab_pin.sym} 2800 1300 0 0 {name=l191 lab=ibias}
-C {lab_pin.sym} 2840 1330 0 1 {name=l192 lab=vss}
-C {lab_pin.sym} 2840 1300 0 1 {name=l193 lab=vss}
-T {matches M30} 2780 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3080 1300 0 0 {name=C6 model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3080 1270 0 1 {name=l194 lab=vx}
-C {lab_pin.sym} 3080 1330 0 1 {name=l195 lab=vss}
-T {C_z} 3040 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3340 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 3360 1270 0 1 {name=l195 lab=zt}
+C {lab_pin.sym} 3320 1300 0 0 {name=l196 lab=ibias}
+C {lab_pin.sym} 3360 1330 0 1 {name=l197 lab=vss}
+C {lab_pin.sym} 3360 1300 0 1 {name=l198 lab=vss}
+T {shared tail, 0.2 uA sets the C_z corner} 3300 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1300 0 0 {name=C6 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1270 0 1 {name=l199 lab=vx}
+C {lab_pin.sym} 3600 1330 0 1 {name=l200 lab=vss}
+T {C_z} 3560 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3860 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3360 1330 0 1 {name=l196 lab=vx}
-C {lab_pin.sym} 3320 1300 0 0 {name=l197 lab=ready}
-C {lab_pin.sym} 3360 1270 0 1 {name=l198 lab=vb}
-C {lab_pin.sym} 3360 1300 0 1 {name=l199 lab=vdd}
-T {holds vx at vb until ready} 3300 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1300 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1
+C {lab_pin.sym} 3880 1330 0 1 {name=l201 lab=vx}
+C {lab_pin.sym} 3840 1300 0 0 {name=l202 lab=ready}
+C {lab_pin.sym} 3880 1270 0 1 {name=l203 lab=vb}
+C {lab_pin.sym} 3880 1300 0 1 {name=l204 lab=vdd}
+T {holds vx at vb until ready} 3820 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4120 1300 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 1330 0 1 {name=l200 lab=readyb}
-C {lab_pin.sym} 3580 1300 0 0 {name=l201 lab=ready}
-C {lab_pin.sym} 3620 1270 0 1 {name=l202 lab=vdd}
-C {lab_pin.sym} 3620 1300 0 1 {name=l203 lab=vdd}
-T {ready inverter} 3560 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 1300 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1
+C {lab_pin.sym} 4140 1330 0 1 {name=l205 lab=readyb}
+C {lab_pin.sym} 4100 1300 0 0 {name=l206 lab=ready}
+C {lab_pin.sym} 4140 1270 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 4140 1300 0 1 {name=l208 lab=vdd}
+T {ready inverter} 4080 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4380 1300 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3880 1270 0 1 {name=l204 lab=readyb}
-C {lab_pin.sym} 3840 1300 0 0 {name=l205 lab=ready}
-C {lab_pin.sym} 3880 1330 0 1 {name=l206 lab=vss}
-C {lab_pin.sym} 3880 1300 0 1 {name=l207 lab=vss}
-T {ready inverter} 3820 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4120 1300 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1
+C {lab_pin.sym} 4400 1270 0 1 {name=l209 lab=readyb}
+C {lab_pin.sym} 4360 1300 0 0 {name=l210 lab=ready}
+C {lab_pin.sym} 4400 1330 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 4400 1300 0 1 {name=l212 lab=vss}
+T {ready inverter} 4340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 1300 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4140 1270 0 1 {name=l208 lab=senp}
-C {lab_pin.sym} 4100 1300 0 0 {name=l209 lab=readyb}
-C {lab_pin.sym} 4140 1330 0 1 {name=l210 lab=senn}
-C {lab_pin.sym} 4140 1300 0 1 {name=l211 lab=vss}
-T {shorts the sense inputs until ready, so vb carries no OTA current} 4080 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4660 1270 0 1 {name=l213 lab=senp}
+C {lab_pin.sym} 4620 1300 0 0 {name=l214 lab=readyb}
+C {lab_pin.sym} 4660 1330 0 1 {name=l215 lab=senn}
+C {lab_pin.sym} 4660 1300 0 1 {name=l216 lab=vss}
+T {shorts the sense inputs until ready, so vb carries no OTA current} 4600 1350 0 0 0.2 0.2 {}

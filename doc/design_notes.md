@@ -52,6 +52,17 @@ are from schematic simulations of the block named.
   switches until `ready`, bring it to 129 nV/sqrt(Hz).
 - With 1 MOhm gate filters the 1% chain lost 4 bits, because their 10 to 20 us time constant carried a
   slow common-mode drift after `ready`. The filters use 200 kOhm.
+- Under mismatch the half-cycle imbalance reached 10% at three sigma at tt and 20% at ss and 0 C.
+  The C_z loop senses the rectifier input voltages, which change by only about 49 mV per uA of DC
+  error, so offsets of its sense transconductor leave a DC error. Its two tail sinks were joined by
+  1 MOhm, which multiplies their mismatch, and its 2/4 load mirror was referred to the input through
+  the same resistor. The transconductor has one shared tail with split degeneration, and a 2/16 load
+  mirror with 0.84 MOhm source resistors.
+- The rectifier's clamp devices (3 um2 inputs, 10 um2 loads) moved the mean input voltage that the
+  C_z loop senses, and its 2/5 copy mirrors gave up to 0.85% of imbalance directly. The clamps are
+  12/0.6 and 20/2 and the copies 4/10.
+- One sample at ss and 0 C read -5% because `vx` was still settling in the measurement window. C_z
+  is smaller, so the corner is 71 to 104 kHz.
 - A version with degenerated sources, sinks and tails reached 55 nV/sqrt(Hz) but moved the
   common-mode output current toward zero under mismatch, which blinds the C_z loop, and the
   imbalance rose to 4 to 6%. It was not adopted.
