@@ -23,8 +23,9 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - Hold rule: half the smallest hysteresis covers the threshold error at three sigma, half
        the ripple and 4.5 sigma of ``bp`` noise. Hysteresis 28 to 36 mV, threshold error 6 mV,
        ``bp`` noise under 1.4 mV rms.
-     - ``slicer_error`` (30 samples at every corner). The chain at 1% over 30 samples
-       (``make montecarlo``) and the ``.noise`` estimate are not built yet and are pending.
+     - ``slicer_error`` (30 samples at every corner) and the own row ``bp_noise`` (``.noise``
+       estimate), both missed and pending. The chain at 1% over 30 samples (``make montecarlo``)
+       is not built yet and is pending.
    * - R2
      - The imbalance budget adds to 4.4%, over the 4% row. Each S2D output's class-A bias
        mismatches by about 100 nA at one sigma, with no loop to null it.
@@ -107,5 +108,7 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
        silent, so no chain row shows it.
      - medium
      - The rectifier passes its current at a gain of one into wider log devices, about 5 uA
-       peak at 100 mV, which lowers the detector's noise voltage by about 1.8 times.
-     - A ``.noise`` bench biased at the carrier-peak currents is not built yet and is pending.
+       peak at 100 mV, which lowers the log device's noise voltage by about 1.8 times. The
+       detector's attack and hold stages were then found to dominate and were redesigned, from
+       15.7 to 5.6 mV rms at ``bp`` at tt, still over the budget.
+     - Own row ``bp_noise`` (bench ``noise``, detector held at 5 uA), missed and pending.
