@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from ronask import measure
+from waves import comparator, triangle, two_pole
 
 PERIOD = 0.5e-6
 
@@ -36,19 +37,10 @@ def test_step_keeps_its_sign(sign):
     assert step == pytest.approx(sign * 0.05, rel=1e-3)
 
 
-def comparator(signal, upper, lower):
-    out, state = [], 0
-    for v in signal:
-        state = 1 if v > upper else 0 if v < lower else state
-        out.append(state * 1.8)
-    return np.array(out)
-
-
 @pytest.mark.parametrize("upper, lower", [(0.915, 0.885), (0.922, 0.888), (0.895, 0.870)])
 def test_trip_points_of_a_known_hysteresis(upper, lower):
     time = np.linspace(0, 30e-6, 30001)
-    phase = (time / 10e-6) % 1
-    signal = 0.9 + 0.04 * (4 * np.abs(phase - 0.5) - 1)
+    signal = triangle(time, 0.9, 0.04, 10e-6)
     out = comparator(signal, upper, lower)
     got_upper, got_lower, centre = measure.trip_points(time, signal, out, 1.8, 0, 30e-6)
     assert got_upper == pytest.approx(upper, abs=2e-5)
@@ -77,11 +69,6 @@ def test_settle_fails_when_still_outside_at_the_end():
     value[-1] = 2
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, value, 150e-6, 160e-6)
-
-
-def two_pole(f, dc, p1, p2):
-    s = 2j * np.pi * f
-    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
 
 
 def test_phase_margin_of_two_pole_loops():
@@ -116,8 +103,7 @@ def test_tian_gives_the_loop_gain_for_any_split():
 
 def test_trip_points_of_an_inverting_comparator_swap_edges():
     time = np.linspace(0, 30e-6, 30001)
-    phase = (time / 10e-6) % 1
-    signal = 0.9 + 0.04 * (4 * np.abs(phase - 0.5) - 1)
+    signal = triangle(time, 0.9, 0.04, 10e-6)
     out = 1.8 - comparator(signal, 0.915, 0.885)
     at_rising, at_falling, centre = measure.trip_points(time, signal, out, 1.8, 0, 30e-6)
     assert at_rising == pytest.approx(0.885, abs=2e-5)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ronask import post, stimulus
-from waves import data_wave, write
+from waves import comparator, data_wave, triangle, two_pole, write
 
 NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"]
 
@@ -78,14 +78,10 @@ def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
     bp = np.full_like(time, 0.9)
     after = time > 70e-6
     bp[after] += 0.04 * np.exp(-(time[after] - 70e-6) / 5e-6) * (1 - np.exp(-(time[after] - 70e-6) / 0.3e-6))
-    phase = ((time - 60e-6) / 10e-6 + 0.25) % 1
-    bpt = np.where(time > 60e-6, 0.902 + 0.06 * (4 * np.abs(phase - 0.5) - 1), 0.902)
-    state, datat = 1, []
-    for v in bpt:
-        state = 0 if v > 0.920 else 1 if v < 0.888 else state
-        datat.append(1.8 * state)
+    bpt = np.where(time > 60e-6, triangle(time - 60e-6, 0.902, 0.06, 10e-6, phase=0.25), 0.902)
+    datat = 1.8 - comparator(bpt, 0.920, 0.888)
     write(tmp_path / "wave.txt", ["time", "v(xdut.bp)", "v(bpt)", "v(datat)", "v(vdd)"],
-          [time, bp, bpt, np.array(datat), np.full_like(time, 1.8)])
+          [time, bp, bpt, datat, np.full_like(time, 1.8)])
     assert post.main(["slicer", str(tmp_path)]) == 0
     got = figures(capsys.readouterr().out)
     step = got["step_mv"]
@@ -96,10 +92,9 @@ def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
 
 def test_loops_post_reports_each_margin(tmp_path, capsys):
     f = np.logspace(0, 9, 400)
-    s = 2j * np.pi * f
-    gains = {"replica": 1e3 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e6 / np.pi)),
-             "cz": 1e2 / ((1 + s / 2e2 / np.pi) * (1 + s / 2e5 / np.pi)),
-             "bandpass": 1e3 / ((1 + s / 2e3 / np.pi) * (1 + s / 2e5 / np.pi))}
+    gains = {"replica": two_pole(f, 1e3, 1e3, 1e6),
+             "cz": two_pole(f, 1e2, 1e2, 1e5),
+             "bandpass": two_pole(f, 1e3, 1e3, 1e5)}
     names, columns = ["frequency"], [f]
     for loop, gain in gains.items():
         for side, value in (("drv", -gain), ("rcv", np.ones_like(gain))):

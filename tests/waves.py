@@ -21,3 +21,23 @@ def write(path, names, columns):
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
             handle.write(" ".join(f"{v:.9e}" for v in row) + "\n")
+
+
+def triangle(time, centre, amplitude, period, phase=0.0):
+    """Triangle wave about centre, at its peak where (time / period + phase) is a whole number."""
+    share = (time / period + phase) % 1
+    return centre + amplitude * (4 * np.abs(share - 0.5) - 1)
+
+
+def comparator(signal, upper, lower, vdd=1.8):
+    """Ideal hysteresis comparator, high above upper, low below lower, starting low."""
+    out, state = [], 0
+    for v in signal:
+        state = 1 if v > upper else 0 if v < lower else state
+        out.append(state * vdd)
+    return np.array(out)
+
+
+def two_pole(f, dc, p1, p2):
+    s = 2j * np.pi * f
+    return dc / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
