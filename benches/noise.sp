@@ -8,7 +8,7 @@ xldrect ib_rect ib_rect 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 nf=1
 
 * hold the detector at the 100 mV carrier peak, out of reset
 iin 0 in 5u
-xpeakdet vdd 0 in crel env vdd ib_att ib_rel vdd peakdet
+xpeakdet vdd 0 in crel env ib_att ib_rel vdd peakdet
 ccrel crel 0 125p
 cpad crel 0 2p
 ileak crel 0 1n

@@ -37,12 +37,32 @@ def half_cycle_peaks(time, value, period, start, stop, phase=0.0):
     return np.array(first), np.array(second)
 
 
-def imbalance_pct(time, value, period, start, stop, phase=0.0):
-    """100 (Ia - Ib) / mean of the two half-cycle peaks."""
+def standing(time, value, period, start, stop, phase=0.0):
+    """Mean of the minima about each half-cycle boundary inside [start, stop]."""
+    half = period / 2
+    count = int(np.floor((stop - start - phase) / half + 1e-9))
+    if count < 4:
+        raise MeasureError("fewer than two whole carrier cycles in the window")
+    lows = []
+    for k in range(1, count):
+        centre = start + phase + k * half
+        _, v = window(time, value, centre - half / 2, centre + half / 2)
+        lows.append(float(np.min(v)))
+    return float(np.mean(lows))
+
+
+def half_cycle_gains(time, value, period, start, stop, phase=0.0):
+    """Mean peak of each half above the standing current: (gain a, gain b, standing)."""
     first, second = half_cycle_peaks(time, value, period, start, stop, phase)
-    a, b = np.mean(first), np.mean(second)
-    if a + b <= 0:
-        raise MeasureError("half-cycle peaks are not positive")
+    floor = standing(time, value, period, start, stop, phase)
+    return float(np.mean(first)) - floor, float(np.mean(second)) - floor, floor
+
+
+def imbalance_pct(time, value, period, start, stop, phase=0.0):
+    """100 (Ga - Gb) / mean of the two half-cycle gains, each its peak above the standing current."""
+    a, b, _ = half_cycle_gains(time, value, period, start, stop, phase)
+    if a <= 0 or b <= 0:
+        raise MeasureError("a half-cycle peak does not rise above the standing current")
     return float(100 * (a - b) / ((a + b) / 2))
 
 

@@ -45,8 +45,10 @@ def imbalance(folder):
     period = 1 / stimulus.CARRIER_HZ
     start, stop = 6e-6, 10e-6
     waveform.require_span(time, stop, path)
-    first, second = measure.half_cycle_peaks(time, c["i(vimon)"], period, start, stop)
-    print(f"half-cycle peaks {np.mean(first) * 1e6:.4f} uA and {np.mean(second) * 1e6:.4f} uA")
+    gain_a, gain_b, floor = measure.half_cycle_gains(time, c["i(vimon)"], period, start, stop)
+    print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing")
+    report("standing_ua", floor * 1e6)
+    report("standing_pct", 100 * floor / ((gain_a + gain_b) / 2))
     report("imbalance_pct", measure.imbalance_pct(time, c["i(vimon)"], period, start, stop))
 
 

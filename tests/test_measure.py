@@ -7,11 +7,11 @@ from waves import comparator, triangle, two_pole
 PERIOD = 0.5e-6
 
 
-def rectified(a, b, stop=10e-6, step=2e-9):
-    """Full-wave rectified carrier, first halves of peak a, second halves of peak b."""
+def rectified(a, b, stop=10e-6, step=2e-9, pedestal=0.0):
+    """Full-wave rectified carrier on a pedestal, first halves of peak a, second halves of peak b."""
     time = np.arange(0, stop + step / 2, step)
     wave = np.sin(2 * np.pi * time / PERIOD)
-    return time, np.where(wave >= 0, a * wave, -b * wave)
+    return time, pedestal + np.where(wave >= 0, a * wave, -b * wave)
 
 
 @pytest.mark.parametrize("a, b, expected", [(1.02, 0.98, 4.0), (0.98, 1.02, -4.0), (1.0, 0.5, 200 / 3)])
@@ -19,6 +19,22 @@ def test_imbalance_known_answer_both_orders(a, b, expected):
     print(f"imbalance of halves {a} and {b}")
     time, value = rectified(a, b)
     assert measure.imbalance_pct(time, value, PERIOD, 6e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("a, b, expected", [(5.1, 4.9, 4.0), (4.9, 5.1, -4.0)])
+def test_imbalance_is_of_gains_above_the_pedestal(a, b, expected):
+    print(f"imbalance of halves {a} and {b} on a pedestal of 2")
+    time, value = rectified(a, b, pedestal=2.0)
+    gain_a, gain_b, floor = measure.half_cycle_gains(time, value, PERIOD, 6e-6, 10e-6)
+    assert floor == pytest.approx(2.0, abs=1e-6)
+    assert (gain_a, gain_b) == pytest.approx((a, b), rel=1e-3)
+    assert measure.imbalance_pct(time, value, PERIOD, 6e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_imbalance_fails_without_a_rise_above_the_pedestal():
+    time = np.arange(0, 10e-6, 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.imbalance_pct(time, np.full_like(time, 3.0), PERIOD, 6e-6, 10e-6)
 
 
 def test_half_cycle_peaks_need_whole_cycles():

@@ -9,7 +9,6 @@ C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=in}
 C {iopin.sym} -400 -480 0 0 {name=p4 lab=crel}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=env}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=imon}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=iatt}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=irel}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=acquire}
@@ -22,15 +21,6 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {W/L 120 keeps 16 uA in moderate inversion} -40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=Mmon L=0.5 W=60 nf=6 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=imon}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 340 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vss}
-T {copy of Mlog, same fingers} 280 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=Matt_in L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

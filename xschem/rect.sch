@@ -9,6 +9,7 @@ C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=inn}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=out}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=imon}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=ibias}
 T {bias} -400 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 L=2 W=5 nf=1 mult=1
@@ -149,3 +150,12 @@ C {lab_pin.sym} -60 780 0 0 {name=l58 lab=sum}
 C {lab_pin.sym} -20 750 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} -20 780 0 1 {name=l60 lab=vdd}
 T {copy of M16, gain 1} -80 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 780 0 0 {name=M18 L=0.5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 810 0 1 {name=l61 lab=imon}
+C {lab_pin.sym} 200 780 0 0 {name=l62 lab=sum}
+C {lab_pin.sym} 240 750 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 240 780 0 1 {name=l64 lab=vdd}
+T {imon copy of M16, off with imon at vdd} 180 830 0 0 0.2 0.2 {}
