@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/bpf_vm.spice
 STIMULUS := build/stim/envelope.inc
 
-.PHONY: all netlist test check demo clean
+.PHONY: all netlist test check demo crossings montecarlo clean
 
 all: netlist
 
@@ -46,6 +46,13 @@ check: netlist test
 
 demo: netlist
 	$(PYTHON) -m ronask.demo
+
+# outside CI: block benches at the crossings of the ranges, and the 1% chain under mismatch
+crossings: netlist
+	signoff run signoff/extra/crossings.toml
+
+montecarlo: netlist
+	signoff run signoff/extra/montecarlo.toml
 
 clean:
 	rm -rf build
