@@ -12,7 +12,7 @@ C {opin.sym} -400 -440 0 0 {name=p5 lab=env}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=iatt}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=irel}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=acquire}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mlog L=0.5 W=60 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mlog L=1 W=240 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {W/L 120 keeps 16 uA in moderate inversion} -40 50 0 0 0.2 0.2 {}
+T {W/L 240 keeps 20 uA near weak inversion, area for 1/f} -40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=Matt_in L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 1300 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 T {unit fingers for the tails} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mt1 L=2 W=60 nf=30 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=Mt1 L=2 W=240 nf=120 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=t1s}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
-T {x6 of Mpb, 3 uA attack} 1560 50 0 0 0.2 0.2 {}
+T {x24 of Mpb, 12 uA attack for noise} 1560 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=Ms1 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l34 lab=att}
 C {lab_pin.sym} 20 270 0 1 {name=l35 lab=t1}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=t1}
 T {follower side, well at source} -40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=Mn1a L=16 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=Mn1a L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 340 270 0 1 {name=l37 lab=n1}
 C {lab_pin.sym} 300 300 0 0 {name=l38 lab=n1}
 C {lab_pin.sym} 340 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 340 300 0 1 {name=l40 lab=vss}
-T {W/L 1/16, gm a fifth of the pair} 280 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=Mn1b L=16 W=1 nf=1 mult=1
+T {W/L 4/16, gm a fifth of the pair} 280 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=Mn1b L=16 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -102,19 +102,19 @@ C {lab_pin.sym} 620 300 0 0 {name=l42 lab=n1}
 C {lab_pin.sym} 660 330 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 660 300 0 1 {name=l44 lab=vss}
 T {matched to Mn1a} 600 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=Catt1 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=Catt1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 270 0 1 {name=l45 lab=att}
 C {lab_pin.sym} 960 330 0 1 {name=l46 lab=vss}
-T {10 pF with 3 uA keeps 0.11 us} 920 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 300 0 0 {name=Catt2 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+T {40 pF with 12 uA keeps 0.11 us} 920 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 300 0 0 {name=Catt2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 270 0 1 {name=l47 lab=att}
 C {lab_pin.sym} 1280 330 0 1 {name=l48 lab=vss}
 T {attack cap, second quarter} 1240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=Catt3 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=Catt3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 1 {name=l49 lab=att}
 C {lab_pin.sym} 1600 330 0 1 {name=l50 lab=vss}
 T {attack cap, third quarter} 1560 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 300 0 0 {name=Catt4 model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 300 0 0 {name=Catt4 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1920 270 0 1 {name=l51 lab=att}
 C {lab_pin.sym} 1920 330 0 1 {name=l52 lab=vss}
 T {attack cap, fourth quarter} 1880 350 0 0 0.2 0.2 {}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 2220 300 0 0 {name=l54 lab=acq_b}
 C {lab_pin.sym} 2260 330 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 2260 300 0 1 {name=l56 lab=vss}
 T {empties att} 2200 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mt2 L=2 W=80 nf=40 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mt2 L=2 W=320 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l57 lab=t2s}
 C {lab_pin.sym} -20 600 0 0 {name=l58 lab=pbias}
 C {lab_pin.sym} 20 570 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vdd}
-T {x8 of Mpb, 4 uA hold tail} -40 650 0 0 0.2 0.2 {}
+T {x32 of Mpb, 16 uA hold tail for noise} -40 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=Ms2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -163,7 +163,7 @@ C {lab_pin.sym} 940 600 0 0 {name=l70 lab=att}
 C {lab_pin.sym} 980 570 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} 980 600 0 1 {name=l72 lab=t2}
 T {senses att, well at source} 920 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=Mn2d L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1280 600 0 0 {name=Mn2d L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1300 570 0 1 {name=l73 lab=n2}
 C {lab_pin.sym} 1260 600 0 0 {name=l74 lab=n2}
 C {lab_pin.sym} 1300 630 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1300 600 0 1 {name=l76 lab=vss}
-T {W/L 2/16, gm a quarter of the pair} 1240 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mn2m L=16 W=2 nf=1 mult=1
+T {W/L 8/16, gm a quarter of the pair} 1240 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mn2m L=16 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1580 600 0 0 {name=l78 lab=n2}
 C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l80 lab=vss}
 T {sinks only while att above crel} 1560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=Mp2d L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=Mp2d L=1 W=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 1940 630 0 1 {name=l81 lab=chg_p}
 C {lab_pin.sym} 1900 600 0 0 {name=l82 lab=chg_p}
 C {lab_pin.sym} 1940 570 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1940 600 0 1 {name=l84 lab=vdd}
-T {L=1 with Mchg, idle leakage under the release} 1880 650 0 0 0.2 0.2 {}
+T {2 units, L=1 with Mchg, idle leakage under the release} 1880 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=Mchg L=1 W=16 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2260 630 0 1 {name=l85 lab=crel}
 C {lab_pin.sym} 2220 600 0 0 {name=l86 lab=chg_p}
 C {lab_pin.sym} 2260 570 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2260 600 0 1 {name=l88 lab=vdd}
-T {x16 of Mp2d, fast hold loop} 2200 650 0 0 0.2 0.2 {}
+T {x8 of Mp2d, hold-loop gain as with the 4 uA tail} 2200 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mrel_in L=4 W=20 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -244,8 +244,35 @@ C {lab_pin.sym} 1260 900 0 0 {name=l106 lab=acquire}
 C {lab_pin.sym} 1300 930 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 1300 900 0 1 {name=l108 lab=vss}
 T {minimum inverter} 1240 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=Renv W=1 L=90 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 870 0 1 {name=l109 lab=crel}
-C {lab_pin.sym} 1600 930 0 1 {name=l110 lab=env}
-C {lab_pin.sym} 1580 900 0 0 {name=l111 lab=vss}
-T {sets env pole with C1} 1560 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=Mfol L=0.5 W=800 nf=40 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 1 {name=l501 lab=vss}
+C {lab_pin.sym} 1580 900 0 0 {name=l502 lab=crel}
+C {lab_pin.sym} 1620 870 0 1 {name=l503 lab=env}
+C {lab_pin.sym} 1620 900 0 1 {name=l504 lab=env}
+T {W/L 1600 near weak inversion, 1/gm under 3 kOhm} 1560 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 900 0 0 {name=Msrc L=2 W=480 nf=120 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 930 0 1 {name=l505 lab=env}
+C {lab_pin.sym} 1900 900 0 0 {name=l506 lab=pref}
+C {lab_pin.sym} 1940 870 0 1 {name=l507 lab=vdd}
+C {lab_pin.sym} 1940 900 0 1 {name=l508 lab=vdd}
+T {copy of Mref, about 26 uA at tt} 1880 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 900 0 0 {name=Mref L=2 W=480 nf=120 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 930 0 1 {name=l509 lab=pref}
+C {lab_pin.sym} 2220 900 0 0 {name=l510 lab=pref}
+C {lab_pin.sym} 2260 870 0 1 {name=l511 lab=vdd}
+C {lab_pin.sym} 2260 900 0 1 {name=l512 lab=vdd}
+T {diode of the follower bias} 2200 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rref W=1 L=85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1170 0 1 {name=l513 lab=pref}
+C {lab_pin.sym} 0 1230 0 1 {name=l514 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l515 lab=vss}
+T {own reference, since a copy of pbias brings the bias noise to env} -40 1250 0 0 0.2 0.2 {}
