@@ -38,7 +38,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=pt}
 C {lab_pin.sym} 660 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vdd}
 T {fold mirror input} 600 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mtail L=2 W=60 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mtail L=2 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
-T {x6, 30 uA tail} 920 50 0 0 0.2 0.2 {}
+T {x12, 60 uA tail, input pair noise} 920 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Mi_ref L=1 W=200 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=vm}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
 T {matched to Mi_ref} 1560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=Mf1 L=2 W=40 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=Mf1 L=2 W=70 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -73,8 +73,8 @@ C {lab_pin.sym} 1940 30 0 1 {name=l25 lab=f1}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=pt}
 C {lab_pin.sym} 1940 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vdd}
-T {x4, 20 uA, L=2 for low gm} 1880 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=Mf2 L=2 W=40 nf=8 mult=1
+T {x7, 35 uA, L=2 for low gm} 1880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=Mf2 L=2 W=70 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -96,7 +96,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 300 0 0 {name=Mc2 L=0.5 W=20 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 330 0 1 {name=l37 lab=out}
+C {lab_pin.sym} 340 330 0 1 {name=l37 lab=oa}
 C {lab_pin.sym} 300 300 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 340 270 0 1 {name=l39 lab=f2}
 C {lab_pin.sym} 340 300 0 1 {name=l40 lab=vdd}
@@ -132,7 +132,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=Mnc2 L=0.5 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l53 lab=out}
+C {lab_pin.sym} 1620 270 0 1 {name=l53 lab=oa}
 C {lab_pin.sym} 1580 300 0 0 {name=l54 lab=vcn}
 C {lab_pin.sym} 1620 330 0 1 {name=l55 lab=n2}
 C {lab_pin.sym} 1620 300 0 1 {name=l56 lab=vss}
@@ -174,22 +174,22 @@ C {lab_pin.sym} 340 570 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 340 600 0 1 {name=l72 lab=vdd}
 T {narrow, sets fold headroom} 280 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=Cl model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 640 570 0 1 {name=l73 lab=out}
+C {lab_pin.sym} 640 570 0 1 {name=l73 lab=oa}
 C {lab_pin.sym} 640 630 0 1 {name=l74 lab=vss}
-T {sets low-pass corner} 600 650 0 0 0.2 0.2 {}
+T {sets low-pass corner with Crip} 600 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 570 0 1 {name=l75 lab=in}
 C {lab_pin.sym} 960 630 0 1 {name=l76 lab=vm}
 T {10 pF input} 920 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 600 0 0 {name=C2 model=cap_mim_m3_1 W=4.7 L=4.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1280 570 0 1 {name=l77 lab=out}
+C {lab_pin.sym} 1280 570 0 1 {name=l77 lab=oa}
 C {lab_pin.sym} 1280 630 0 1 {name=l78 lab=vm}
 T {C1/C2 = 200} 1240 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=Mr1 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=out}
+C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=oa}
 C {lab_pin.sym} 1580 600 0 0 {name=l80 lab=vgr}
 C {lab_pin.sym} 1620 570 0 1 {name=l81 lab=hp}
 C {lab_pin.sym} 1620 600 0 1 {name=l82 lab=ref}
@@ -225,7 +225,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 320 900 0 0 {name=Mrn1 L=8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 870 0 1 {name=l95 lab=out}
+C {lab_pin.sym} 340 870 0 1 {name=l95 lab=oa}
 C {lab_pin.sym} 300 900 0 0 {name=l96 lab=vgn}
 C {lab_pin.sym} 340 930 0 1 {name=l97 lab=hn}
 C {lab_pin.sym} 340 900 0 1 {name=l98 lab=vss}
@@ -283,7 +283,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Msw_n L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=out}
+C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=oa}
 C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=run_b}
 C {lab_pin.sym} 20 1230 0 1 {name=l123 lab=vm}
 C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=vss}
@@ -292,7 +292,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 320 1200 0 0 {name=Msw_p L=0.15 W=0.42 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 1230 0 1 {name=l125 lab=out}
+C {lab_pin.sym} 340 1230 0 1 {name=l125 lab=oa}
 C {lab_pin.sym} 300 1200 0 0 {name=l126 lab=run}
 C {lab_pin.sym} 340 1170 0 1 {name=l127 lab=vm}
 C {lab_pin.sym} 340 1200 0 1 {name=l128 lab=vdd}
@@ -400,3 +400,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1500 0 0 {name=Cvgr model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2240 1470 0 1 {name=l175 lab=vgr}
 C {lab_pin.sym} 2240 1530 0 1 {name=l176 lab=vss}
 T {1 pF, quiets replica gate} 2200 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2240 1800 0 0 {name=Rrip W=0.35 L=990 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2240 1770 0 1 {name=l501 lab=oa}
+C {lab_pin.sym} 2240 1830 0 1 {name=l502 lab=out}
+C {lab_pin.sym} 2220 1800 0 0 {name=l503 lab=vss}
+T {ripple pole with Crip, outside the loop} 2200 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=Crip model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 1 {name=l504 lab=out}
+C {lab_pin.sym} 0 2130 0 1 {name=l505 lab=vss}
+T {ripple pole, about 1 MHz} -40 2150 0 0 0.2 0.2 {}
