@@ -29,10 +29,10 @@ xcompb vdd 0 refb bpb datab ib_compb comp
 vbreak_cz rcv_cz drv_cz dc 0 ac {vinj}
 ibreak_cz 0 drv_cz dc 0 ac {iinj}
 
-* band-pass loop, broken at vm, env from its source resistance
+* band-pass loop, broken at vm, env from the follower's level and output resistance
 xbiasc vdd 0 ib_s2dc ib_rectc ib_attc ib_relc ib_bpfc ib_compc vdd vdd vdd bias
-venvc envsrc 0 0.45
-renvc envsrc envc 30k
+venvc envsrc 0 1.33
+renvc envsrc envc 2.1k
 xbpfc vdd 0 envc bpc refc ib_bpfc vdd drv_bandpass rcv_bandpass bpf_break_vm
 xcompc vdd 0 refc bpc datac ib_compc comp
 cw_bpc bpc 0 20f

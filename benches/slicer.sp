@@ -17,8 +17,8 @@ cdata data 0 100f
 .include benches/wires.inc
 
 * trip centre: bias, band-pass and comparator swept by a 100 kHz triangle from 60 us
-vtriangle tri 0 pwl(0 0.45 60u 0.45 62.5u 0.4503 67.5u 0.4497 72.5u 0.4503 77.5u 0.4497 82.5u 0.4503 87.5u 0.4497 90u 0.45)
-rtriangle tri envt 30k
+vtriangle tri 0 pwl(0 1.33 60u 1.33 62.5u 1.3303 67.5u 1.3297 72.5u 1.3303 77.5u 1.3297 82.5u 1.3303 87.5u 1.3297 90u 1.33)
+rtriangle tri envt 2.1k
 xbiast vdd 0 ib_s2dt ib_rectt ib_attt ib_relt ib_bpft ib_compt readyt acquiret runt bias
 xbpft vdd 0 envt bpt reft ib_bpft runt bpf
 xcompt vdd 0 reft bpt datat ib_compt comp
