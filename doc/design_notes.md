@@ -9,6 +9,12 @@ are from schematic simulations of the block named.
   `bp` up. `bp` now goes to the comparator's `ref` pin and the band-pass `ref` to its `in` pin, at
   the top level and in every bench.
 
+- The noise bench fed the detector from an ideal 5 uA source and left out the S2D. It now adds the
+  S2D's output currents, sensed on their way into the core: their difference near 2 and 6 MHz
+  folded by the rectifier's +-1 square wave, and their common part in the band as it is. At tt
+  the common part gives 18 mV rms at `bp`. About half of it comes from the three 200 kOhm
+  gate-filter resistors of the S2D (R9, R10, R11) and 14% from M22, in the band from 30 to 300 kHz.
+
 ## bias
 
 - A pfet of L = 40 um has no model bin (the pfet maximum is 20 um). The ramp charger is 1/20 with a
@@ -94,6 +100,23 @@ are from schematic simulations of the block named.
 - Acquisition took 6 us with a 1 uA comparator tail and a charge mirror of 20. They are 2 uA and
   50, which gives 2 us.
 
+- A pfet follower of W/L 400 left `env` at 1.60 V at ss and 0 C with 400 mV, so its current
+  source at 1.7 V had 0.1 V and `env` saw 3.5 kOhm. The follower is W/L 1600 and the log device
+  W/L 240, which lower `env` by about 0.12 V.
+- The follower's current source copied from `pbias` brought the bias cell's noise to `env` at the
+  follower's slope and gave 10 mV rms at `bp`, since the relative noise of a mirrored current is
+  that of its 0.5 uA reference whatever the ratio. A 2 MOhm res_high_po with 5 pF on the gate added
+  2.9 mV of its own, and a pseudo-resistor in its place let junction leakage move the gate by
+  0.4 V. The follower has its own 1:1 reference from a 28 kOhm res_high_po (about 26 uA at tt),
+  which gives 2.1 to 2.7 kOhm and about 0.55 mV with its mirror. Supply noise reaches `env` at
+  about 4% through that resistor.
+- A charge-mirror diode of W = 4 um, nf = 4, L = 1 um stops ngspice at ss ("u0 is not positive").
+  It is W = 2 um, nf = 2.
+- With the attack and hold pairs at 3 and 4 uA their eight devices gave about 4 mV rms at `bp`.
+  They run at 12 and 16 uA, the attack capacitor is 40 pF to keep 0.11 us, and the charge mirror
+  is 1:8 so the hold-loop gain stays as it was. The detector's share fell from 4.1 to 2.9 mV and
+  the supply current rose by about 30 uA.
+
 ## bpf
 
 - The first band-pass had 41.7 dB of gain with its tail in triode. A pfet input pair needs about
@@ -109,6 +132,16 @@ are from schematic simulations of the block named.
   The pseudo-resistors are L = 8 um devices in series.
 - `ref` moved by 11 to 14 mV, because the nfet replica's 143 nA went into `ref` against a 56 nA pfet
   replica sink. Three series source devices bring it to about 50 nA, so the two balance.
+
+- With `env` driven at 2 kOhm the carrier ripple lost the pole that the 29 kOhm and C1 made. An
+  RC of 1 MOhm and 0.15 pF after the loop's output (`oa` to `out`) filters it outside the loop,
+  so the phase margin is unchanged.
+- A ripple pole of 200 kOhm and 1.3 pF loaded the OTA output and pulled the low-pass corner to
+  100 to 135 kHz. The RC uses the small capacitor, and the tail is 60 uA with 35 uA folding
+  sources, which also lowers the input pair's noise.
+- A ripple pole at 0.5 MHz with the OTA pole at 265 kHz left 18 to 25 mV of 1% step at `bp` and
+  4 errors in the 1% chain at tt. The ripple pole is near 1 MHz and the OTA pole near 300 kHz, and
+  the 1% chain at tt has no error.
 
 ## comp
 
