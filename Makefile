@@ -49,3 +49,20 @@ demo: netlist
 
 clean:
 	rm -rf build
+
+# Core layout, drawn by Magic from the kit's generators, and the schematic that LVS compares
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/layout/core.gds build/lvs/core.spice
+
+check: layout
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@ && test -s build/layout/core.spice
+
+build/lvs/core.spice: build/xschem/rect.spice build/xschem/peakdet.spice spice/core.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
