@@ -1,0 +1,52 @@
+ronask core_imbalance: drawn core alone, driven by S2D output currents at a 100 mV carrier
+.include spice/core.spice
+.include build/xschem/bias.spice
+.include build/xschem/bpf.spice
+.include build/xschem/comp.spice
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 ib_s2d ib_rect ib_att ib_rel ib_bpf ib_comp ready acquire run bias
+xcore vdd 0 inp inn crel env imon ib_rect ib_att ib_rel acquire core
+* hold imon near the detector input level
+vimon imon 0 0.5
+
+* S2D outputs as two complementary currents, 5 uA peak each at a 100 mV carrier, on the
+* 0.1 uA of standing common-mode current that each output is to deliver
+iinp 0 inp dc 0.1u sin(0.1u 5u 2meg)
+iinn 0 inn dc 0.1u sin(0.1u -5u 2meg)
+
+* Output impedance of one s2d output at 2 MHz, 334 kOhm and 75 fF, from an ac run of the s2d
+* schematic at tt with both outputs held at their loaded operating point (0.663 V). The resistor
+* returns through 100 pF, so it draws nothing from the operating point.
+rout_p inp ret_p 334k
+cret_p ret_p 0 100p
+cout_p inp 0 75f
+rout_n inn ret_n 334k
+cret_n ret_n 0 100p
+cout_n inn 0 75f
+
+* the s2d's bias input on the unused reference current
+xs2d_in ib_s2d ib_s2d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1
+
+* next stages
+xbpf vdd 0 env bp ref ib_bpf run bpf
+xcomp vdd 0 ref bp data ib_comp comp
+cdata data 0 100f
+ccrel crel 0 125p
+cpad crel 0 2p
+ileak crel 0 1n
+
+* estimated wire loads outside the core
+cw_inp inp 0 20f
+cw_inn inn 0 20f
+cw_env env 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vimon) v(env)
+tran 2n 10u 0 2n
+wrdata wave.txt i(vimon) v(env)
+.endc
+.end
