@@ -53,7 +53,7 @@ clean:
 # Core layout, drawn by Magic from the kit's generators, and the schematic that LVS compares
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-picture
 layout: build/layout/core.gds build/lvs/core.spice
 
 check: layout
@@ -66,3 +66,7 @@ build/layout/core.gds: layout/core.tcl
 build/lvs/core.spice: build/xschem/rect.spice build/xschem/peakdet.spice spice/core.spice
 	@mkdir -p build/lvs
 	cat $^ > $@
+
+# Picture of the drawn core, kept in doc/
+layout-picture: build/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png

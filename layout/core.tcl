@@ -15,7 +15,6 @@ set unit 0.005
 # the two rows never meet inside the channel.
 set pitch 0.8
 set track_pitch 0.9
-set tracks {}
 set stubs {}
 
 # Conversions
@@ -320,7 +319,7 @@ proc row {devices edge side gap} {
         } else {
             set x [transistor $name $model $w $l $nf $x $edge $side $nets]
         }
-        puts "  $name to [format %.2f $x]"
+        puts "  $name"
         set x [expr {$x + $gap}]
     }
     return $x
@@ -343,6 +342,7 @@ proc channel {order bottom} {
         stack $x $level 3 4
         dict lappend reach $net $x
     }
+    set ::reach $reach
     foreach net [dict keys $reach] {
         set xs [dict get $reach $net]
         lappend xs [expr {[lindex $xs 0] + 1.0}]
@@ -440,7 +440,7 @@ set levels [channel $order $channel_bottom]
 # Label the ports on their tracks
 foreach port {vdd vss inp inn crel env imon ib_rect ib_att ib_rel acquire} {
     set level [dict get $levels $port]
-    set x [expr {[lindex [lsort -real -index 1 [lmap stub $stubs {if {[lindex $stub 0] ne $port} continue; set stub}]] 0 1]}]
+    set x [lindex [dict get $reach $port] 0]
     box [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$level - 0.2}]]um [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$level + 0.2}]]um
     label $port c metal4
 }
