@@ -122,3 +122,12 @@ are from schematic simulations of the block named.
 - The hysteresis measured through 30 kOhm differs from the static value, because the input pair's
   gate-drain capacitance kicks the input. MIM neutralisation over-compensated (centre 4 to 11 mV)
   and a faster variant moved the centre to 2 mV, so both were dropped.
+
+## core
+
+- LVS found a `res_generic_po` in place of the `res_high_po` of `Renv`, because the GDS had no RPM
+  implant over the resistor. A full Magic DRC run leaves the CIF output without that layer in a
+  later `gds write`. The script writes the GDS and the extracted netlist before it runs DRC.
+- The kit's MIM generator limits a side to 30 um, while `Catt1` to `Catt4` are 35 um. The script
+  raises the generator's `wmax` and `lmax` to the drawn size, which the KLayout deck allows up to
+  40 um.
