@@ -1,0 +1,14 @@
+"""Picture of the core layout"""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+print(f"writing {png}")
+view.save_image(png, 1400, 480)
