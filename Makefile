@@ -56,3 +56,24 @@ montecarlo: netlist
 
 clean:
 	rm -rf build
+
+# Core layout, drawn by Magic from the kit's generators, and the schematic that LVS compares
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-picture
+layout: build/layout/core.gds build/lvs/core.spice
+
+check: layout
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@ && test -s build/layout/core.spice
+
+build/lvs/core.spice: build/xschem/rect.spice build/xschem/peakdet.spice spice/core.spice
+	@mkdir -p build/lvs
+	cat $^ > $@
+
+# Picture of the drawn core, kept in doc/
+layout-picture: build/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
