@@ -112,3 +112,110 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
        detector's attack and hold stages were then found to dominate and were redesigned, from
        15.7 to 5.6 mV rms at ``bp`` at tt, still over the budget.
      - Own row ``bp_noise`` (bench ``noise``, detector held at 5 uA), missed and pending.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole chain was read as netlists and as the run folders of one whole
+``signoff run`` at tt, ss_cold and ff_hot with 30 mismatch samples. The cases below held, and the
+plan was changed for each. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The rectifier carries a large standing current. Each S2D output's DC is its folding
+       source less its pair current and its class-A sink, and the C_z loop held only their
+       difference, so 2.7 to 6.5 uA sat under half-cycle peaks of 7 to 10 uA at tt. It diluted
+       the 1% step at ``bp`` to 1.1 to 53 mV over corners and samples, and ``slicer_error``
+       failed at ss_cold and ff_hot.
+     - high
+     - An output common-mode loop in the S2D holds the common part of the two output currents
+       at a small positive current, with a start-up hold and a phase-margin figure of its own.
+     - ``slicer_error``, own rows ``step_1pct`` (at least 40 mV at mean minus three sigma, 30
+       samples, every corner) and ``pm_cm``, and ``standing_pct`` printed by the imbalance bench.
+   * - V2
+     - ``imbalance_pct`` divided peaks that included the standing current, so it read 3.3% where
+       the half-cycle gains differed by up to 6.6% at three sigma.
+     - high
+     - The figure is the imbalance of the half-cycle gains, each peak at ``imon`` above the
+       standing current, and ``imon`` is a copy of the rectifier's output mirror into a port at a
+       fixed voltage.
+     - ``rect_imbalance``, ``core_imbalance``, and the pytest known answers in
+       ``tests/test_measure.py`` (a rectified sine on a pedestal, both orders).
+   * - V3
+     - The noise bench fed the detector from an ideal source, so the S2D and rectifier noise that
+       the detector demodulates into ``env`` was left out of ``bp_noise``.
+     - high
+     - The noise bench estimates the whole chain: the back end by ``.noise``, and the S2D's
+       output currents near the carrier, near 6 MHz and their common part in the band, each
+       brought to ``bp`` by the detector's slope.
+     - Own row ``bp_noise`` (bench ``noise``, a ``.noise`` estimate).
+   * - V4
+     - Two wire loads sat on ``xdut.rf_in`` and ``xdut.data``, which are ports, so they made two
+       floating nodes and the operating point fell back to a transient.
+     - medium
+     - The loads of ``rf_in`` and ``data`` sit on the outer nets.
+     - The chain and slicer run logs, which no longer report a singular matrix or the fallback.
+   * - V5
+     - The attack runs at ten times the current into ten times the capacitor of the original,
+       which no document stated.
+     - medium
+     - Kept for noise, and listed with its noise figure among the changes from the original.
+     - The datasheet's list of changes (pending with the datasheet).
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - A common-mode loop that nulls the rectifier input voltages holds the mean of a logarithm,
+       which the carrier amplitude and the transconductance move, so it leaves up to 30% of the
+       peak as standing current.
+     - high
+     - Both loops hold currents. The rectifier senses each half's DC current as a copy of its
+       diode current less a copy of its clamp current, and integrates the sum against a small
+       reference (common-mode loop) and the difference (C_z loop) on capacitors in the S2D.
+     - Own row ``step_1pct``, ``chain_5pct`` at 400 mV, ``standing_pct`` of the imbalance bench.
+   * - W2
+     - The C_z loop nulled log-compressed voltages, so each millivolt of sense offset left about
+       95 nA of DC error, 1.9% of imbalance.
+     - high
+     - As W1, so only mirror ratios remain.
+     - ``rect_imbalance`` (as gains), ``core_imbalance``.
+   * - W3
+     - 1.4 mV rms at ``bp`` cannot be met with tens of kilohms in the ``env`` path, and the
+       isolated-bit check left noise out.
+     - high
+     - ``env`` is driven from ``crel`` by a pfet source follower of about 2 kOhm, the carrier
+       ripple is filtered by a pole after the band-pass loop, and the 1% step is raised to at
+       least 40 mV.
+     - Own rows ``bp_noise`` and ``step_1pct``.
+   * - W4
+     - The noise estimate missed the S2D's baseband noise, which each rectifier half passes
+       while it conducts, and the band near 6 MHz.
+     - medium
+     - The estimate adds the common part over the band and the band near 6 MHz with a weight of
+       1/9.
+     - ``bp_noise``. The check against a chain transient with seeded noise sources is listed in
+       ``signoff/pending`` until it is run.
+   * - W5
+     - ``imon`` copied the log device, whose node cannot follow a falling current under about
+       1.2 uA, so the standing current read high and the gains low.
+     - medium
+     - ``imon`` is a copy of the rectifier's output mirror into a port held at 0.5 V.
+     - ``rect_imbalance``, ``core_imbalance``.
