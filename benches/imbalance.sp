@@ -7,8 +7,8 @@ vcarrier src 0 sin(0 {amp} 2meg)
 rsource src rf_in 1k
 
 xbias vdd 0 ib_s2d ib_rect ib_att ib_rel ib_bpf ib_comp ready acquire run bias
-xs2d vdd 0 rf_in outp outn ib_s2d ready s2d
-xcore vdd 0 outp outn crel env imon ib_rect ib_att ib_rel acquire core
+xs2d vdd 0 rf_in outp outn ib_s2d ready senz senc s2d
+xcore vdd 0 outp outn crel env imon ib_rect ib_att ib_rel acquire senz senc core
 * hold imon near the detector input level
 vimon imon 0 0.5
 

@@ -11,6 +11,8 @@ C {opin.sym} -400 -180 0 0 {name=p4 lab=outp}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=outn}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=ibias}
 C {ipin.sym} -400 -60 0 0 {name=p7 lab=ready}
+C {ipin.sym} -400 -20 0 0 {name=p8 lab=senz}
+C {ipin.sym} -400 20 0 0 {name=p9 lab=senc}
 T {bias} -400 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=M1 L=2 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -34,18 +36,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=M3 L=1 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 30 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} 240 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 200 0 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} 240 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 240 30 0 1 {name=l11 lab=pb}
 C {lab_pin.sym} 240 0 0 1 {name=l12 lab=vdd}
 T {W/L 20/1, low Vov for 0.3 V headroom} 180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=M4 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 30 0 1 {name=l13 lab=vb}
+C {lab_pin.sym} 500 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 460 0 0 0 {name=l14 lab=pb}
-C {lab_pin.sym} 500 -30 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 500 30 0 1 {name=l15 lab=vb}
 C {lab_pin.sym} 500 0 0 1 {name=l16 lab=vdd}
 T {5 uA into the vb chain} 440 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 740 0 0 0 {name=R1 W=0.35 L=101 model=res_high_po spiceprefix=X mult=1}
@@ -80,9 +82,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 2040 0 0 0 {name=M6 L=0.5 W=9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 30 0 1 {name=l32 lab=vcp}
+C {lab_pin.sym} 2060 -30 0 1 {name=l32 lab=pr}
 C {lab_pin.sym} 2020 0 0 0 {name=l33 lab=vcp}
-C {lab_pin.sym} 2060 -30 0 1 {name=l34 lab=pr}
+C {lab_pin.sym} 2060 30 0 1 {name=l34 lab=vcp}
 C {lab_pin.sym} 2060 0 0 1 {name=l35 lab=vdd}
 T {cascode density} 2000 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=M7 L=2 W=5 nf=1 mult=1
@@ -205,39 +207,39 @@ C {sky130_fd_pr/pfet_01v8.sym} -300 780 0 0 {name=M14 L=1 W=103.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 810 0 1 {name=l90 lab=fn}
+C {lab_pin.sym} -280 750 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} -320 780 0 0 {name=l91 lab=pbf}
-C {lab_pin.sym} -280 750 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} -280 810 0 1 {name=l92 lab=fn}
 C {lab_pin.sym} -280 780 0 1 {name=l93 lab=vdd}
 T {about 48 uA, pair plus class A} -340 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 780 0 0 {name=M15 L=1 W=103.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 810 0 1 {name=l94 lab=fp}
+C {lab_pin.sym} -20 750 0 1 {name=l94 lab=vdd}
 C {lab_pin.sym} -60 780 0 0 {name=l95 lab=pbf}
-C {lab_pin.sym} -20 750 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} -20 810 0 1 {name=l96 lab=fp}
 C {lab_pin.sym} -20 780 0 1 {name=l97 lab=vdd}
 T {about 48 uA, pair plus class A} -80 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 780 0 0 {name=M16 L=0.5 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 810 0 1 {name=l98 lab=outn}
+C {lab_pin.sym} 240 750 0 1 {name=l98 lab=fn}
 C {lab_pin.sym} 200 780 0 0 {name=l99 lab=vcp}
-C {lab_pin.sym} 240 750 0 1 {name=l100 lab=fn}
+C {lab_pin.sym} 240 810 0 1 {name=l100 lab=outn}
 C {lab_pin.sym} 240 780 0 1 {name=l101 lab=vdd}
 T {folding cascode} 180 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 780 0 0 {name=M17 L=0.5 W=40 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 810 0 1 {name=l102 lab=outp}
+C {lab_pin.sym} 500 750 0 1 {name=l102 lab=fp}
 C {lab_pin.sym} 460 780 0 0 {name=l103 lab=vcp}
-C {lab_pin.sym} 500 750 0 1 {name=l104 lab=fp}
+C {lab_pin.sym} 500 810 0 1 {name=l104 lab=outp}
 C {lab_pin.sym} 500 780 0 1 {name=l105 lab=vdd}
 T {folding cascode} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 780 0 0 {name=M18 L=2 W=22 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 740 780 0 0 {name=M18 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -245,8 +247,8 @@ C {lab_pin.sym} 760 750 0 1 {name=l106 lab=outn}
 C {lab_pin.sym} 720 780 0 0 {name=l107 lab=ibf}
 C {lab_pin.sym} 760 810 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 760 780 0 1 {name=l109 lab=vss}
-T {22 uA class-A sink} 700 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=M19 L=2 W=22 nf=2 mult=1
+T {16 uA class-A sink, the trim takes the rest} 700 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 780 0 0 {name=M19 L=2 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -254,223 +256,172 @@ C {lab_pin.sym} 1020 750 0 1 {name=l110 lab=outp}
 C {lab_pin.sym} 980 780 0 0 {name=l111 lab=ibf}
 C {lab_pin.sym} 1020 810 0 1 {name=l112 lab=vss}
 C {lab_pin.sym} 1020 780 0 1 {name=l113 lab=vss}
-T {22 uA class-A sink} 960 830 0 0 0.2 0.2 {}
+T {16 uA class-A sink, the trim takes the rest} 960 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M42 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 1 {name=l114 lab=outn}
+C {lab_pin.sym} 1240 780 0 0 {name=l115 lab=vcm}
+C {lab_pin.sym} 1280 810 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 1280 780 0 1 {name=l117 lab=vss}
+T {common-mode trim, about 6 uA} 1220 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 780 0 0 {name=M43 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 750 0 1 {name=l118 lab=outp}
+C {lab_pin.sym} 1500 780 0 0 {name=l119 lab=vcm}
+C {lab_pin.sym} 1540 810 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 1540 780 0 1 {name=l121 lab=vss}
+T {matches M42} 1480 830 0 0 0.2 0.2 {}
 T {replica tail} -400 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1040 0 0 {name=M20 L=0.5 W=8.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 1010 0 1 {name=l114 lab=rd}
-C {lab_pin.sym} -320 1040 0 0 {name=l115 lab=vb}
-C {lab_pin.sym} -280 1070 0 1 {name=l116 lab=rs}
-C {lab_pin.sym} -280 1040 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} -280 1010 0 1 {name=l122 lab=rd}
+C {lab_pin.sym} -320 1040 0 0 {name=l123 lab=vb}
+C {lab_pin.sym} -280 1070 0 1 {name=l124 lab=rs}
+C {lab_pin.sym} -280 1040 0 1 {name=l125 lab=vss}
 T {1/5 of M8, same finger} -340 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -40 1040 0 0 {name=M21 L=0.5 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1010 0 1 {name=l118 lab=rs}
-C {lab_pin.sym} -60 1040 0 0 {name=l119 lab=vcn}
-C {lab_pin.sym} -20 1070 0 1 {name=l120 lab=rt}
-C {lab_pin.sym} -20 1040 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} -20 1010 0 1 {name=l126 lab=rs}
+C {lab_pin.sym} -60 1040 0 0 {name=l127 lab=vcn}
+C {lab_pin.sym} -20 1070 0 1 {name=l128 lab=rt}
+C {lab_pin.sym} -20 1040 0 1 {name=l129 lab=vss}
 T {1/5 of M11} -80 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1040 0 0 {name=M22 L=1 W=4.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1010 0 1 {name=l122 lab=rt}
-C {lab_pin.sym} 200 1040 0 0 {name=l123 lab=vtail}
-C {lab_pin.sym} 240 1070 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 240 1040 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 240 1010 0 1 {name=l130 lab=rt}
+C {lab_pin.sym} 200 1040 0 0 {name=l131 lab=vtail}
+C {lab_pin.sym} 240 1070 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 240 1040 0 1 {name=l133 lab=vss}
 T {1/5 of M10} 180 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 1040 0 0 {name=M23 L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1070 0 1 {name=l126 lab=rd}
-C {lab_pin.sym} 460 1040 0 0 {name=l127 lab=pb}
-C {lab_pin.sym} 500 1010 0 1 {name=l128 lab=vdd}
-C {lab_pin.sym} 500 1040 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 500 1010 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 460 1040 0 0 {name=l135 lab=pb}
+C {lab_pin.sym} 500 1070 0 1 {name=l136 lab=rd}
+C {lab_pin.sym} 500 1040 0 1 {name=l137 lab=vdd}
 T {5 uA reference} 440 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 740 1040 0 0 {name=M24 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1010 0 1 {name=l130 lab=vdd}
-C {lab_pin.sym} 720 1040 0 0 {name=l131 lab=rd}
-C {lab_pin.sym} 760 1070 0 1 {name=l132 lab=vtail}
-C {lab_pin.sym} 760 1040 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 760 1010 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 720 1040 0 0 {name=l139 lab=rd}
+C {lab_pin.sym} 760 1070 0 1 {name=l140 lab=vtail}
+C {lab_pin.sym} 760 1040 0 1 {name=l141 lab=vss}
 T {follower drives the tail gates} 700 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=M25 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1010 0 1 {name=l134 lab=vtail}
-C {lab_pin.sym} 980 1040 0 0 {name=l135 lab=ibias}
-C {lab_pin.sym} 1020 1070 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 1020 1040 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1020 1010 0 1 {name=l142 lab=vtail}
+C {lab_pin.sym} 980 1040 0 0 {name=l143 lab=ibias}
+C {lab_pin.sym} 1020 1070 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1020 1040 0 1 {name=l145 lab=vss}
 T {2 uA follower bias} 960 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1040 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1010 0 1 {name=l138 lab=rd}
-C {lab_pin.sym} 1260 1070 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1260 1010 0 1 {name=l146 lab=rd}
+C {lab_pin.sym} 1260 1070 0 1 {name=l147 lab=vss}
 T {dominant pole of the tail loop} 1220 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1520 1040 0 0 {name=R11 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1520 1010 0 1 {name=l140 lab=vtail}
-C {lab_pin.sym} 1520 1070 0 1 {name=l141 lab=vtf}
-C {lab_pin.sym} 1500 1040 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 1520 1010 0 1 {name=l148 lab=vtail}
+C {lab_pin.sym} 1520 1070 0 1 {name=l149 lab=vtf}
+C {lab_pin.sym} 1500 1040 0 0 {name=l150 lab=vss}
 T {200 k, tail gate filter 80 kHz} 1480 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1040 0 0 {name=C9 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1780 1010 0 1 {name=l143 lab=vtf}
-C {lab_pin.sym} 1780 1070 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1780 1010 0 1 {name=l151 lab=vtf}
+C {lab_pin.sym} 1780 1070 0 1 {name=l152 lab=vss}
 T {10 pF, keeps the replica noise out of the tails} 1740 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=M41 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 1010 0 1 {name=l145 lab=vtail}
-C {lab_pin.sym} 2020 1040 0 0 {name=l146 lab=readyb}
-C {lab_pin.sym} 2060 1070 0 1 {name=l147 lab=vtf}
-C {lab_pin.sym} 2060 1040 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 2060 1010 0 1 {name=l153 lab=vtail}
+C {lab_pin.sym} 2020 1040 0 0 {name=l154 lab=readyb}
+C {lab_pin.sym} 2060 1070 0 1 {name=l155 lab=vtf}
+C {lab_pin.sym} 2060 1040 0 1 {name=l156 lab=vss}
 T {bypasses R11 until ready} 2000 1090 0 0 0.2 0.2 {}
 T {C_z loop} -400 1170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -300 1300 0 0 {name=R6 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -300 1270 0 1 {name=l149 lab=outp}
-C {lab_pin.sym} -300 1330 0 1 {name=l150 lab=senp}
-C {lab_pin.sym} -320 1300 0 0 {name=l151 lab=vss}
-T {1 M sense, light load on the outputs} -340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -40 1300 0 0 {name=R7 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -40 1270 0 1 {name=l152 lab=outn}
-C {lab_pin.sym} -40 1330 0 1 {name=l153 lab=senn}
-C {lab_pin.sym} -60 1300 0 0 {name=l154 lab=vss}
-T {1 M sense, light load on the outputs} -80 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1300 0 0 {name=C4 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l155 lab=senp}
-C {lab_pin.sym} 220 1330 0 1 {name=l156 lab=vss}
-T {with R6, pole 530 kHz} 180 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 1300 0 0 {name=C5 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-C {lab_pin.sym} 480 1270 0 1 {name=l157 lab=senn}
-C {lab_pin.sym} 480 1330 0 1 {name=l158 lab=vss}
-T {with R7} 440 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1300 0 0 {name=M26 L=4 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1270 0 1 {name=l159 lab=za}
-C {lab_pin.sym} 720 1300 0 0 {name=l160 lab=senp}
-C {lab_pin.sym} 760 1330 0 1 {name=l161 lab=zsa}
-C {lab_pin.sym} 760 1300 0 1 {name=l162 lab=vss}
-T {W/L 20/4, weak inversion, tail headroom} 700 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=M27 L=4 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1270 0 1 {name=l163 lab=zb}
-C {lab_pin.sym} 980 1300 0 0 {name=l164 lab=senn}
-C {lab_pin.sym} 1020 1330 0 1 {name=l165 lab=zsb}
-C {lab_pin.sym} 1020 1300 0 1 {name=l166 lab=vss}
-T {matches M26} 960 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1300 0 0 {name=R8 W=0.35 L=320.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 1270 0 1 {name=l167 lab=zsa}
-C {lab_pin.sym} 1260 1330 0 1 {name=l168 lab=zt}
-C {lab_pin.sym} 1240 1300 0 0 {name=l169 lab=vss}
-T {0.29 M a side, linear range for the ripple} 1220 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1520 1300 0 0 {name=R12 W=0.35 L=320.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1520 1270 0 1 {name=l170 lab=zsb}
-C {lab_pin.sym} 1520 1330 0 1 {name=l171 lab=zt}
-C {lab_pin.sym} 1500 1300 0 0 {name=l172 lab=vss}
-T {matches R8} 1480 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 0 {name=M33 L=0.5 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 1 {name=l173 lab=zm}
-C {lab_pin.sym} 1760 1300 0 0 {name=l174 lab=vcn}
-C {lab_pin.sym} 1800 1330 0 1 {name=l175 lab=za}
-C {lab_pin.sym} 1800 1300 0 1 {name=l176 lab=vss}
-T {wide cascode, low Vgs keeps M26 saturated} 1740 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1300 0 0 {name=M34 L=0.5 W=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 1270 0 1 {name=l177 lab=vx}
-C {lab_pin.sym} 2020 1300 0 0 {name=l178 lab=vcn}
-C {lab_pin.sym} 2060 1330 0 1 {name=l179 lab=zb}
-C {lab_pin.sym} 2060 1300 0 1 {name=l180 lab=vss}
-T {matches M33} 2000 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2300 1300 0 0 {name=R13 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 1270 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 2300 1330 0 1 {name=l182 lab=zla}
-C {lab_pin.sym} 2280 1300 0 0 {name=l183 lab=vss}
-T {0.84 M, degenerates the load mirror} 2260 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2560 1300 0 0 {name=R14 W=0.35 L=917 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2560 1270 0 1 {name=l184 lab=vdd}
-C {lab_pin.sym} 2560 1330 0 1 {name=l185 lab=zlb}
-C {lab_pin.sym} 2540 1300 0 0 {name=l186 lab=vss}
-T {matches R13} 2520 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 1300 0 0 {name=M28 L=16 W=2 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=110 L=110 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 1270 0 1 {name=l157 lab=vx}
+C {lab_pin.sym} -300 1330 0 1 {name=l158 lab=vss}
+T {C_z, corner near 80 kHz with the 1/8 sense} -340 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -40 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2840 1330 0 1 {name=l187 lab=zm}
-C {lab_pin.sym} 2800 1300 0 0 {name=l188 lab=zm}
-C {lab_pin.sym} 2840 1270 0 1 {name=l189 lab=zla}
-C {lab_pin.sym} 2840 1300 0 1 {name=l190 lab=vdd}
-T {W/L 2/16, low gm/Id for a small offset} 2780 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 1300 0 0 {name=M29 L=16 W=2 nf=1 mult=1
+C {lab_pin.sym} -20 1270 0 1 {name=l159 lab=vb}
+C {lab_pin.sym} -60 1300 0 0 {name=l160 lab=ready}
+C {lab_pin.sym} -20 1330 0 1 {name=l161 lab=vx}
+C {lab_pin.sym} -20 1300 0 1 {name=l162 lab=vdd}
+T {holds vx at vb until ready} -80 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 1300 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3100 1330 0 1 {name=l191 lab=vx}
-C {lab_pin.sym} 3060 1300 0 0 {name=l192 lab=zm}
-C {lab_pin.sym} 3100 1270 0 1 {name=l193 lab=zlb}
-C {lab_pin.sym} 3100 1300 0 1 {name=l194 lab=vdd}
-T {matches M28} 3040 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 1300 0 0 {name=M30 L=8 W=0.84 nf=2 mult=1
+C {lab_pin.sym} 240 1270 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 200 1300 0 0 {name=l164 lab=ready}
+C {lab_pin.sym} 240 1330 0 1 {name=l165 lab=readyb}
+C {lab_pin.sym} 240 1300 0 1 {name=l166 lab=vdd}
+T {ready inverter} 180 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1300 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3360 1270 0 1 {name=l195 lab=zt}
-C {lab_pin.sym} 3320 1300 0 0 {name=l196 lab=ibias}
-C {lab_pin.sym} 3360 1330 0 1 {name=l197 lab=vss}
-C {lab_pin.sym} 3360 1300 0 1 {name=l198 lab=vss}
-T {shared tail, 0.2 uA sets the C_z corner} 3300 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 1300 0 0 {name=C6 model=cap_mim_m3_1 W=75 L=75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3600 1270 0 1 {name=l199 lab=vx}
-C {lab_pin.sym} 3600 1330 0 1 {name=l200 lab=vss}
-T {C_z} 3560 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3860 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 500 1270 0 1 {name=l167 lab=readyb}
+C {lab_pin.sym} 460 1300 0 0 {name=l168 lab=ready}
+C {lab_pin.sym} 500 1330 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 500 1300 0 1 {name=l170 lab=vss}
+T {ready inverter} 440 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1300 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3880 1330 0 1 {name=l201 lab=vx}
-C {lab_pin.sym} 3840 1300 0 0 {name=l202 lab=ready}
-C {lab_pin.sym} 3880 1270 0 1 {name=l203 lab=vb}
-C {lab_pin.sym} 3880 1300 0 1 {name=l204 lab=vdd}
-T {holds vx at vb until ready} 3820 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4120 1300 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4140 1330 0 1 {name=l205 lab=readyb}
-C {lab_pin.sym} 4100 1300 0 0 {name=l206 lab=ready}
-C {lab_pin.sym} 4140 1270 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 4140 1300 0 1 {name=l208 lab=vdd}
-T {ready inverter} 4080 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 1300 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1
+C {lab_pin.sym} 760 1270 0 1 {name=l171 lab=senz}
+C {lab_pin.sym} 720 1300 0 0 {name=l172 lab=readyb}
+C {lab_pin.sym} 760 1330 0 1 {name=l173 lab=vx}
+C {lab_pin.sym} 760 1300 0 1 {name=l174 lab=vdd}
+T {joins senz to vx after ready} 700 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=M27 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4400 1270 0 1 {name=l209 lab=readyb}
-C {lab_pin.sym} 4360 1300 0 0 {name=l210 lab=ready}
-C {lab_pin.sym} 4400 1330 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 4400 1300 0 1 {name=l212 lab=vss}
-T {ready inverter} 4340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4640 1300 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1
+C {lab_pin.sym} 1020 1270 0 1 {name=l175 lab=vx}
+C {lab_pin.sym} 980 1300 0 0 {name=l176 lab=ready}
+C {lab_pin.sym} 1020 1330 0 1 {name=l177 lab=senz}
+C {lab_pin.sym} 1020 1300 0 1 {name=l178 lab=vss}
+T {with M26} 960 1350 0 0 0.2 0.2 {}
+T {common-mode loop} -400 1430 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1560 0 0 {name=C10 model=cap_mim_m3_1 W=130 L=130 MF=1 spiceprefix=X}
+C {lab_pin.sym} -300 1530 0 1 {name=l179 lab=vcm}
+C {lab_pin.sym} -300 1590 0 1 {name=l180 lab=vss}
+T {integrates the common sense current} -340 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -40 1560 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4660 1270 0 1 {name=l213 lab=senp}
-C {lab_pin.sym} 4620 1300 0 0 {name=l214 lab=readyb}
-C {lab_pin.sym} 4660 1330 0 1 {name=l215 lab=senn}
-C {lab_pin.sym} 4660 1300 0 1 {name=l216 lab=vss}
-T {shorts the sense inputs until ready, so vb carries no OTA current} 4600 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 1530 0 1 {name=l181 lab=vcm}
+C {lab_pin.sym} -60 1560 0 0 {name=l182 lab=ready}
+C {lab_pin.sym} -20 1590 0 1 {name=l183 lab=senc}
+C {lab_pin.sym} -20 1560 0 1 {name=l184 lab=vss}
+T {joins senc to vcm after ready} -80 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 1560 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 1530 0 1 {name=l185 lab=vcm}
+C {lab_pin.sym} 200 1560 0 0 {name=l186 lab=readyb}
+C {lab_pin.sym} 240 1590 0 1 {name=l187 lab=ibf}
+C {lab_pin.sym} 240 1560 0 1 {name=l188 lab=vss}
+T {holds vcm at the sink gate until ready} 180 1610 0 0 0.2 0.2 {}
