@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/bpf_vm.spice
+LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/s2d_vcm.spice build/loops/bpf_vm.spice
 STIMULUS := build/stim/envelope.inc
 
 .PHONY: all netlist test check demo clean

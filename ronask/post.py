@@ -72,7 +72,7 @@ def slicer(folder):
     report("error_pct", 100 * (centre - quiescent) / step)
 
 
-LOOPS = ("replica", "cz", "bandpass")
+LOOPS = ("replica", "cz", "cm", "bandpass")
 
 
 def loops(folder):

@@ -94,6 +94,7 @@ def test_loops_post_reports_each_margin(tmp_path, capsys):
     f = np.logspace(0, 9, 400)
     gains = {"replica": two_pole(f, 1e3, 1e3, 1e6),
              "cz": two_pole(f, 1e2, 1e2, 1e5),
+             "cm": two_pole(f, 1e2, 1e2, 3e4),
              "bandpass": two_pole(f, 1e3, 1e3, 1e5)}
     names, columns = ["frequency"], [f]
     for loop, gain in gains.items():
@@ -111,3 +112,4 @@ def test_loops_post_reports_each_margin(tmp_path, capsys):
     assert got["pm_replica_deg"] == pytest.approx(51.8, abs=0.5)
     assert got["pm_bandpass_deg"] == pytest.approx(18.0, abs=0.6)
     assert got["pm_cz_deg"] == pytest.approx(84.9, abs=0.5)
+    assert got["pm_cm_deg"] == pytest.approx(73.0, abs=0.5)
