@@ -353,10 +353,10 @@ C {lab_pin.sym} 2060 1070 0 1 {name=l155 lab=vtf}
 C {lab_pin.sym} 2060 1040 0 1 {name=l156 lab=vss}
 T {bypasses R11 until ready} 2000 1090 0 0 0.2 0.2 {}
 T {C_z loop} -400 1170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=110 L=110 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 1270 0 1 {name=l157 lab=vx}
 C {lab_pin.sym} -300 1330 0 1 {name=l158 lab=vss}
-T {C_z, corner near 80 kHz with the 1/8 sense} -340 1350 0 0 0.2 0.2 {}
+T {C_z, crossover near 60 kHz with the 1/8 sense} -340 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -402,26 +402,35 @@ C {lab_pin.sym} 980 1300 0 0 {name=l176 lab=ready}
 C {lab_pin.sym} 1020 1330 0 1 {name=l177 lab=senz}
 C {lab_pin.sym} 1020 1300 0 1 {name=l178 lab=vss}
 T {with M26} 960 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=M30 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1270 0 1 {name=l179 lab=vx}
+C {lab_pin.sym} 1240 1300 0 0 {name=l180 lab=readyb}
+C {lab_pin.sym} 1280 1330 0 1 {name=l181 lab=vb}
+C {lab_pin.sym} 1280 1300 0 1 {name=l182 lab=vss}
+T {with M32, holds vx while vb is still low} 1220 1350 0 0 0.2 0.2 {}
 T {common-mode loop} -400 1430 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1560 0 0 {name=C10 model=cap_mim_m3_1 W=130 L=130 MF=1 spiceprefix=X}
-C {lab_pin.sym} -300 1530 0 1 {name=l179 lab=vcm}
-C {lab_pin.sym} -300 1590 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} -300 1530 0 1 {name=l183 lab=vcm}
+C {lab_pin.sym} -300 1590 0 1 {name=l184 lab=vss}
 T {integrates the common sense current} -340 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -40 1560 0 0 {name=M28 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1530 0 1 {name=l181 lab=vcm}
-C {lab_pin.sym} -60 1560 0 0 {name=l182 lab=ready}
-C {lab_pin.sym} -20 1590 0 1 {name=l183 lab=senc}
-C {lab_pin.sym} -20 1560 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} -20 1530 0 1 {name=l185 lab=vcm}
+C {lab_pin.sym} -60 1560 0 0 {name=l186 lab=ready}
+C {lab_pin.sym} -20 1590 0 1 {name=l187 lab=senc}
+C {lab_pin.sym} -20 1560 0 1 {name=l188 lab=vss}
 T {joins senc to vcm after ready} -80 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1560 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1530 0 1 {name=l185 lab=vcm}
-C {lab_pin.sym} 200 1560 0 0 {name=l186 lab=readyb}
-C {lab_pin.sym} 240 1590 0 1 {name=l187 lab=ibf}
-C {lab_pin.sym} 240 1560 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 240 1530 0 1 {name=l189 lab=vcm}
+C {lab_pin.sym} 200 1560 0 0 {name=l190 lab=readyb}
+C {lab_pin.sym} 240 1590 0 1 {name=l191 lab=ibf}
+C {lab_pin.sym} 240 1560 0 1 {name=l192 lab=vss}
 T {holds vcm at the sink gate until ready} 180 1610 0 0 0.2 0.2 {}

@@ -66,6 +66,43 @@ are from schematic simulations of the block named.
 - A version with degenerated sources, sinks and tails reached 55 nV/sqrt(Hz) but moved the
   common-mode output current toward zero under mismatch, which blinds the C_z loop, and the
   imbalance rose to 4 to 6%. It was not adopted.
+- The C_z loop and the common-mode part of the outputs were held as voltages at the rectifier
+  inputs, which are logarithmic in current, so the standing current at `imon` read 0.67 to 7.3 uA
+  and the imbalance 4.9% at three sigma. The rectifier now returns two DC sense currents, `senz`
+  (half a less half b) and `senc` (their sum less a target), each a copy of a half's diode current
+  less a copy of its clamp current. `senz` charges C_z at `vx` directly, and `senc` charges a new
+  capacitor at `vcm`, which drives two trim sinks beside the class-A sinks. Both are joined only
+  after `ready`, and `vcm` is held at the sink gate until then.
+- `vx` still climbed with `vb` until 36 us, because the pfet hold switch conducts poorly while
+  `vb` is below about 1 V and `vb` had to charge C_z through it. An nfet joins the hold switch, and
+  C_z is 18 pF, which keeps the C_z loop at 54 degrees and 46 kHz at tt.
+- With both loops holding currents, the 100 mV chain at tt lost 2 to 3 bits in runs of zeros. `env`
+  creeps up by about 0.3 mV within 10 us after each dip, which drives `bp` through its lower
+  threshold. The creep follows the loops settling to the new carrier amplitude, since their sense
+  errors scale with the amplitude. This is not fixed yet.
+- The first common-mode loop had 40 degrees of phase margin at 85 kHz, because the diode nodes and
+  flips run at about 60 nA without a carrier. The loop capacitor is 34 pF, which gives 62 to 65
+  degrees at 42 to 61 kHz.
+
+## rect
+
+- Input diodes of L = 20 um in eight 0.5 um fingers swung the input node from 0.45 to 1.0 V, and its
+  1 pF took much of the crossing current, so the half-cycle gains fell to 3 uA and read 5.5% apart
+  without mismatch. The diodes and their copies are W/L 4/10 in four fingers.
+- A single 0.5 um finger copied a four-finger diode with 3.5 times its share of the current. The
+  nfet models bin on the total width, so a lone finger and a finger inside W = 4, nf = 4 differ by
+  30% and more, and pfet fingers of 5 um differ by 8%. Every sense copy is either the same device as
+  its diode or one of a set of repeated unit instances.
+- The C_z null left 0.135 uA between the halves with no mismatch (3% of imbalance). The sinks into
+  `senz` had 1.36 V on their drains against 0.4 V on their diodes, and the clamp copy of half b into
+  `senz` was a 10 um unit at the edge of saturation. The sinks are cascoded to their diode voltage
+  and that clamp copy reaches `senz` through two flips, ending on the same pfet unit as half a.
+- The standing current at `imon` is 0.4 to 0.6 uA (10 to 15% of the gain) although the
+  common-mode loop holds each half near 60 nA. The minimum of `out` is the rounding of its notch
+  at each zero crossing, since the input nodes (about 0.5 pF each) cannot follow the current
+  through zero. This is not fixed yet.
+- The 0.42/20 nfet of the common-mode target stopped ngspice at ss with a negative Pclm. The
+  target stack uses W = 1 um.
 
 ## peakdet
 
