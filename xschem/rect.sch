@@ -91,83 +91,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=ca}
+C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=cl}
 C {lab_pin.sym} 980 260 0 0 {name=l34 lab=ga}
 C {lab_pin.sym} 1020 290 0 1 {name=l35 lab=inp}
 C {lab_pin.sym} 1020 260 0 1 {name=l36 lab=vss}
-T {L min follower, fast at the crossing} 960 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=M19a L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=ca}
-C {lab_pin.sym} 1280 290 0 1 {name=l39 lab=ca}
-C {lab_pin.sym} 1280 260 0 1 {name=l40 lab=vdd}
-T {clamp current diode, 8 units, wide for the 400 mV peaks} 1220 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=M19b L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 230 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1500 260 0 0 {name=l42 lab=ca}
-C {lab_pin.sym} 1540 290 0 1 {name=l43 lab=ca}
-C {lab_pin.sym} 1540 260 0 1 {name=l44 lab=vdd}
-T {unit} 1480 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 260 0 0 {name=M19c L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 230 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1760 260 0 0 {name=l46 lab=ca}
-C {lab_pin.sym} 1800 290 0 1 {name=l47 lab=ca}
-C {lab_pin.sym} 1800 260 0 1 {name=l48 lab=vdd}
-T {unit} 1740 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 260 0 0 {name=M19d L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 230 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 2020 260 0 0 {name=l50 lab=ca}
-C {lab_pin.sym} 2060 290 0 1 {name=l51 lab=ca}
-C {lab_pin.sym} 2060 260 0 1 {name=l52 lab=vdd}
-T {unit} 2000 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 260 0 0 {name=M19e L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 230 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 2280 260 0 0 {name=l54 lab=ca}
-C {lab_pin.sym} 2320 290 0 1 {name=l55 lab=ca}
-C {lab_pin.sym} 2320 260 0 1 {name=l56 lab=vdd}
-T {unit} 2260 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 260 0 0 {name=M19f L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 230 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 2540 260 0 0 {name=l58 lab=ca}
-C {lab_pin.sym} 2580 290 0 1 {name=l59 lab=ca}
-C {lab_pin.sym} 2580 260 0 1 {name=l60 lab=vdd}
-T {unit} 2520 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 260 0 0 {name=M19g L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2840 230 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 2800 260 0 0 {name=l62 lab=ca}
-C {lab_pin.sym} 2840 290 0 1 {name=l63 lab=ca}
-C {lab_pin.sym} 2840 260 0 1 {name=l64 lab=vdd}
-T {unit} 2780 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 260 0 0 {name=M19h L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3100 230 0 1 {name=l65 lab=vdd}
-C {lab_pin.sym} 3060 260 0 0 {name=l66 lab=ca}
-C {lab_pin.sym} 3100 290 0 1 {name=l67 lab=ca}
-C {lab_pin.sym} 3100 260 0 1 {name=l68 lab=vdd}
-T {unit} 3040 310 0 0 0.2 0.2 {}
+T {L min follower, fast at the crossing, drains into cl} 960 310 0 0 0.2 0.2 {}
 T {half-wave inn} -400 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 520 0 0 {name=M10 L=10 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -218,83 +146,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 490 0 1 {name=l89 lab=cb}
+C {lab_pin.sym} 1020 490 0 1 {name=l89 lab=cl}
 C {lab_pin.sym} 980 520 0 0 {name=l90 lab=gb}
 C {lab_pin.sym} 1020 550 0 1 {name=l91 lab=inn}
 C {lab_pin.sym} 1020 520 0 1 {name=l92 lab=vss}
-T {L min follower, fast at the crossing} 960 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M20a L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 490 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 1240 520 0 0 {name=l94 lab=cb}
-C {lab_pin.sym} 1280 550 0 1 {name=l95 lab=cb}
-C {lab_pin.sym} 1280 520 0 1 {name=l96 lab=vdd}
-T {clamp current diode, 8 units, wide for the 400 mV peaks} 1220 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 520 0 0 {name=M20b L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 490 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 1500 520 0 0 {name=l98 lab=cb}
-C {lab_pin.sym} 1540 550 0 1 {name=l99 lab=cb}
-C {lab_pin.sym} 1540 520 0 1 {name=l100 lab=vdd}
-T {unit} 1480 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 520 0 0 {name=M20c L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 490 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 1760 520 0 0 {name=l102 lab=cb}
-C {lab_pin.sym} 1800 550 0 1 {name=l103 lab=cb}
-C {lab_pin.sym} 1800 520 0 1 {name=l104 lab=vdd}
-T {unit} 1740 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 520 0 0 {name=M20d L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 490 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 2020 520 0 0 {name=l106 lab=cb}
-C {lab_pin.sym} 2060 550 0 1 {name=l107 lab=cb}
-C {lab_pin.sym} 2060 520 0 1 {name=l108 lab=vdd}
-T {unit} 2000 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 520 0 0 {name=M20e L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 490 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 2280 520 0 0 {name=l110 lab=cb}
-C {lab_pin.sym} 2320 550 0 1 {name=l111 lab=cb}
-C {lab_pin.sym} 2320 520 0 1 {name=l112 lab=vdd}
-T {unit} 2260 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 520 0 0 {name=M20f L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 490 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2540 520 0 0 {name=l114 lab=cb}
-C {lab_pin.sym} 2580 550 0 1 {name=l115 lab=cb}
-C {lab_pin.sym} 2580 520 0 1 {name=l116 lab=vdd}
-T {unit} 2520 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 520 0 0 {name=M20g L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2840 490 0 1 {name=l117 lab=vdd}
-C {lab_pin.sym} 2800 520 0 0 {name=l118 lab=cb}
-C {lab_pin.sym} 2840 550 0 1 {name=l119 lab=cb}
-C {lab_pin.sym} 2840 520 0 1 {name=l120 lab=vdd}
-T {unit} 2780 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 520 0 0 {name=M20h L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3100 490 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 3060 520 0 0 {name=l122 lab=cb}
-C {lab_pin.sym} 3100 550 0 1 {name=l123 lab=cb}
-C {lab_pin.sym} 3100 520 0 1 {name=l124 lab=vdd}
-T {unit} 3040 570 0 0 0.2 0.2 {}
+T {L min follower, drains into cl} 960 570 0 0 0.2 0.2 {}
 T {DC sense} -400 650 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 780 0 0 {name=M27a L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -476,78 +332,6 @@ C {lab_pin.sym} 4620 780 0 0 {name=l202 lab=fpb}
 C {lab_pin.sym} 4660 810 0 1 {name=l203 lab=fzb}
 C {lab_pin.sym} 4660 780 0 1 {name=l204 lab=vdd}
 T {one unit of M30 into the second flip} 4600 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 1040 0 0 {name=M24 L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 1010 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} -320 1040 0 0 {name=l206 lab=ca}
-C {lab_pin.sym} -280 1070 0 1 {name=l207 lab=fna}
-C {lab_pin.sym} -280 1040 0 1 {name=l208 lab=vdd}
-T {one unit of the clamp of half a} -340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -40 1040 0 0 {name=M25 L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1010 0 1 {name=l209 lab=vdd}
-C {lab_pin.sym} -60 1040 0 0 {name=l210 lab=cb}
-C {lab_pin.sym} -20 1070 0 1 {name=l211 lab=fnb}
-C {lab_pin.sym} -20 1040 0 1 {name=l212 lab=vdd}
-T {one unit of the clamp of half b} -80 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1040 0 0 {name=M26 L=10 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1010 0 1 {name=l213 lab=vdd}
-C {lab_pin.sym} 200 1040 0 0 {name=l214 lab=cb}
-C {lab_pin.sym} 240 1070 0 1 {name=l215 lab=fzc}
-C {lab_pin.sym} 240 1040 0 1 {name=l216 lab=vdd}
-T {one unit of the clamp of half b, toward senz} 180 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1040 0 0 {name=M32 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1010 0 1 {name=l217 lab=fna}
-C {lab_pin.sym} 460 1040 0 0 {name=l218 lab=fna}
-C {lab_pin.sym} 500 1070 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 500 1040 0 1 {name=l220 lab=vss}
-T {flips the clamp copy of half a} 440 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 1040 0 0 {name=M33 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 1010 0 1 {name=l221 lab=zn}
-C {lab_pin.sym} 720 1040 0 0 {name=l222 lab=fna}
-C {lab_pin.sym} 760 1070 0 1 {name=l223 lab=vss}
-C {lab_pin.sym} 760 1040 0 1 {name=l224 lab=vss}
-T {1:1 of M32 out of senz} 700 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1040 0 0 {name=M34 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1010 0 1 {name=l225 lab=senc}
-C {lab_pin.sym} 980 1040 0 0 {name=l226 lab=fna}
-C {lab_pin.sym} 1020 1070 0 1 {name=l227 lab=vss}
-C {lab_pin.sym} 1020 1040 0 1 {name=l228 lab=vss}
-T {1:1 of M32 out of senc} 960 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1040 0 0 {name=M35 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 1 {name=l229 lab=fnb}
-C {lab_pin.sym} 1240 1040 0 0 {name=l230 lab=fnb}
-C {lab_pin.sym} 1280 1070 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 1280 1040 0 1 {name=l232 lab=vss}
-T {flips the clamp copy of half b} 1220 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 1040 0 0 {name=M36 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1540 1010 0 1 {name=l233 lab=senc}
-C {lab_pin.sym} 1500 1040 0 0 {name=l234 lab=fnb}
-C {lab_pin.sym} 1540 1070 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 1540 1040 0 1 {name=l236 lab=vss}
-T {1:1 of M35 out of senc} 1480 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 1040 0 0 {name=M45 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -566,42 +350,6 @@ C {lab_pin.sym} 2020 1040 0 0 {name=l242 lab=fzb}
 C {lab_pin.sym} 2060 1070 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 2060 1040 0 1 {name=l244 lab=vss}
 T {1:1 of M45 out of senz} 2000 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1040 0 0 {name=M47 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1010 0 1 {name=l245 lab=fzc}
-C {lab_pin.sym} 2280 1040 0 0 {name=l246 lab=fzc}
-C {lab_pin.sym} 2320 1070 0 1 {name=l247 lab=vss}
-C {lab_pin.sym} 2320 1040 0 1 {name=l248 lab=vss}
-T {flips the clamp copy of half b} 2260 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 1040 0 0 {name=M48 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 1010 0 1 {name=l249 lab=fzd}
-C {lab_pin.sym} 2540 1040 0 0 {name=l250 lab=fzc}
-C {lab_pin.sym} 2580 1070 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 2580 1040 0 1 {name=l252 lab=vss}
-T {1:1 of M47} 2520 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 1040 0 0 {name=M49 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2840 1010 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 2800 1040 0 0 {name=l254 lab=fzd}
-C {lab_pin.sym} 2840 1070 0 1 {name=l255 lab=fzd}
-C {lab_pin.sym} 2840 1040 0 1 {name=l256 lab=vdd}
-T {flips it back, same unit as M28} 2780 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 1040 0 0 {name=M50 L=20 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3100 1010 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 3060 1040 0 0 {name=l258 lab=fzd}
-C {lab_pin.sym} 3100 1070 0 1 {name=l259 lab=senz}
-C {lab_pin.sym} 3100 1040 0 1 {name=l260 lab=vdd}
-T {1:1 of M49 into senz} 3040 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1040 0 0 {name=M51 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -684,30 +432,203 @@ C {lab_pin.sym} 240 1330 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 240 1300 0 1 {name=l296 lab=vss}
 T {target stack} 180 1350 0 0 0.2 0.2 {}
 T {output mirror} -400 1430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 1560 0 0 {name=M16 L=0.5 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 480 1300 0 0 {name=M29b L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 1530 0 1 {name=l297 lab=vdd}
-C {lab_pin.sym} -320 1560 0 0 {name=l298 lab=sum}
-C {lab_pin.sym} -280 1590 0 1 {name=l299 lab=sum}
-C {lab_pin.sym} -280 1560 0 1 {name=l300 lab=vdd}
-T {W/L 8/0.5 shared by both halves, small C} -340 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -40 1560 0 0 {name=M17 L=0.5 W=8 nf=1 mult=1
+C {lab_pin.sym} 500 1270 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 460 1300 0 0 {name=l310 lab=fpa}
+C {lab_pin.sym} 500 1330 0 1 {name=l311 lab=senc}
+C {lab_pin.sym} 500 1300 0 1 {name=l312 lab=vdd}
+T {second unit of M27 into senc} 440 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1300 0 0 {name=M31b L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1530 0 1 {name=l301 lab=vdd}
-C {lab_pin.sym} -60 1560 0 0 {name=l302 lab=sum}
-C {lab_pin.sym} -20 1590 0 1 {name=l303 lab=out}
-C {lab_pin.sym} -20 1560 0 1 {name=l304 lab=vdd}
-T {copy of M16, gain 1} -80 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 1560 0 0 {name=M18 L=0.5 W=8 nf=1 mult=1
+C {lab_pin.sym} 760 1270 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 720 1300 0 0 {name=l314 lab=fpb}
+C {lab_pin.sym} 760 1330 0 1 {name=l315 lab=senc}
+C {lab_pin.sym} 760 1300 0 1 {name=l316 lab=vdd}
+T {second unit of M30 into senc} 700 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1300 0 0 {name=M61 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 1530 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 200 1560 0 0 {name=l306 lab=sum}
-C {lab_pin.sym} 240 1590 0 1 {name=l307 lab=imon}
-C {lab_pin.sym} 240 1560 0 1 {name=l308 lab=vdd}
-T {imon copy of M16, off with imon at vdd} 180 1610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1270 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 980 1300 0 0 {name=l318 lab=sum}
+C {lab_pin.sym} 1020 1330 0 1 {name=l319 lab=fsc}
+C {lab_pin.sym} 1020 1300 0 1 {name=l320 lab=vdd}
+T {one unit of M16, 1/8 of sum} 960 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=M62 L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1270 0 1 {name=l321 lab=fsc}
+C {lab_pin.sym} 1240 1300 0 0 {name=l322 lab=fsc}
+C {lab_pin.sym} 1280 1330 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 1280 1300 0 1 {name=l324 lab=vss}
+T {flips the sum copy, same unit as the flips} 1220 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 1300 0 0 {name=M63 L=20 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 1270 0 1 {name=l325 lab=senc}
+C {lab_pin.sym} 1500 1300 0 0 {name=l326 lab=fsc}
+C {lab_pin.sym} 1540 1330 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 1540 1300 0 1 {name=l328 lab=vss}
+T {1:1 of M62 out of senc} 1480 1350 0 0 0.2 0.2 {}
+T {output mirror} -400 1430 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1560 0 0 {name=M16a L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1530 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} -320 1560 0 0 {name=l330 lab=sum}
+C {lab_pin.sym} -280 1590 0 1 {name=l331 lab=sum}
+C {lab_pin.sym} -280 1560 0 1 {name=l332 lab=vdd}
+T {sum diode unit 2/0.5, 8 units, small C} -340 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -40 1560 0 0 {name=M16b L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1530 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} -60 1560 0 0 {name=l334 lab=sum}
+C {lab_pin.sym} -20 1590 0 1 {name=l335 lab=sum}
+C {lab_pin.sym} -20 1560 0 1 {name=l336 lab=vdd}
+T {unit} -80 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 1560 0 0 {name=M16c L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 1530 0 1 {name=l337 lab=vdd}
+C {lab_pin.sym} 200 1560 0 0 {name=l338 lab=sum}
+C {lab_pin.sym} 240 1590 0 1 {name=l339 lab=sum}
+C {lab_pin.sym} 240 1560 0 1 {name=l340 lab=vdd}
+T {unit} 180 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1560 0 0 {name=M16d L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1530 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 460 1560 0 0 {name=l342 lab=sum}
+C {lab_pin.sym} 500 1590 0 1 {name=l343 lab=sum}
+C {lab_pin.sym} 500 1560 0 1 {name=l344 lab=vdd}
+T {unit} 440 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1560 0 0 {name=M16e L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1530 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 720 1560 0 0 {name=l346 lab=sum}
+C {lab_pin.sym} 760 1590 0 1 {name=l347 lab=sum}
+C {lab_pin.sym} 760 1560 0 1 {name=l348 lab=vdd}
+T {unit} 700 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1560 0 0 {name=M16f L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1530 0 1 {name=l349 lab=vdd}
+C {lab_pin.sym} 980 1560 0 0 {name=l350 lab=sum}
+C {lab_pin.sym} 1020 1590 0 1 {name=l351 lab=sum}
+C {lab_pin.sym} 1020 1560 0 1 {name=l352 lab=vdd}
+T {unit} 960 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1560 0 0 {name=M16g L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1530 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 1240 1560 0 0 {name=l354 lab=sum}
+C {lab_pin.sym} 1280 1590 0 1 {name=l355 lab=sum}
+C {lab_pin.sym} 1280 1560 0 1 {name=l356 lab=vdd}
+T {unit} 1220 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1560 0 0 {name=M16h L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 1530 0 1 {name=l357 lab=vdd}
+C {lab_pin.sym} 1500 1560 0 0 {name=l358 lab=sum}
+C {lab_pin.sym} 1540 1590 0 1 {name=l359 lab=sum}
+C {lab_pin.sym} 1540 1560 0 1 {name=l360 lab=vdd}
+T {unit} 1480 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1820 0 0 {name=M17a L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1790 0 1 {name=l361 lab=vdd}
+C {lab_pin.sym} -320 1820 0 0 {name=l362 lab=sum}
+C {lab_pin.sym} -280 1850 0 1 {name=l363 lab=out}
+C {lab_pin.sym} -280 1820 0 1 {name=l364 lab=vdd}
+T {out, 4 units of 8, gain 1/2} -340 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -40 1820 0 0 {name=M17b L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1790 0 1 {name=l365 lab=vdd}
+C {lab_pin.sym} -60 1820 0 0 {name=l366 lab=sum}
+C {lab_pin.sym} -20 1850 0 1 {name=l367 lab=out}
+C {lab_pin.sym} -20 1820 0 1 {name=l368 lab=vdd}
+T {unit} -80 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 1820 0 0 {name=M17c L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 1790 0 1 {name=l369 lab=vdd}
+C {lab_pin.sym} 200 1820 0 0 {name=l370 lab=sum}
+C {lab_pin.sym} 240 1850 0 1 {name=l371 lab=out}
+C {lab_pin.sym} 240 1820 0 1 {name=l372 lab=vdd}
+T {unit} 180 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1820 0 0 {name=M17d L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1790 0 1 {name=l373 lab=vdd}
+C {lab_pin.sym} 460 1820 0 0 {name=l374 lab=sum}
+C {lab_pin.sym} 500 1850 0 1 {name=l375 lab=out}
+C {lab_pin.sym} 500 1820 0 1 {name=l376 lab=vdd}
+T {unit} 440 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 740 1820 0 0 {name=M18a L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 760 1790 0 1 {name=l377 lab=vdd}
+C {lab_pin.sym} 720 1820 0 0 {name=l378 lab=sum}
+C {lab_pin.sym} 760 1850 0 1 {name=l379 lab=imon}
+C {lab_pin.sym} 760 1820 0 1 {name=l380 lab=vdd}
+T {imon, 4 units, off with imon at vdd} 700 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1820 0 0 {name=M18b L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1790 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 980 1820 0 0 {name=l382 lab=sum}
+C {lab_pin.sym} 1020 1850 0 1 {name=l383 lab=imon}
+C {lab_pin.sym} 1020 1820 0 1 {name=l384 lab=vdd}
+T {unit} 960 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1820 0 0 {name=M18c L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 1790 0 1 {name=l385 lab=vdd}
+C {lab_pin.sym} 1240 1820 0 0 {name=l386 lab=sum}
+C {lab_pin.sym} 1280 1850 0 1 {name=l387 lab=imon}
+C {lab_pin.sym} 1280 1820 0 1 {name=l388 lab=vdd}
+T {unit} 1220 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1820 0 0 {name=M18d L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1540 1790 0 1 {name=l389 lab=vdd}
+C {lab_pin.sym} 1500 1820 0 0 {name=l390 lab=sum}
+C {lab_pin.sym} 1540 1850 0 1 {name=l391 lab=imon}
+C {lab_pin.sym} 1540 1820 0 1 {name=l392 lab=vdd}
+T {unit} 1480 1870 0 0 0.2 0.2 {}
+T {clamp filter} -400 2000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} -300 2130 0 0 {name=RCL W=1 L=6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -300 2100 0 1 {name=l393 lab=sum}
+C {lab_pin.sym} -300 2160 0 1 {name=l394 lab=cl}
+C {lab_pin.sym} -320 2130 0 0 {name=l395 lab=vss}
+T {about 2 kOhm, 40 mV at the 400 mV peak} -340 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 2130 0 0 {name=CCL model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} -40 2100 0 1 {name=l396 lab=vdd}
+C {lab_pin.sym} -40 2160 0 1 {name=l397 lab=cl}
+T {2.5 pF, filters the clamp ringing near 60 MHz} -80 2180 0 0 0.2 0.2 {}
