@@ -3,8 +3,9 @@ ronask noise: whole-chain band-pass output noise, .noise estimate
 .param ipeak=5u
 
 * The figure is a .noise estimate, since devices are silent in transient. ronask.noise folds the
-* S2D output currents near 2 and 6 MHz to baseband, adds their common part as it is, and brings
-* both to bp through the detector-to-bp transfer at the carrier-peak current.
+* S2D output currents near 2 and 6 MHz to baseband, adds their common part at the rectifier's
+* measured rejection, and brings both to bp through the detector-to-bp transfer at the
+* carrier-peak current.
 
 vsupply vdd 0 {vdd} ac 1
 

@@ -12,12 +12,17 @@ from . import waveform
 CARRIER_HZ = 2e6
 BAND = (1e3, 10e6)
 
-# Each rectifier half conducts for its own half-cycle, so the detector sees the common part of the
-# two output currents as it is and their difference times a +-1 square wave at the carrier. The
-# square wave's fundamental (4/pi) folds each sideband in with (2/pi)^2, and its third harmonic
-# with a ninth of that.
+# The rectifier sums both diode and both clamp currents, so the detector sees the difference of the
+# two output currents times a +-1 square wave at the carrier. The square wave's fundamental (4/pi)
+# folds each sideband in with (2/pi)^2, and its third harmonic with a ninth of that.
 FUNDAMENTAL_WEIGHT = 4 / math.pi ** 2
 THIRD_WEIGHT = FUNDAMENTAL_WEIGHT / 9
+
+# The common part of the output currents cancels to within the match of the diode copies against
+# the clamp currents. Measured at tt in a transient with the 100 mV carrier present: 100 nA at
+# 100 kHz into each rectifier input gave 76.6 nA of common current at the inputs and 0.98 nA at
+# 100 kHz in the detector input current (no mismatch).
+COMMON_REJECTION = 0.0128
 
 BLOCKS = {"xpeakdet": "detector", "xbpf": "bandpass", "xbias": "bias", "xcomp": "comp"}
 
@@ -53,8 +58,8 @@ def demodulated(frequency, outp, outn, total, at):
     """Detector input current density at the baseband frequencies `at`, in A^2/Hz.
 
     outp, outn and total are the densities (A/sqrt(Hz)) of the two S2D output currents and of
-    their sum on the sweep `frequency`. Returns the common part, the band about the carrier and
-    the band about its third harmonic.
+    their sum on the sweep `frequency`. Returns the common part that the rectifier lets through,
+    the band about the carrier and the band about its third harmonic.
     """
     common = total ** 2 / 4
     difference = (2 * (outp ** 2 + outn ** 2) - total ** 2) / 4
@@ -67,7 +72,7 @@ def demodulated(frequency, outp, outn, total, at):
             raise NoiseError(f"the S2D sweep does not reach {points.min():g} to {points.max():g} Hz")
         return np.exp(np.interp(np.log(points), np.log(frequency), np.log(power + 1e-60)))
 
-    baseband = at_frequency(common, at)
+    baseband = COMMON_REJECTION ** 2 * at_frequency(common, at)
     carrier = FUNDAMENTAL_WEIGHT * (at_frequency(difference, CARRIER_HZ + at)
                                     + at_frequency(difference, np.clip(np.abs(CARRIER_HZ - at), frequency[0], None)))
     third = THIRD_WEIGHT * (at_frequency(difference, 3 * CARRIER_HZ + at)

@@ -52,7 +52,7 @@ def test_uncorrelated_outputs_split_into_common_and_difference(tmp_path, capsys)
     band = FREQUENCY[-1] - FREQUENCY[0]
     # common and difference each carry half of one output's power
     half = (5e-12) ** 2 / 2
-    assert got["s2d_common_mv"] == pytest.approx(1e6 * math.sqrt(half * band) * 1e3, rel=1e-3)
+    assert got["s2d_common_mv"] == pytest.approx(noise.COMMON_REJECTION * 1e6 * math.sqrt(half * band) * 1e3, rel=1e-3)
     assert got["s2d_carrier_mv"] == pytest.approx(1e6 * math.sqrt(2 * 4 / math.pi ** 2 * half * band) * 1e3, rel=1e-3)
     assert got["s2d_third_mv"] == pytest.approx(got["s2d_carrier_mv"] / 3, rel=1e-3)
 
@@ -98,3 +98,15 @@ def test_device_shares_must_match_the_density(tmp_path, capsys):
     folder = noise_folder(tmp_path, devices=["onoise_total = 1e-9"])
     assert noise.main([str(folder)]) != 0
     assert figures(capsys.readouterr().out) == {}
+
+
+def test_common_part_is_scaled_by_the_rejection(tmp_path, capsys):
+    print("fully common 5 pA outputs, silent back end, against the rectifier's rejection")
+    folder = noise_folder(tmp_path, back=0, outp=5e-12, outn=5e-12, total=10e-12, devices=["onoise_total = 0"])
+    assert noise.main([str(folder)]) == 0
+    got = figures(capsys.readouterr().out)
+    band = FREQUENCY[-1] - FREQUENCY[0]
+    passed = 1e6 * 5e-12 * math.sqrt(band) * 1e3
+    assert 0 < noise.COMMON_REJECTION < 0.1
+    assert got["s2d_common_mv"] == pytest.approx(noise.COMMON_REJECTION * passed, rel=1e-3)
+    assert got["bp_noise_mv"] == pytest.approx(got["s2d_common_mv"], rel=1e-3)
