@@ -109,6 +109,29 @@ are from schematic simulations of the block named.
   through zero. This is not fixed yet.
 - The 0.42/20 nfet of the common-mode target stopped ngspice at ss with a negative Pclm. The
   target stack uses W = 1 um.
+- The common part of the S2D output currents reached `env` at baseband, because each half passed
+  its own output while it conducted, and gave 18 mV rms of the 18.6 mV noise estimate at `bp`. The
+  clamp followers (M8, M14) now drain into `sum` beside the diode copies, so `sum` holds both diode
+  and both clamp currents and the common part cancels to within the match of M5 and M11 against
+  their diodes. The output mirror is eight 2/0.5 units with four into `out` and four into `imon`,
+  which keeps about 4.3 uA peak at 100 mV. `senz` is now the diode copy of half a less that of half
+  b, and `senc` is twice the diode copies less a copy of `sum` (M61 to M63), which is the same
+  difference of diode and clamp currents. A 100 nA common current at 100 kHz into both inputs
+  with the 100 mV carrier present gave 1.3% of itself at the detector input (tt, no mismatch).
+- A first version copied each clamp diode (eight 10/10 units) through an nfet flip into `sum`.
+  With sixteen 10/10 units on the clamp node its pole fell to about 1.7 MHz, the clamp half was
+  smeared over the whole cycle and `imon` never fell below 88% of its half-cycle gain. It was
+  dropped for the direct drain into `sum`.
+- With the clamp drains on the fast `sum` node, the clamp loop (M12, M13, M14) rang near 60 MHz with
+  spikes of 30 to 40 uA at each turn-on, which the old 6 pF clamp diode had hidden. A capacitor on
+  `gb` damps it only by slewing, so the clamp came on 25 ns late and overshot more. The clamp
+  drains now meet at `cl`, which reaches `sum` through 2 kOhm with 2.5 pF to vdd. This filters the
+  ringing at the output but not in the loop, and with the 5 ns step of the chain bench `env` still
+  wanders by about 0.3 mV, which costs 4 bits at 100 mV and 1 bit at 200 mV (5%, tt). The loop
+  itself still needs damping, for example a low-gain amplifier with a diode load in place of M13
+  or a clamp gate held from a replica, so that `gb` never swings from ground. The same filter
+  rounds the notch, so the standing current at `imon` is about 1 uA (29 to 35% of the gain), and
+  the imbalance at tt over 30 samples is -3.59 to 5.64% at three sigma. This is not fixed yet.
 
 ## peakdet
 
