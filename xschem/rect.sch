@@ -69,33 +69,15 @@ C {lab_pin.sym} 200 260 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 240 290 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 240 260 0 1 {name=l24 lab=vss}
 T {DC sense copy of M4, same device} 180 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 260 0 0 {name=M6 L=0.6 W=24 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 230 0 1 {name=l25 lab=ga}
-C {lab_pin.sym} 460 260 0 0 {name=l26 lab=inp}
-C {lab_pin.sym} 500 290 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 500 260 0 1 {name=l28 lab=vss}
-T {clamp amp, wide for a low floor} 440 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 260 0 0 {name=M7 L=2 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 720 260 0 0 {name=l30 lab=pb}
-C {lab_pin.sym} 760 290 0 1 {name=l31 lab=ga}
-C {lab_pin.sym} 760 260 0 1 {name=l32 lab=vdd}
-T {amp load about 2 uA} 700 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 260 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=cl}
-C {lab_pin.sym} 980 260 0 0 {name=l34 lab=ga}
+C {lab_pin.sym} 1020 230 0 1 {name=l33 lab=sum}
+C {lab_pin.sym} 980 260 0 0 {name=l34 lab=gc}
 C {lab_pin.sym} 1020 290 0 1 {name=l35 lab=inp}
 C {lab_pin.sym} 1020 260 0 1 {name=l36 lab=vss}
-T {L min follower, fast at the crossing, drains into cl} 960 310 0 0 0.2 0.2 {}
+T {class-AB clamp, same device as the replica M65} 960 310 0 0 0.2 0.2 {}
 T {half-wave inn} -400 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 520 0 0 {name=M10 L=10 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,30 +106,12 @@ C {lab_pin.sym} 200 520 0 0 {name=l78 lab=inn}
 C {lab_pin.sym} 240 550 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 240 520 0 1 {name=l80 lab=vss}
 T {DC sense copy of M10, same device} 180 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 520 0 0 {name=M12 L=0.6 W=24 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 490 0 1 {name=l81 lab=gb}
-C {lab_pin.sym} 460 520 0 0 {name=l82 lab=inn}
-C {lab_pin.sym} 500 550 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 500 520 0 1 {name=l84 lab=vss}
-T {clamp amp, wide for a low floor} 440 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 520 0 0 {name=M13 L=2 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 760 490 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 720 520 0 0 {name=l86 lab=pb}
-C {lab_pin.sym} 760 550 0 1 {name=l87 lab=gb}
-C {lab_pin.sym} 760 520 0 1 {name=l88 lab=vdd}
-T {amp load about 2 uA} 700 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 520 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 490 0 1 {name=l89 lab=cl}
-C {lab_pin.sym} 980 520 0 0 {name=l90 lab=gb}
+C {lab_pin.sym} 1020 490 0 1 {name=l89 lab=sum}
+C {lab_pin.sym} 980 520 0 0 {name=l90 lab=gc}
 C {lab_pin.sym} 1020 550 0 1 {name=l91 lab=inn}
 C {lab_pin.sym} 1020 520 0 1 {name=l92 lab=vss}
 T {L min follower, drains into cl} 960 570 0 0 0.2 0.2 {}
@@ -622,13 +586,35 @@ C {lab_pin.sym} 1500 1820 0 0 {name=l390 lab=sum}
 C {lab_pin.sym} 1540 1850 0 1 {name=l391 lab=imon}
 C {lab_pin.sym} 1540 1820 0 1 {name=l392 lab=vdd}
 T {unit} 1480 1870 0 0 0.2 0.2 {}
-T {clamp filter} -400 2000 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -300 2130 0 0 {name=RCL W=1 L=6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -300 2100 0 1 {name=l393 lab=sum}
-C {lab_pin.sym} -300 2160 0 1 {name=l394 lab=cl}
-C {lab_pin.sym} -320 2130 0 0 {name=l395 lab=vss}
-T {about 2 kOhm, 40 mV at the 400 mV peak} -340 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 2130 0 0 {name=CCL model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
-C {lab_pin.sym} -40 2100 0 1 {name=l396 lab=vdd}
-C {lab_pin.sym} -40 2160 0 1 {name=l397 lab=cl}
-T {2.5 pF, filters the clamp ringing near 60 MHz} -80 2180 0 0 0.2 0.2 {}
+T {clamp gate replica} -400 2000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 2130 0 0 {name=M64 L=5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 2100 0 1 {name=l393 lab=vdd}
+C {lab_pin.sym} -320 2130 0 0 {name=l394 lab=pb}
+C {lab_pin.sym} -280 2160 0 1 {name=l395 lab=gc}
+C {lab_pin.sym} -280 2130 0 1 {name=l396 lab=vdd}
+T {0.3 uA floor, 1/50 of M3} -340 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -40 2130 0 0 {name=M65 L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 2100 0 1 {name=l397 lab=gc}
+C {lab_pin.sym} -60 2130 0 0 {name=l398 lab=gc}
+C {lab_pin.sym} -20 2160 0 1 {name=l399 lab=rr}
+C {lab_pin.sym} -20 2130 0 1 {name=l400 lab=vss}
+T {replica of the clamp followers} -80 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 2130 0 0 {name=M66 L=10 W=4 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 2100 0 1 {name=l401 lab=rr}
+C {lab_pin.sym} 200 2130 0 0 {name=l402 lab=rr}
+C {lab_pin.sym} 240 2160 0 1 {name=l403 lab=vss}
+C {lab_pin.sym} 240 2130 0 1 {name=l404 lab=vss}
+T {replica of the input diodes} 180 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2130 0 0 {name=CGC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 2100 0 1 {name=l405 lab=gc}
+C {lab_pin.sym} 480 2160 0 1 {name=l406 lab=vss}
+T {1 pF, holds gc against the followers' gate kick} 440 2180 0 0 0.2 0.2 {}
