@@ -132,6 +132,29 @@ are from schematic simulations of the block named.
   or a clamp gate held from a replica, so that `gb` never swings from ground. The same filter
   rounds the notch, so the standing current at `imon` is about 1 uA (29 to 35% of the gain), and
   the imbalance at tt over 30 samples is -3.59 to 5.64% at three sigma. This is not fixed yet.
+- The clamp loops were removed. Both clamp followers take their gate from one replica (M64 to
+  M66 with CGC), a pfet source of 0.3 uA through a copy of a follower and a copy of an input diode,
+  so a follower conducts as soon as its input node falls below the diode voltage at 0.3 uA and no
+  loop is left to ring. The 2 kOhm and 2.5 pF filter is gone. The input node at 60 nA sat behind
+  about 580 kOhm, so the floor is 0.3 uA again. `imon` is a clean rectified sine, 4.2 uA of gain
+  per half above a 0.43 uA notch at tt, and the 100 mV chain decodes the 5%, 1% and ones-first
+  patterns with 0 errors at tt (chain bench, no mismatch).
+
+### rect_imbalance attempts
+
+The row asks for -4 to 4% at mean plus and minus three sigma over 30 samples at every corner,
+with the standing current removed. Each attempt below is the imbalance bench at 100 mV,
+schematic.
+
+1. Both loops hold currents sensed from the rectifier, the rectifier passes each half's diode
+   current: -2.10 to 3.21% at tt, -2.62 to 4.40% at ss_cold, -2.12 to 3.18% at ff_hot.
+2. The rectifier sums both diode and both clamp currents behind a clamp filter: -3.59 to 5.64% at
+   tt, with the clamp ringing in the gains.
+3. Class-AB clamps from a replica, no filter: -2.33 to 3.65% at tt, -2.93 to 3.45% at ss_cold,
+   -1.73 to 4.31% at ff_hot (sigma 1.34 to 1.42%, nominal +0.79% at tt).
+4. As 3 with the C_z and common-mode sense units four times wider (W = 8 um): sigma fell only to
+   1.18 to 1.29% and the mean moved to +2%, so the sense units are not the main spread and the
+   wider units were not kept.
 
 ## peakdet
 
