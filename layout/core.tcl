@@ -11,11 +11,17 @@ load core
 box 0 0 0 0
 set unit 0.005
 
-# Grid of stub columns. The nfet row uses even columns and the pfet row odd ones, so stubs from
-# the two rows never meet inside the channel.
+# Stub columns sit on a 0.8 um grid. The row below a channel uses even columns and the row above
+# it odd ones, so stubs from the two rows never meet inside the channel.
 set pitch 0.8
 set track_pitch 0.9
+set spine_pitch 0.9
+set stack_gap 2.0
+set row_margin 0.8
+set band_gap 1.0
 set stubs {}
+set generated [dict create]
+set parking [dict create]
 
 # Conversions
 proc on_grid {value} {
@@ -110,6 +116,9 @@ proc bounds {boxes} {
 
 # Place a generated instance with its ring at a given corner
 proc place {name dx dy} {
+    if {[dict exists $::parking $name]} {
+        set dx [expr {$dx - [dict get $::parking $name]}]
+    }
     select cell $name
     move e [on_grid $dx]um
     move n [on_grid $dy]um
@@ -127,14 +136,49 @@ proc stub {net x y} {
     lappend ::stubs [list $net $x $y]
 }
 
-# Draw one transistor in a row. side is 1 below the channel and -1 above it.
-proc transistor {name model w l nf left edge side nets} {
+# Generate the cells of a table entry, one instance per stack level. Each is parked apart, since
+# Magic refuses to place a cell exactly on a copy of itself.
+proc generate {device side} {
+    lassign $device name model w l nf nets count
+    if {$count eq ""} {set count 1}
+    if {$side > 0} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    for {set index 0} {$index < $count} {incr index} {
+        set instance [expr {$index ? "${name}_$index" : $name}]
+        set x [expr {4000 + 500 * [dict size $::parking]}]
+        dict set ::parking $instance $x
+        box ${x}um 0 ${x}um 0
+        if {$model eq "res_high_po"} {
+            magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $instance w $w l $l wmax $w guard 1 full_metal 1
+        } else {
+            magic::gencell sky130::sky130_fd_pr__$model $instance w $w l $l nf $nf guard 1 full_metal 1 {*}$contacts
+        }
+        dict set ::generated $instance [shapes [instance list celldef $instance]]
+    }
+}
+
+# Height of one instance's ring, and of a whole entry from the channel edge outward
+proc ring_height {model cell} {
+    if {$model eq "res_high_po"} {
+        lassign [bounds [dict get $cell psubdiffcont]] x1 y1 x2 y2
+        return [expr {$x2 - $x1}]
+    }
+    set tap [expr {$model eq "nfet_01v8" ? "psubdiffcont" : "nsubdiffcont"}]
+    lassign [bounds [dict get $cell $tap]] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+proc depth {device} {
+    lassign $device name model w l nf nets count
+    if {$count eq ""} {set count 1}
+    set height [ring_height $model [dict get $::generated $name]]
+    return [expr {$count * $height + ($count - 1) * $::stack_gap}]
+}
+
+# Draw one transistor instance in a row. side is 1 below the channel and -1 above it.
+proc transistor {name model left edge side nets} {
     lassign $nets gate drain source bulk
     set parity [expr {$side > 0 ? 0 : 1}]
-    if {$side > 0} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 1 full_metal 1 {*}$contacts
-    set cell [shapes [instance list celldef $name]]
+    set cell [dict get $::generated $name]
 
     # Move the ring to the row edge and the slot's left side
     set diff_contact [expr {$model eq "nfet_01v8" ? "ndiffc" : "pdiffc"}]
@@ -229,16 +273,15 @@ proc transistor {name model w l nf left edge side nets} {
     return [expr {max($rx2 + 0.3, [tcl::mathfunc::max {*}[dict values $columns]] + 0.3)}]
 }
 
-# Draw the env resistor on its side, ends and ring to the channel
-proc resistor {name w l left edge nets} {
+# Draw a poly resistor on its side below the channel, ends and ring up to the channel
+proc resistor {name left edge nets} {
     lassign $nets first second body
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $w l $l wmax $w guard 1 full_metal 1
-    set cell [shapes [instance list celldef $name]]
+    set cell [dict get $::generated $name]
     select cell $name
     rotate 90
     lassign [lmap value [box values] {expr {$value * $::unit}}] sx1 sy1
     select clear
+    dict unset ::parking $name
     lassign [bounds [turn [dict get $cell all]]] bx1 by1
     lassign [bounds [turn [dict get $cell psubdiffcont]]] rx1 ry1 rx2 ry2
     set dx [expr {$left + 0.3 - $rx1}]
@@ -265,185 +308,396 @@ proc resistor {name w l left edge nets} {
     return [expr {$rx2 + 0.3}]
 }
 
-# Draw the attack capacitor array and bring both plates to the channel
-proc capacitor {name w l columns rows left middle nets} {
-    lassign $nets top bottom
+# Draw the attack capacitor as a column of MIM units and bring both plates out at its foot
+proc capacitor {name w l units left bottom nets} {
+    lassign $nets top plate
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l nx $columns ny $rows
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l nx 1 ny $units
     set cell [shapes [instance list celldef $name]]
     lassign [dict get $cell bbox] bx1 by1
     lassign [bounds [dict get $cell metal3]] mx1 my1 mx2 my2
     set dx [expr {$left - $mx1}]
-    set dy [expr {$middle - ($my1 + $my2) / 2.0}]
+    set dy [expr {$bottom - $my1}]
     place $name [expr {$dx + $bx1}] [expr {$dy + $by1}]
-    lassign [bounds [shift [dict get $cell metal3] $dx $dy]] mx1 my1 mx2 my2
 
-    # Join the bottom plates above the array
-    set above [expr {$my2 + 1.5}]
-    set xs {}
-    foreach cut [shift [dict get $cell via3] $dx $dy] {
-        set x [centre_x $cut]
-        if {[lsearch -real $xs $x] < 0} {lappend xs $x}
+    # Find the two leads that leave the array at its foot, the top plate's inside the bottom plate's
+    set metal [shift [dict get $cell metal4] $dx $dy]
+    set foot [lindex [bounds $metal] 1]
+    set leads {}
+    foreach box $metal {
+        if {abs([lindex $box 1] - $foot) < 0.001} {lappend leads $box}
     }
-    foreach x $xs {
-        paint_rect m4 [expr {$x - 0.2}] [expr {$my2 - 1.0}] [expr {$x + 0.2}] $above
-    }
-    set bottom_x [expr {$mx1 - 3.0}]
-    paint_rect m4 $bottom_x [expr {$above - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$above + 0.2}]
-    stack $bottom_x $above 3 4
-    stub $bottom $bottom_x $above
+    lassign [lsort -real -index 0 $leads] top_lead plate_lead
 
-    # Join the top plates below the array
-    set below [expr {$my1 - 1.5}]
-    set xs {}
-    foreach contact [shift [dict get $cell mimcapcontact] $dx $dy] {
-        set x [centre_x $contact]
-        if {[lsearch -real $xs $x] < 0} {lappend xs $x}
+    # Turn each lead toward the channel on its own level, and keep the stubs 3 um clear of the bottom plate
+    foreach lead [list $top_lead $plate_lead] net [list $top $plate] drop {2.5 5.0} {
+        lassign $lead x1 y1 x2 y2
+        set y [expr {$foot - $drop}]
+        set x [expr {$left - 1.0 - $drop}]
+        paint_rect m4 $x1 $y $x2 $foot
+        paint_rect m4 $x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+        stack $x $y 3 4
+        stub $net $x $y
     }
-    foreach x $xs {
-        paint_rect m4 [expr {$x - 0.25}] $below [expr {$x + 0.25}] [expr {$my1 + 1.0}]
+    return [lindex [bounds [shift [dict get $cell all] $dx $dy]] 2]
+}
+
+# Draw one table entry at a slot
+proc entry {device left edge side} {
+    lassign $device name model w l nf nets count
+    if {$count eq ""} {set count 1}
+    if {$model eq "res_high_po"} {
+        return [resistor $name $left $edge $nets]
     }
-    set top_x [expr {$mx1 - 2.0}]
-    paint_rect m4 $top_x [expr {$below - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] [expr {$below + 0.2}]
-    stack $top_x $below 3 4
-    stub $top $top_x $below
+    set height [ring_height $model [dict get $::generated $name]]
+    set right $left
+    for {set index 0} {$index < $count} {incr index} {
+        set instance [expr {$index ? "${name}_$index" : $name}]
+        set level [expr {$edge - $side * $index * ($height + $::stack_gap)}]
+        set right [expr {max($right, [transistor $instance $model $left $level $side $nets])}]
+    }
+    return $right
 }
 
 # Draw a row from its table
-proc row {devices edge side gap} {
+proc row {devices edge side} {
     set x 0
     foreach device $devices {
-        lassign $device name model w l nf nets
-        if {$model eq "res_high_po"} {
-            set x [resistor $name $w $l $x $edge $nets]
-        } else {
-            set x [transistor $name $model $w $l $nf $x $edge $side $nets]
-        }
-        puts "  $name"
-        set x [expr {$x + $gap}]
+        set x [expr {[entry $device $x $edge $side] + 1.2}]
     }
     return $x
 }
 
-# Channel tracks and the stubs that reach them
-proc channel {order bottom} {
-    set y $bottom
+# Nets that reach a band's channel
+proc band_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        lassign $device name model w l nf terminals
+        if {$model ne "res_high_po" && [lindex $terminals 3] eq [lindex $terminals 2]} {
+            set terminals [lrange $terminals 0 2]
+        }
+        foreach net $terminals {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
+# Draw a band: a row below its channel and a row above it. Returns the top of the band.
+proc band {name below above base} {
+    puts "drawing band $name"
+    foreach device $below {generate $device 1}
+    foreach device $above {generate $device -1}
+    set below_depth 0
+    foreach device $below {set below_depth [expr {max($below_depth, [depth $device])}]}
+    set above_depth 0
+    foreach device $above {set above_depth [expr {max($above_depth, [depth $device])}]}
+    set nets [band_nets [concat $below $above]]
+
+    set edge [expr {$base + $below_depth + $::row_margin}]
+    set bottom [expr {$edge + 2.0}]
+    set top [expr {$bottom + ([llength $nets] - 1) * $::track_pitch}]
+    set ::stubs {}
+    set right [row $below $edge 1]
+    set right [expr {max($right, [row $above [expr {$top + 2.0}] -1])}]
+    dict set ::bands $name [dict create bottom $bottom stubs $::stubs right $right]
+    return [expr {$top + 2.0 + $above_depth + $::row_margin}]
+}
+
+# Take each stub to its track, the tracks in the order of the mean height of their stubs
+proc channel {name} {
+    set bottom [dict get $::bands $name bottom]
+    set heights {}
+    foreach stub [dict get $::bands $name stubs] {
+        lassign $stub net x y
+        dict lappend heights $net $y
+    }
+    set means {}
+    foreach net [dict keys $heights] {
+        set ys [dict get $heights $net]
+        lappend means [list $net [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
+    }
     set levels {}
-    foreach net $order {
-        dict set levels $net $y
+    set y $bottom
+    foreach pair [lsort -real -index 1 $means] {
+        dict set levels [lindex $pair 0] $y
         set y [expr {$y + $::track_pitch}]
     }
     set reach {}
-    foreach stub $::stubs {
+    foreach stub [dict get $::bands $name stubs] {
         lassign $stub net x y
-        if {![dict exists $levels $net]} {error "net $net has no track"}
         set level [dict get $levels $net]
         paint_rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $level
         stack $x $level 3 4
         dict lappend reach $net $x
     }
-    set ::reach $reach
-    foreach net [dict keys $reach] {
+    dict set ::bands $name levels $levels
+    dict set ::bands $name reach $reach
+}
+
+# Bands from the bottom up, each a row below its channel and a row above it. Each entry is name,
+# device, w of one finger, l, nf, the nets of gate, drain, source and bulk (for the resistor its
+# two ends and body) and, for a stack, the number of instances placed outward from the channel.
+# The schematic's W is w times nf times the stack. Matched groups are split into units that are
+# placed symmetrically, with a tied-off dummy at each end of their rows.
+set bands [dict create]
+
+# Detector: log device, attack and hold pairs, release and charge mirrors, follower
+set detector_below {
+    {Dlog1    nfet_01v8 10 1 1 {vss vss vss vss}}
+    {Mlog_a   nfet_01v8 10 1 12 {irect irect vss vss}}
+    {Mlog_b   nfet_01v8 10 1 12 {irect irect vss vss}}
+    {Dlog2    nfet_01v8 10 1 1 {vss vss vss vss}}
+    {Mn1a     nfet_01v8 4 16 1 {n1 n1 vss vss}}
+    {Mn1b     nfet_01v8 4 16 1 {n1 att vss vss}}
+    {Mclr_att nfet_01v8 2 0.5 1 {acq_b att vss vss}}
+    {Mn2d     nfet_01v8 8 16 1 {n2 n2 vss vss}}
+    {Mn2m     nfet_01v8 8 16 1 {n2 chg_p vss vss}}
+    {Mclr     nfet_01v8 2 0.5 1 {acq_b crel vss vss}}
+    {Mrel     nfet_01v8 2 4 1 {ib_rel crel vss vss}}
+    {Mrel_in  nfet_01v8 2 4 10 {ib_rel ib_rel vss vss}}
+    {Matt_in  nfet_01v8 2 4 2 {ib_att ib_att vss vss}}
+    {Matt_cp  nfet_01v8 2 4 1 {ib_att pbias vss vss}}
+    {Minv_n   nfet_01v8 0.5 0.15 1 {acquire acq_b vss vss}}
+}
+set detector_above {
+    {Mp1a_1   pfet_01v8 4 1 8 {irect n1 t1 t1}}
+    {Mp1b_1   pfet_01v8 4 1 8 {att att t1 t1}}
+    {Mp1b_2   pfet_01v8 4 1 8 {att att t1 t1}}
+    {Mp1a_2   pfet_01v8 4 1 8 {irect n1 t1 t1}}
+    {Mp2h_1   pfet_01v8 4 1 8 {crel n2 t2 t2}}
+    {Mp2a_1   pfet_01v8 4 1 8 {att chg_p t2 t2}}
+    {Mp2a_2   pfet_01v8 4 1 8 {att chg_p t2 t2}}
+    {Mp2h_2   pfet_01v8 4 1 8 {crel n2 t2 t2}}
+    {Ms1      pfet_01v8 2 0.15 1 {acq_b t1 t1s vdd}}
+    {Ms2      pfet_01v8 2 0.15 1 {acq_b t2 t2s vdd}}
+    {Mp2d     pfet_01v8 1 1 2 {chg_p chg_p vdd vdd}}
+    {Mchg     pfet_01v8 1 1 16 {chg_p crel vdd vdd}}
+    {Minv_p   pfet_01v8 1 0.15 1 {acquire acq_b vdd vdd}}
+    {Mfol     pfet_01v8 20 0.5 40 {crel vss env env}}
+}
+
+# Detector tails and the follower's current source, stacked three and four deep
+set tails_below {
+    {Mref     pfet_01v8 4 2 40 {pref pref vdd vdd} 3}
+    {Msrc     pfet_01v8 4 2 40 {pref env vdd vdd} 3}
+}
+set tails_above {
+    {Mpb      pfet_01v8 2 2 5 {pbias pbias vdd vdd}}
+    {Mt1      pfet_01v8 2 2 40 {pbias t1s vdd vdd} 3}
+    {Mt2      pfet_01v8 2 2 40 {pbias t2s vdd vdd} 4}
+}
+
+# Rectifier bias, clamps, common-mode target and output mirror with the imon copy
+set front_below {
+    {M37      nfet_01v8 1 20 1 {ib_rect senc tt1 vss}}
+    {M38      nfet_01v8 1 20 1 {ib_rect tt1 tt2 vss}}
+    {M39      nfet_01v8 1 20 1 {ib_rect tt2 tt3 vss}}
+    {M40      nfet_01v8 1 20 1 {ib_rect tt3 tt4 vss}}
+    {M41      nfet_01v8 1 20 1 {ib_rect tt4 vss vss}}
+    {Rref     res_high_po 1 85 1 {vss pref vss}}
+}
+set front_above {
+    {Dout1    pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
+    {M16a     pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
+    {M17a     pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
+    {M18a     pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
+    {M18b     pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
+    {M17b     pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
+    {M16b     pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
+    {Dout2    pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
+    {M3       pfet_01v8 10 1 1 {pb pb vdd vdd}}
+    {M7       pfet_01v8 8 2 1 {pb ga vdd vdd}}
+    {M13      pfet_01v8 8 2 1 {pb gb vdd vdd}}
+    {M52      pfet_01v8 1 4 1 {pb nbc vdd vdd}}
+    {M1       nfet_01v8 5 2 1 {ib_rect ib_rect vss vss}}
+    {M2       nfet_01v8 5 2 1 {ib_rect pb vss vss}}
+    {M6       nfet_01v8 12 0.6 2 {inp ga vss vss}}
+    {M8       nfet_01v8 4 0.15 1 {ga ca inp vss}}
+    {M14      nfet_01v8 4 0.15 1 {gb cb inn vss}}
+    {M12      nfet_01v8 12 0.6 2 {inn gb vss vss}}
+    {M51      nfet_01v8 4 1 1 {nbc senz zn vss}}
+    {M53      nfet_01v8 4 1 1 {nbc nbc nb1 vss}}
+}
+
+# Diode and copy mirrors of both halves, common-centroid across the channel
+set copy_below {
+    {Dcopy1   nfet_01v8 1 10 2 {vss vss vss vss}}
+    {M4a      nfet_01v8 1 10 2 {inp inp vss vss}}
+    {M5a      nfet_01v8 1 10 2 {inp sum vss vss}}
+    {M21a     nfet_01v8 1 10 2 {inp fpa vss vss}}
+    {M10a     nfet_01v8 1 10 2 {inn inn vss vss}}
+    {M11a     nfet_01v8 1 10 2 {inn sum vss vss}}
+    {M22a     nfet_01v8 1 10 2 {inn fpb vss vss}}
+    {Dcopy2   nfet_01v8 1 10 2 {vss vss vss vss}}
+}
+set copy_above {
+    {Dcopy3   nfet_01v8 1 10 2 {vss vss vss vss}}
+    {M22b     nfet_01v8 1 10 2 {inn fpb vss vss}}
+    {M11b     nfet_01v8 1 10 2 {inn sum vss vss}}
+    {M10b     nfet_01v8 1 10 2 {inn inn vss vss}}
+    {M21b     nfet_01v8 1 10 2 {inp fpa vss vss}}
+    {M5b      nfet_01v8 1 10 2 {inp sum vss vss}}
+    {M4b      nfet_01v8 1 10 2 {inp inp vss vss}}
+    {Dcopy4   nfet_01v8 1 10 2 {vss vss vss vss}}
+}
+
+# Clamp current diodes and their copies, interleaved half against half
+set clamp_below {
+    {Dclamp1  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
+    {M19a     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20a     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19b     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20b     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M24      pfet_01v8 10 10 1 {ca fna vdd vdd}}
+    {M25      pfet_01v8 10 10 1 {cb fnb vdd vdd}}
+    {M20c     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19c     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20d     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19d     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {Dclamp2  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
+}
+set clamp_above {
+    {Dclamp3  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
+    {M20e     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19e     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20f     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19f     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M26      pfet_01v8 10 10 1 {cb fzc vdd vdd}}
+    {Dclamp4  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
+    {M19g     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20g     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {M19h     pfet_01v8 10 10 1 {ca ca vdd vdd}}
+    {M20h     pfet_01v8 10 10 1 {cb cb vdd vdd}}
+    {Dclamp5  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
+}
+
+# Sense flips, each diode beside its copies
+set flip_below {
+    {Dflip1   nfet_01v8 2 20 1 {vss vss vss vss}}
+    {M33      nfet_01v8 2 20 1 {fna zn vss vss}}
+    {M32      nfet_01v8 2 20 1 {fna fna vss vss}}
+    {M34      nfet_01v8 2 20 1 {fna senc vss vss}}
+    {M36      nfet_01v8 2 20 1 {fnb senc vss vss}}
+    {M35      nfet_01v8 2 20 1 {fnb fnb vss vss}}
+    {Dflip2   nfet_01v8 2 20 1 {vss vss vss vss}}
+}
+set flip_above {
+    {Dflip3   nfet_01v8 2 20 1 {vss vss vss vss}}
+    {M46      nfet_01v8 2 20 1 {fzb zn vss vss}}
+    {M45      nfet_01v8 2 20 1 {fzb fzb vss vss}}
+    {M48      nfet_01v8 2 20 1 {fzc fzd vss vss}}
+    {M47      nfet_01v8 2 20 1 {fzc fzc vss vss}}
+    {M54      nfet_01v8 2 20 1 {nb1 nb1 vss vss}}
+    {Dflip4   nfet_01v8 2 20 1 {vss vss vss vss}}
+}
+
+# DC sense mirrors of both halves on four rows, each pair point-symmetric about the array's centre
+proc sense_unit {name nets} {
+    return [list $name pfet_01v8 2 20 1 $nets]
+}
+set sense_nets [dict create \
+    M27 {fpa fpa vdd vdd} M30 {fpb fpb vdd vdd} M28 {fpa senz vdd vdd} M29 {fpa senc vdd vdd} \
+    M31 {fpb senc vdd vdd} M44 {fpb fzb vdd vdd} M49 {fzd fzd vdd vdd} M50 {fzd senz vdd vdd} \
+    D {vdd vdd vdd vdd}]
+set sense_grid {
+    {M27 M30 M49 D   M27 M30}
+    {M30 M27 M29 M28 M30 M27}
+    {M27 M30 M44 M31 M27 M30}
+    {M30 M27 D   M50 M30 M27}
+}
+set sense_rows {}
+set units [dict create M27 {a b c d e f g h} M30 {a b c d e f g h}]
+set dummies 0
+foreach line $sense_grid {
+    set devices [list [sense_unit Dsense[incr dummies] [dict get $sense_nets D]]]
+    foreach device $line {
+        if {$device eq "D"} {
+            set name Dsense[incr dummies]
+        } elseif {[dict exists $units $device]} {
+            set letters [dict get $units $device]
+            set name $device[lindex $letters 0]
+            dict set units $device [lrange $letters 1 end]
+        } else {
+            set name $device
+        }
+        lappend devices [sense_unit $name [dict get $sense_nets $device]]
+    }
+    lappend devices [sense_unit Dsense[incr dummies] [dict get $sense_nets D]]
+    lappend sense_rows $devices
+}
+
+# Draw the bands
+set top 0
+foreach {name below above} [list \
+    detector $detector_below $detector_above \
+    tails $tails_below $tails_above \
+    front $front_below $front_above \
+    copy $copy_below $copy_above \
+    clamp $clamp_below $clamp_above \
+    flip $flip_below $flip_above \
+    sense_low [lindex $sense_rows 0] [lindex $sense_rows 1] \
+    sense_high [lindex $sense_rows 2] [lindex $sense_rows 3]] {
+    set top [expr {[band $name $below $above $top] + $band_gap}]
+}
+
+# Draw the attack capacitor beside the bands and take its plates to the detector's channel
+puts "drawing the attack capacitor"
+set right 0
+foreach name [dict keys $bands] {set right [expr {max($right, [dict get $bands $name right])}]}
+set stubs [dict get $bands detector stubs]
+set cap_right [capacitor Catt 70 70 4 [expr {$right + 8.0}] 6.0 {att vss}]
+dict set bands detector stubs $stubs
+
+# Draw the channels
+foreach name [dict keys $bands] {
+    puts "drawing the channel of $name"
+    channel $name
+}
+
+# Join a net that reaches more than one band with a spine left of the rows
+set spread [dict create]
+foreach name [dict keys $bands] {
+    dict for {net level} [dict get $bands $name levels] {dict lappend spread $net $level}
+}
+set spines [dict create]
+set x -1.5
+foreach net [lsort [dict keys $spread]] {
+    set levels [dict get $spread $net]
+    if {[llength $levels] < 2} continue
+    dict set spines $net $x
+    paint_rect m3 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$levels] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$levels]
+    foreach level $levels {stack $x $level 3 4}
+    set x [expr {$x - $spine_pitch}]
+}
+puts "joined [dict size $spines] nets with spines"
+
+# Draw the tracks
+foreach name [dict keys $bands] {
+    set reach [dict get $bands $name reach]
+    dict for {net level} [dict get $bands $name levels] {
         set xs [dict get $reach $net]
         lappend xs [expr {[lindex $xs 0] + 1.0}]
-        set level [dict get $levels $net]
+        if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
         paint_rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$level - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.2}]
     }
-    return $levels
 }
 
-# Rows below and above the channel. Each entry is name, device, w of one finger, l, nf and the nets
-# of gate, drain, source and bulk (for the resistor, its two ends and body). The schematic's W is w
-# times nf. Matched groups are split into units that are placed symmetrically, with a tied-off
-# dummy at each end.
-set nfet_row {
-    {Dcopy1  nfet_01v8 2 10 1 {vss vss vss vss}}
-    {M4a     nfet_01v8 2 10 1 {inp inp vss vss}}
-    {M5a     nfet_01v8 2 10 1 {inp sum vss vss}}
-    {M10a    nfet_01v8 2 10 1 {inn inn vss vss}}
-    {M11a    nfet_01v8 2 10 1 {inn sum vss vss}}
-    {M11b    nfet_01v8 2 10 1 {inn sum vss vss}}
-    {M10b    nfet_01v8 2 10 1 {inn inn vss vss}}
-    {M5b     nfet_01v8 2 10 1 {inp sum vss vss}}
-    {M4b     nfet_01v8 2 10 1 {inp inp vss vss}}
-    {Dcopy2  nfet_01v8 2 10 1 {vss vss vss vss}}
-    {M1      nfet_01v8 5 2 1 {ib_rect ib_rect vss vss}}
-    {M2      nfet_01v8 5 2 1 {ib_rect pb vss vss}}
-    {M6      nfet_01v8 12 0.6 1 {inp ga vss vss}}
-    {M8      nfet_01v8 4 0.15 1 {ga vdd inp vss}}
-    {M12     nfet_01v8 12 0.6 1 {inn gb vss vss}}
-    {M14     nfet_01v8 4 0.15 1 {gb vdd inn vss}}
-    {Dlog1   nfet_01v8 10 0.5 1 {vss vss vss vss}}
-    {Mlog    nfet_01v8 10 0.5 6 {irect irect vss vss}}
-    {Dlog2   nfet_01v8 10 0.5 1 {vss vss vss vss}}
-    {Matt_in nfet_01v8 2 4 2 {ib_att ib_att vss vss}}
-    {Matt_cp nfet_01v8 2 4 1 {ib_att pbias vss vss}}
-    {Mn1a    nfet_01v8 1 16 1 {n1 n1 vss vss}}
-    {Mn1b    nfet_01v8 1 16 1 {n1 att vss vss}}
-    {Mclr_att nfet_01v8 2 0.5 1 {acq_b att vss vss}}
-    {Mn2d    nfet_01v8 2 16 1 {n2 n2 vss vss}}
-    {Mn2m    nfet_01v8 2 16 1 {n2 chg_p vss vss}}
-    {Mrel_in nfet_01v8 2 4 10 {ib_rel ib_rel vss vss}}
-    {Mrel    nfet_01v8 2 4 1 {ib_rel crel vss vss}}
-    {Mclr    nfet_01v8 2 0.5 1 {acq_b crel vss vss}}
-    {Minv_n  nfet_01v8 0.5 0.15 1 {acquire acq_b vss vss}}
-    {Renv    res_high_po 1 90 1 {env crel vss}}
-}
-set pfet_row {
-    {M3      pfet_01v8 10 1 1 {pb pb vdd vdd}}
-    {M7      pfet_01v8 20 2 1 {pb ga vdd vdd}}
-    {M13     pfet_01v8 20 2 1 {pb gb vdd vdd}}
-    {Dout1   pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
-    {M16a    pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
-    {M17a    pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
-    {M18a    pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
-    {M18b    pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
-    {M17b    pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
-    {M16b    pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
-    {Dout2   pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
-    {Mpb     pfet_01v8 2 2 5 {pbias pbias vdd vdd}}
-    {Mt1     pfet_01v8 2 2 30 {pbias t1s vdd vdd}}
-    {Ms1     pfet_01v8 2 0.15 1 {acq_b t1 t1s vdd}}
-    {Mp1a    pfet_01v8 4 1 16 {irect n1 t1 t1}}
-    {Mp1b    pfet_01v8 4 1 16 {att att t1 t1}}
-    {Mt2     pfet_01v8 2 2 40 {pbias t2s vdd vdd}}
-    {Ms2     pfet_01v8 2 0.15 1 {acq_b t2 t2s vdd}}
-    {Mp2h    pfet_01v8 4 1 16 {crel n2 t2 t2}}
-    {Mp2a    pfet_01v8 4 1 16 {att chg_p t2 t2}}
-    {Mp2d    pfet_01v8 1 1 1 {chg_p chg_p vdd vdd}}
-    {Mchg    pfet_01v8 1 1 16 {chg_p crel vdd vdd}}
-    {Minv_p  pfet_01v8 1 0.15 1 {acquire acq_b vdd vdd}}
-}
-
-# Tracks from the nfet row up, with the nets of each row nearest to it
-set order {
-    vss ib_rect inp inn ga gb sum ib_att ib_rel n1 n2 irect att crel env acq_b acquire
-    chg_p pbias pb imon t1s t1 t2s t2 vdd
-}
-set channel_bottom 2.0
-set channel_top [expr {$channel_bottom + ([llength $order] - 1) * $track_pitch}]
-
-# Draw the rows
-puts "drawing the nfet row"
-set nfet_right [row $nfet_row 0 1 0.6]
-puts "drawing the pfet row"
-set pfet_right [row $pfet_row [expr {$channel_top + 2.0}] -1 1.2]
-
-# Draw the attack capacitors beside the detector
-puts "drawing the attack capacitors"
-capacitor Catt 35 35 2 2 [expr {max($nfet_right, $pfet_right) + 5.0}] [expr {($channel_bottom + $channel_top) / 2.0}] {att vss}
-
-# Draw the channel
-puts "drawing [llength $stubs] stubs and [llength $order] tracks"
-set levels [channel $order $channel_bottom]
-
-# Label the ports on their tracks
-foreach port {vdd vss inp inn crel env imon ib_rect ib_att ib_rel acquire} {
-    set level [dict get $levels $port]
-    set x [lindex [dict get $reach $port] 0]
+# Label the ports on their first tracks
+foreach port {vdd vss inp inn crel env imon ib_rect ib_att ib_rel acquire senz senc} {
+    foreach name [dict keys $bands] {
+        if {[dict exists $bands $name levels $port]} break
+    }
+    set level [dict get $bands $name levels $port]
+    set x [lindex [dict get $bands $name reach $port] 0]
     box [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$level - 0.2}]]um [on_grid [expr {$x + 0.2}]]um [on_grid [expr {$level + 0.2}]]um
     label $port c metal4
 }
+
+select top cell
+lassign [lmap value [box values] {expr {$value * $unit}}] x1 y1 x2 y2
+puts [format "core is %.1f um by %.1f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+select clear
 
 # Write the views before DRC, because a full DRC run leaves the poly resistor without its RPM
 # implant in a later GDS
