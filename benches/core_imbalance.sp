@@ -6,14 +6,19 @@ ronask core_imbalance: drawn core alone, driven by S2D output currents at a 100 
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 ib_s2d ib_rect ib_att ib_rel ib_bpf ib_comp ready acquire run bias
-xcore vdd 0 inp inn crel env imon ib_rect ib_att ib_rel acquire core
+xcore vdd 0 inp inn crel env imon ib_rect ib_att ib_rel acquire senz senc core
 * hold imon near the detector input level
 vimon imon 0 0.5
 
+* senz and senc feed the S2D's capacitors at vx and vcm, which barely move. Each is held at its
+* mean over 100 to 160 us of the 100 mV, 5% chain at tt (1.364 V and 0.683 V, within 3 mV).
+vsenz senz 0 1.364
+vsenc senc 0 0.683
+
 * S2D outputs as two complementary currents, 5 uA peak each at a 100 mV carrier, on the
-* 0.1 uA of standing common-mode current that each output is to deliver
-iinp 0 inp dc 0.1u sin(0.1u 5u 2meg)
-iinn 0 inn dc 0.1u sin(0.1u -5u 2meg)
+* 0.086 uA that each output delivers in the same chain run (0.092 and 0.080 uA, mean into the core)
+iinp 0 inp dc 0.086u sin(0.086u 5u 2meg)
+iinn 0 inn dc 0.086u sin(0.086u -5u 2meg)
 
 * Output impedance of one s2d output at 2 MHz, 334 kOhm and 75 fF, from an ac run of the s2d
 * schematic at tt with both outputs held at their loaded operating point (0.663 V). The resistor

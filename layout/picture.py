@@ -11,4 +11,4 @@ view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/te
 view.max_hier()
 view.zoom_fit()
 print(f"writing {png}")
-view.save_image(png, 1400, 480)
+view.save_image(png, 900, 840)
