@@ -198,6 +198,16 @@ are from schematic simulations of the block named.
 - LVS found a `res_generic_po` in place of the `res_high_po` of `Renv`, because the GDS had no RPM
   implant over the resistor. A full Magic DRC run leaves the CIF output without that layer in a
   later `gds write`. The script writes the GDS and the extracted netlist before it runs DRC.
-- The kit's MIM generator limits a side to 30 um, while `Catt1` to `Catt4` are 35 um. The script
-  raises the generator's `wmax` and `lmax` to the drawn size, which the KLayout deck allows up to
-  40 um.
+- The kit's MIM generator limits a side to 30 um, while `Catt1` to `Catt4` are now 70 um. The
+  script raises the generator's `wmax` and `lmax` to the drawn size. The sign-off deck
+  (sky130A_mr.drc) has no maximum MIM size, but note that the kit's older sky130A.lydrc flags any
+  side over 40 um (capm.6).
+- Drawn as two rows around one channel, the new core would have been about 1.6 mm long by the
+  generator's sizes, because the detector's tails and follower source have 120 to 160 fingers and
+  the rectifier's sense mirrors are L = 20 um units. The core is drawn in eight bands, each a row
+  on either side of its own channel. The tails are stacked three and four instances deep, nets that
+  reach more than one band join on m3 spines along the left edge, and the attack capacitor is one
+  column of four units on the right. The core is 320 um by 292 um.
+- Magic refused to place a generated cell exactly on a copy of itself, and the script stopped at
+  the second half of the log device. Each instance is parked at its own place when it is generated and then
+  moved into its row.
