@@ -181,7 +181,7 @@ C {lab_pin.sym} 1580 600 0 0 {name=l78 lab=n2}
 C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1620 600 0 1 {name=l80 lab=vss}
 T {sinks only while att above crel} 1560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=Mp2d L=1 W=2 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1920 600 0 0 {name=Mp2d L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -189,8 +189,8 @@ C {lab_pin.sym} 1940 630 0 1 {name=l81 lab=chg_p}
 C {lab_pin.sym} 1900 600 0 0 {name=l82 lab=chg_p}
 C {lab_pin.sym} 1940 570 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1940 600 0 1 {name=l84 lab=vdd}
-T {2 units, L=1 with Mchg, idle leakage under the release} 1880 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=Mchg L=1 W=16 nf=16 mult=1
+T {one 1/4 unit, W/L 1/4 keeps chg_p low when on} 1880 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=Mchg L=4 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2260 630 0 1 {name=l85 lab=crel}
 C {lab_pin.sym} 2220 600 0 0 {name=l86 lab=chg_p}
 C {lab_pin.sym} 2260 570 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2260 600 0 1 {name=l88 lab=vdd}
-T {x8 of Mp2d, hold-loop gain as with the 4 uA tail} 2200 650 0 0 0.2 0.2 {}
+T {x8 of Mp2d, W/L 2 shuts off below t2 at ff} 2200 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mrel_in L=4 W=20 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
