@@ -189,7 +189,7 @@ C {lab_pin.sym} 1940 630 0 1 {name=l81 lab=chg_p}
 C {lab_pin.sym} 1900 600 0 0 {name=l82 lab=chg_p}
 C {lab_pin.sym} 1940 570 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 1940 600 0 1 {name=l84 lab=vdd}
-T {one 1/4 unit, W/L 1/4 keeps chg_p low when on} 1880 650 0 0 0.2 0.2 {}
+T {1/4 unit, L=4 as Mchg} 1880 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 600 0 0 {name=Mchg L=4 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 2260 630 0 1 {name=l85 lab=crel}
 C {lab_pin.sym} 2220 600 0 0 {name=l86 lab=chg_p}
 C {lab_pin.sym} 2260 570 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 2260 600 0 1 {name=l88 lab=vdd}
-T {x8 of Mp2d, W/L 2 shuts off below t2 at ff} 2200 650 0 0 0.2 0.2 {}
+T {x8 of Mp2d, W/L 2 off with chg_p near t2 at ff} 2200 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=Mrel_in L=4 W=20 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -176,6 +176,18 @@ are from schematic simulations of the block named.
   They run at 12 and 16 uA, the attack capacitor is 40 pF to keep 0.11 us, and the charge mirror
   is 1:8 so the hold-loop gain stays as it was. The detector's share fell from 4.1 to 2.9 mV and
   the supply current rose by about 30 uA.
+- At ff and 70 C the 1% step at `bp` was 26 mV against 54 mV at tt, and the 1% chain lost 4 bits.
+  After a 1% rise `crel` gained 0.08 mV in 2 us and 0.29 mV in 9.5 us, and it sat 2.7 mV above the
+  peak of `att`. The charge-mirror gate can rise only to about 0.09 V below the hold pair's tail
+  (`t2`, 1.34 V at a 1.9 V supply), and there the W/L 16 charge device still carried 75 nA of its
+  122 nA mean. Mp2a stayed at the edge of triode over the whole ripple, so `chg_p` swung by only
+  60 mV and the hold loop barely modulated the charge. A 1:16 mirror of the same units left the
+  step at 26.5 mV, because the leakage is that of the charge device alone. The charge mirror is
+  1:8 of W/L 1/4 units (L = 4 um), which leaves about 15 nA at that gate voltage. `chg_p` now swings
+  by 0.2 V, `crel` holds 1.7 mV below the peak of `att` and gains 0.24 mV within 2 us of a rise. The
+  1% step is 54.4, 53.7 and 48.9 mV at tt, ss_cold and ff_hot, and the detector's noise share rose
+  from 2.93 to 3.09 mV. A W/L 1 charge device (L = 8 um) rang after each step, because its larger
+  gate lowers the `chg_p` pole.
 
 ## bpf
 
