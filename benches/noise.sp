@@ -3,8 +3,9 @@ ronask noise: whole-chain band-pass output noise, .noise estimate
 .param ipeak=5u
 
 * The figure is a .noise estimate, since devices are silent in transient. ronask.noise folds the
-* S2D output currents near 2 and 6 MHz to baseband, adds their common part as it is, and brings
-* both to bp through the detector-to-bp transfer at the carrier-peak current.
+* S2D output currents near 2 and 6 MHz to baseband, adds their common part at the rectifier's
+* measured rejection, and brings both to bp through the detector-to-bp transfer at the
+* carrier-peak current.
 
 vsupply vdd 0 {vdd} ac 1
 
@@ -27,10 +28,10 @@ cdata data 0 100f
 xbiasf vdd 0 ib_s2df ib_rectf ib_attf ib_relf ib_bpff ib_compf readyf acquiref runf bias
 rsource rf_in 0 1k
 cw_rf rf_in 0 30f
-xs2d vdd 0 rf_in outp outn ib_s2df readyf s2d
+xs2d vdd 0 rf_in outp outn ib_s2df readyf senz senc s2d
 vsensep outp rectp 0
 vsensen outn rectn 0
-xcore vdd 0 rectp rectn crelf envf vdd ib_rectf ib_attf ib_relf acquiref core
+xcore vdd 0 rectp rectn crelf envf vdd ib_rectf ib_attf ib_relf acquiref senz senc core
 ccrelf crelf 0 125p
 xbpff vdd 0 envf bpf reff ib_bpff runf bpf
 xcompf vdd 0 reff bpf dataf ib_compf comp

@@ -109,6 +109,52 @@ are from schematic simulations of the block named.
   through zero. This is not fixed yet.
 - The 0.42/20 nfet of the common-mode target stopped ngspice at ss with a negative Pclm. The
   target stack uses W = 1 um.
+- The common part of the S2D output currents reached `env` at baseband, because each half passed
+  its own output while it conducted, and gave 18 mV rms of the 18.6 mV noise estimate at `bp`. The
+  clamp followers (M8, M14) now drain into `sum` beside the diode copies, so `sum` holds both diode
+  and both clamp currents and the common part cancels to within the match of M5 and M11 against
+  their diodes. The output mirror is eight 2/0.5 units with four into `out` and four into `imon`,
+  which keeps about 4.3 uA peak at 100 mV. `senz` is now the diode copy of half a less that of half
+  b, and `senc` is twice the diode copies less a copy of `sum` (M61 to M63), which is the same
+  difference of diode and clamp currents. A 100 nA common current at 100 kHz into both inputs
+  with the 100 mV carrier present gave 1.3% of itself at the detector input (tt, no mismatch).
+- A first version copied each clamp diode (eight 10/10 units) through an nfet flip into `sum`.
+  With sixteen 10/10 units on the clamp node its pole fell to about 1.7 MHz, the clamp half was
+  smeared over the whole cycle and `imon` never fell below 88% of its half-cycle gain. It was
+  dropped for the direct drain into `sum`.
+- With the clamp drains on the fast `sum` node, the clamp loop (M12, M13, M14) rang near 60 MHz with
+  spikes of 30 to 40 uA at each turn-on, which the old 6 pF clamp diode had hidden. A capacitor on
+  `gb` damps it only by slewing, so the clamp came on 25 ns late and overshot more. The clamp
+  drains now meet at `cl`, which reaches `sum` through 2 kOhm with 2.5 pF to vdd. This filters the
+  ringing at the output but not in the loop, and with the 5 ns step of the chain bench `env` still
+  wanders by about 0.3 mV, which costs 4 bits at 100 mV and 1 bit at 200 mV (5%, tt). The loop
+  itself still needs damping, for example a low-gain amplifier with a diode load in place of M13
+  or a clamp gate held from a replica, so that `gb` never swings from ground. The same filter
+  rounds the notch, so the standing current at `imon` is about 1 uA (29 to 35% of the gain), and
+  the imbalance at tt over 30 samples is -3.59 to 5.64% at three sigma. This is not fixed yet.
+- The clamp loops were removed. Both clamp followers take their gate from one replica (M64 to
+  M66 with CGC), a pfet source of 0.3 uA through a copy of a follower and a copy of an input diode,
+  so a follower conducts as soon as its input node falls below the diode voltage at 0.3 uA and no
+  loop is left to ring. The 2 kOhm and 2.5 pF filter is gone. The input node at 60 nA sat behind
+  about 580 kOhm, so the floor is 0.3 uA again. `imon` is a clean rectified sine, 4.2 uA of gain
+  per half above a 0.43 uA notch at tt, and the 100 mV chain decodes the 5%, 1% and ones-first
+  patterns with 0 errors at tt (chain bench, no mismatch).
+
+### rect_imbalance attempts
+
+The row asks for -4 to 4% at mean plus and minus three sigma over 30 samples at every corner,
+with the standing current removed. Each attempt below is the imbalance bench at 100 mV,
+schematic.
+
+1. Both loops hold currents sensed from the rectifier, the rectifier passes each half's diode
+   current: -2.10 to 3.21% at tt, -2.62 to 4.40% at ss_cold, -2.12 to 3.18% at ff_hot.
+2. The rectifier sums both diode and both clamp currents behind a clamp filter: -3.59 to 5.64% at
+   tt, with the clamp ringing in the gains.
+3. Class-AB clamps from a replica, no filter: -2.33 to 3.65% at tt, -2.93 to 3.45% at ss_cold,
+   -1.73 to 4.31% at ff_hot (sigma 1.34 to 1.42%, nominal +0.79% at tt).
+4. As 3 with the C_z and common-mode sense units four times wider (W = 8 um): sigma fell only to
+   1.18 to 1.29% and the mean moved to +2%, so the sense units are not the main spread and the
+   wider units were not kept.
 
 ## peakdet
 
