@@ -140,6 +140,7 @@ proc stub {net x y} {
 # Magic refuses to place a cell exactly on a copy of itself.
 proc generate {device side} {
     lassign $device name model w l nf nets count
+    if {$model eq "cap_mim_m3_1"} return
     if {$count eq ""} {set count 1}
     if {$side > 0} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
     for {set index 0} {$index < $count} {incr index} {
@@ -169,6 +170,7 @@ proc ring_height {model cell} {
 
 proc depth {device} {
     lassign $device name model w l nf nets count
+    if {$model eq "cap_mim_m3_1"} {return [expr {$nf * $l + 6.0}]}
     if {$count eq ""} {set count 1}
     set height [ring_height $model [dict get $::generated $name]]
     return [expr {$count * $height + ($count - 1) * $::stack_gap}]
@@ -308,10 +310,12 @@ proc resistor {name left edge nets} {
     return [expr {$rx2 + 0.3}]
 }
 
-# Draw the attack capacitor as a column of MIM units and bring both plates out at its foot
+# Draw a MIM capacitor as a column of units and bring both plates out at its foot
 proc capacitor {name w l units left bottom nets} {
     lassign $nets top plate
-    box 0 0 0 0
+    set x [expr {4000 + 500 * [dict size $::parking]}]
+    dict set ::parking $name $x
+    box ${x}um 0 ${x}um 0
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l wmax $w lmax $l nx 1 ny $units
     set cell [shapes [instance list celldef $name]]
     lassign [dict get $cell bbox] bx1 by1
@@ -327,14 +331,21 @@ proc capacitor {name w l units left bottom nets} {
     foreach box $metal {
         if {abs([lindex $box 1] - $foot) < 0.001} {lappend leads $box}
     }
+
+    # A single unit has no top-plate lead at its foot, so draw one down from the middle of its plate
+    if {[llength $leads] == 1} {
+        lassign [bounds [shift [dict get $cell mimcapcontact] $dx $dy]] px1 py1 px2
+        set middle [expr {($px1 + $px2) / 2.0}]
+        lappend leads [list [expr {$middle - 0.26}] $foot [expr {$middle + 0.26}] [expr {$py1 + 0.5}]]
+    }
     lassign [lsort -real -index 0 $leads] top_lead plate_lead
 
     # Turn each lead toward the channel on its own level, and keep the stubs 3 um clear of the bottom plate
     foreach lead [list $top_lead $plate_lead] net [list $top $plate] drop {2.5 5.0} {
         lassign $lead x1 y1 x2 y2
         set y [expr {$foot - $drop}]
-        set x [expr {$left - 1.0 - $drop}]
-        paint_rect m4 $x1 $y $x2 $foot
+        set x [column_at [expr {$left - 2.6 - $drop}] 1]
+        paint_rect m4 $x1 $y $x2 $y2
         paint_rect m4 $x [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
         stack $x $y 3 4
         stub $net $x $y
@@ -348,6 +359,9 @@ proc entry {device left edge side} {
     if {$count eq ""} {set count 1}
     if {$model eq "res_high_po"} {
         return [resistor $name $left $edge $nets]
+    }
+    if {$model eq "cap_mim_m3_1"} {
+        return [capacitor $name $w $l $nf [expr {$left + 9.0}] [expr {$edge + 5.6}] $nets]
     }
     set height [ring_height $model [dict get $::generated $name]]
     set right $left
@@ -398,10 +412,14 @@ proc band {name below above base} {
     set bottom [expr {$edge + 2.0}]
     set top [expr {$bottom + ([llength $nets] - 1) * $::track_pitch}]
     set ::stubs {}
-    set right [row $below $edge 1]
-    set right [expr {max($right, [row $above [expr {$top + 2.0}] -1])}]
+    set below_right [row $below $edge 1]
+    set above_right [row $above [expr {$top + 2.0}] -1]
+    set right [expr {max($below_right, $above_right)}]
     dict set ::bands $name [dict create bottom $bottom stubs $::stubs right $right]
-    return [expr {$top + 2.0 + $above_depth + $::row_margin}]
+    set band_top [expr {$top + 2.0 + $above_depth + $::row_margin}]
+    puts [format "band %s: rows %.1f and %.1f um long, %d tracks, %.1f to %.1f um" \
+        $name $below_right $above_right [llength $nets] $base $band_top]
+    return $band_top
 }
 
 # Take each stub to its track, the tracks in the order of the mean height of their stubs
@@ -488,7 +506,7 @@ set tails_above {
     {Mt2      pfet_01v8 2 2 40 {pbias t2s vdd vdd} 4}
 }
 
-# Rectifier bias, clamps, common-mode target and output mirror with the imon copy
+# Rectifier bias, common-mode target, clamp followers and their gate replica
 set front_below {
     {M37      nfet_01v8 1 20 1 {ib_rect senc tt1 vss}}
     {M38      nfet_01v8 1 20 1 {ib_rect tt1 tt2 vss}}
@@ -498,31 +516,47 @@ set front_below {
     {Rref     res_high_po 1 85 1 {vss pref vss}}
 }
 set front_above {
-    {Dout1    pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
-    {M16a     pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
-    {M17a     pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
-    {M18a     pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
-    {M18b     pfet_01v8 2 0.5 2 {sum imon vdd vdd}}
-    {M17b     pfet_01v8 2 0.5 2 {sum irect vdd vdd}}
-    {M16b     pfet_01v8 2 0.5 2 {sum sum vdd vdd}}
-    {Dout2    pfet_01v8 2 0.5 2 {vdd vdd vdd vdd}}
     {M3       pfet_01v8 10 1 1 {pb pb vdd vdd}}
-    {M7       pfet_01v8 8 2 1 {pb ga vdd vdd}}
-    {M13      pfet_01v8 8 2 1 {pb gb vdd vdd}}
     {M52      pfet_01v8 1 4 1 {pb nbc vdd vdd}}
+    {M64      pfet_01v8 1 5 1 {pb gc vdd vdd}}
     {M1       nfet_01v8 5 2 1 {ib_rect ib_rect vss vss}}
     {M2       nfet_01v8 5 2 1 {ib_rect pb vss vss}}
-    {M6       nfet_01v8 12 0.6 2 {inp ga vss vss}}
-    {M8       nfet_01v8 4 0.15 1 {ga ca inp vss}}
-    {M14      nfet_01v8 4 0.15 1 {gb cb inn vss}}
-    {M12      nfet_01v8 12 0.6 2 {inn gb vss vss}}
     {M51      nfet_01v8 4 1 1 {nbc senz zn vss}}
     {M53      nfet_01v8 4 1 1 {nbc nbc nb1 vss}}
+    {M8       nfet_01v8 4 0.15 1 {gc sum inp vss}}
+    {M65      nfet_01v8 4 0.15 1 {gc gc rr vss}}
+    {M14      nfet_01v8 4 0.15 1 {gc sum inn vss}}
+    {CGC      cap_mim_m3_1 22 22 1 {gc vss}}
 }
 
-# Diode and copy mirrors of both halves, common-centroid across the channel
+# Output mirror units in one row, out and imon interleaved with the diode and the senc copy at the centre
+proc mirror_unit {name nets} {
+    return [list $name pfet_01v8 2 0.5 1 $nets]
+}
+set mirror_nets [dict create \
+    M16 {sum sum vdd vdd} M17 {sum irect vdd vdd} M18 {sum imon vdd vdd} M61 {sum fsc vdd vdd} \
+    D {vdd vdd vdd vdd}]
+set mirror_order {D M16 M17 M18 M16 M16 M18 M17 M16 M61 M16 M17 M18 M16 M16 M18 M17 M16 D}
+set units [dict create M16 {a b c d e f g h} M17 {a b c d} M18 {a b c d}]
+set mirror_row {}
+set dummies 0
+foreach device $mirror_order {
+    if {$device eq "D"} {
+        set name Dout[incr dummies]
+    } elseif {[dict exists $units $device]} {
+        set letters [dict get $units $device]
+        set name $device[lindex $letters 0]
+        dict set units $device [lrange $letters 1 end]
+    } else {
+        set name $device
+    }
+    lappend mirror_row [mirror_unit $name [dict get $mirror_nets $device]]
+}
+
+# Diode and copy mirrors of both halves and the replica diode, common-centroid across the channel
 set copy_below {
     {Dcopy1   nfet_01v8 1 10 2 {vss vss vss vss}}
+    {M66a     nfet_01v8 1 10 2 {rr rr vss vss}}
     {M4a      nfet_01v8 1 10 2 {inp inp vss vss}}
     {M5a      nfet_01v8 1 10 2 {inp sum vss vss}}
     {M21a     nfet_01v8 1 10 2 {inp fpa vss vss}}
@@ -539,57 +573,19 @@ set copy_above {
     {M21b     nfet_01v8 1 10 2 {inp fpa vss vss}}
     {M5b      nfet_01v8 1 10 2 {inp sum vss vss}}
     {M4b      nfet_01v8 1 10 2 {inp inp vss vss}}
+    {M66b     nfet_01v8 1 10 2 {rr rr vss vss}}
     {Dcopy4   nfet_01v8 1 10 2 {vss vss vss vss}}
 }
 
-# Clamp current diodes and their copies, interleaved half against half
-set clamp_below {
-    {Dclamp1  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
-    {M19a     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20a     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19b     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20b     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M24      pfet_01v8 10 10 1 {ca fna vdd vdd}}
-    {M25      pfet_01v8 10 10 1 {cb fnb vdd vdd}}
-    {M20c     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19c     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20d     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19d     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {Dclamp2  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
-}
-set clamp_above {
-    {Dclamp3  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
-    {M20e     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19e     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20f     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19f     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M26      pfet_01v8 10 10 1 {cb fzc vdd vdd}}
-    {Dclamp4  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
-    {M19g     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20g     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {M19h     pfet_01v8 10 10 1 {ca ca vdd vdd}}
-    {M20h     pfet_01v8 10 10 1 {cb cb vdd vdd}}
-    {Dclamp5  pfet_01v8 10 10 1 {vdd vdd vdd vdd}}
-}
-
-# Sense flips, each diode beside its copies
+# Sense flips, each diode beside its copy
 set flip_below {
     {Dflip1   nfet_01v8 2 20 1 {vss vss vss vss}}
-    {M33      nfet_01v8 2 20 1 {fna zn vss vss}}
-    {M32      nfet_01v8 2 20 1 {fna fna vss vss}}
-    {M34      nfet_01v8 2 20 1 {fna senc vss vss}}
-    {M36      nfet_01v8 2 20 1 {fnb senc vss vss}}
-    {M35      nfet_01v8 2 20 1 {fnb fnb vss vss}}
-    {Dflip2   nfet_01v8 2 20 1 {vss vss vss vss}}
-}
-set flip_above {
-    {Dflip3   nfet_01v8 2 20 1 {vss vss vss vss}}
     {M46      nfet_01v8 2 20 1 {fzb zn vss vss}}
     {M45      nfet_01v8 2 20 1 {fzb fzb vss vss}}
-    {M48      nfet_01v8 2 20 1 {fzc fzd vss vss}}
-    {M47      nfet_01v8 2 20 1 {fzc fzc vss vss}}
     {M54      nfet_01v8 2 20 1 {nb1 nb1 vss vss}}
-    {Dflip4   nfet_01v8 2 20 1 {vss vss vss vss}}
+    {M62      nfet_01v8 2 20 1 {fsc fsc vss vss}}
+    {M63      nfet_01v8 2 20 1 {fsc senc vss vss}}
+    {Dflip2   nfet_01v8 2 20 1 {vss vss vss vss}}
 }
 
 # DC sense mirrors of both halves on four rows, each pair point-symmetric about the array's centre
@@ -598,13 +594,13 @@ proc sense_unit {name nets} {
 }
 set sense_nets [dict create \
     M27 {fpa fpa vdd vdd} M30 {fpb fpb vdd vdd} M28 {fpa senz vdd vdd} M29 {fpa senc vdd vdd} \
-    M31 {fpb senc vdd vdd} M44 {fpb fzb vdd vdd} M49 {fzd fzd vdd vdd} M50 {fzd senz vdd vdd} \
+    M29b {fpa senc vdd vdd} M31 {fpb senc vdd vdd} M31b {fpb senc vdd vdd} M44 {fpb fzb vdd vdd} \
     D {vdd vdd vdd vdd}]
 set sense_grid {
-    {M27 M30 M49 D   M27 M30}
-    {M30 M27 M29 M28 M30 M27}
-    {M27 M30 M44 M31 M27 M30}
-    {M30 M27 D   M50 M30 M27}
+    {M27 M30 M29  M31b M27 M30}
+    {M30 M27 M28  D    M30 M27}
+    {M27 M30 D    M44  M27 M30}
+    {M30 M27 M29b M31  M30 M27}
 }
 set sense_rows {}
 set units [dict create M27 {a b c d e f g h} M30 {a b c d e f g h}]
@@ -632,10 +628,9 @@ set top 0
 foreach {name below above} [list \
     detector $detector_below $detector_above \
     tails $tails_below $tails_above \
-    front $front_below $front_above \
+    front $front_below [concat $mirror_row $front_above] \
     copy $copy_below $copy_above \
-    clamp $clamp_below $clamp_above \
-    flip $flip_below $flip_above \
+    flip $flip_below {} \
     sense_low [lindex $sense_rows 0] [lindex $sense_rows 1] \
     sense_high [lindex $sense_rows 2] [lindex $sense_rows 3]] {
     set top [expr {[band $name $below $above $top] + $band_gap}]
