@@ -514,6 +514,7 @@ set front_below {
     {M40      nfet_01v8 1 20 1 {ib_rect tt3 tt4 vss}}
     {M41      nfet_01v8 1 20 1 {ib_rect tt4 vss vss}}
     {Rref     res_high_po 1 85 1 {vss pref vss}}
+    {M53      nfet_01v8 4 1 1 {nbc nbc nb1 vss}}
 }
 set front_above {
     {M3       pfet_01v8 10 1 1 {pb pb vdd vdd}}
@@ -522,7 +523,6 @@ set front_above {
     {M1       nfet_01v8 5 2 1 {ib_rect ib_rect vss vss}}
     {M2       nfet_01v8 5 2 1 {ib_rect pb vss vss}}
     {M51      nfet_01v8 4 1 1 {nbc senz zn vss}}
-    {M53      nfet_01v8 4 1 1 {nbc nbc nb1 vss}}
     {M8       nfet_01v8 4 0.15 1 {gc sum inp vss}}
     {M65      nfet_01v8 4 0.15 1 {gc gc rr vss}}
     {M14      nfet_01v8 4 0.15 1 {gc sum inn vss}}
