@@ -11,24 +11,26 @@ xcore vdd 0 inp inn crel env imon ib_rect ib_att ib_rel acquire senz senc core
 vimon imon 0 0.5
 
 * senz and senc feed the S2D's capacitors at vx and vcm, which barely move. Each is held at its
-* mean over 100 to 160 us of the 100 mV, 5% chain at tt (1.364 V and 0.683 V, within 3 mV).
+* mean over 100 to 160 us of the 100 mV, 5% chain at tt with the schematic rectifier (1.364 V and
+* 0.684 V, within 2 mV).
 vsenz senz 0 1.364
-vsenc senc 0 0.683
+vsenc senc 0 0.684
 
 * S2D outputs as two complementary currents, 5 uA peak each at a 100 mV carrier, on the
-* 0.086 uA that each output delivers in the same chain run (0.092 and 0.080 uA, mean into the core)
-iinp 0 inp dc 0.086u sin(0.086u 5u 2meg)
-iinn 0 inn dc 0.086u sin(0.086u -5u 2meg)
+* 0.079 uA that each output delivers in the same chain run (0.091 and 0.068 uA, mean into the core)
+iinp 0 inp dc 0.079u sin(0.079u 5u 2meg)
+iinn 0 inn dc 0.079u sin(0.079u -5u 2meg)
 
-* Output impedance of one s2d output at 2 MHz, 334 kOhm and 75 fF, from an ac run of the s2d
-* schematic at tt with both outputs held at their loaded operating point (0.663 V). The resistor
-* returns through 100 pF, so it draws nothing from the operating point.
-rout_p inp ret_p 334k
+* Output impedance of one s2d output at 2 MHz, 521 kOhm and 28 fF, from an ac run of the s2d
+* schematic at tt with both outputs held through inductors at their mean level in that chain run
+* (0.652 V) and senz and senc at the levels above. It moves by 7% for 0.1 V on the output. The
+* resistor returns through 100 pF, so it draws nothing from the operating point.
+rout_p inp ret_p 521k
 cret_p ret_p 0 100p
-cout_p inp 0 75f
-rout_n inn ret_n 334k
+cout_p inp 0 28f
+rout_n inn ret_n 521k
 cret_n ret_n 0 100p
-cout_n inn 0 75f
+cout_n inn 0 28f
 
 * the s2d's bias input on the unused reference current
 xs2d_in ib_s2d ib_s2d 0 0 sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1
