@@ -74,6 +74,8 @@ build/lvs/core.spice: build/xschem/rect.spice build/xschem/peakdet.spice spice/c
 	@mkdir -p build/lvs
 	cat $^ > $@
 
-# Picture of the drawn core, kept in doc/
+# Picture of the drawn core, kept in doc/. The script needs a Python with the klayout module.
+PYTHON_EXE ?= $(PYTHON)
+
 layout-picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png

@@ -455,7 +455,8 @@ proc channel {name} {
 
 # Bands from the bottom up, each a row below its channel and a row above it. Each entry is name,
 # device, w of one finger, l, nf, the nets of gate, drain, source and bulk (for the resistor its
-# two ends and body) and, for a stack, the number of instances placed outward from the channel.
+# two ends and body, for a MIM its top and bottom plates, with nf its units) and, for a stack, the
+# number of instances placed outward from the channel. A MIM goes only in a row above a channel.
 # The schematic's W is w times nf times the stack. Matched groups are split into units that are
 # placed symmetrically, with a tied-off dummy at each end of their rows.
 set bands [dict create]

@@ -248,12 +248,23 @@ schematic.
   script raises the generator's `wmax` and `lmax` to the drawn size. The sign-off deck
   (sky130A_mr.drc) has no maximum MIM size, but note that the kit's older sky130A.lydrc flags any
   side over 40 um (capm.6).
-- Drawn as two rows around one channel, the new core would have been about 1.6 mm long by the
+- Drawn as two rows around one channel, the core would have been about 1.6 mm long by the
   generator's sizes, because the detector's tails and follower source have 120 to 160 fingers and
-  the rectifier's sense mirrors are L = 20 um units. The core is drawn in eight bands, each a row
-  on either side of its own channel. The tails are stacked three and four instances deep, nets that
+  the rectifier's sense mirrors are L = 20 um units. The core is drawn in bands, each a row on
+  either side of its own channel. The tails are stacked three and four instances deep, nets that
   reach more than one band join on m3 spines along the left edge, and the attack capacitor is one
-  column of four units on the right. The core is 320 um by 292 um.
+  column of four units on the right.
+- With the clamp amplifiers, clamp diodes and their copies gone from the rectifier, the band of
+  10/10 pfets and half of the flip band were empty. The core now has seven bands. The output
+  mirror is one row of nineteen 2/0.5 units (M16a to M16h, M17a to M17d, M18a to M18d, M61 at
+  the centre and a dummy at each end), and the clamp followers, their replica and CGC sit beside
+  it above the front channel. M66 is split like the input diodes and placed at opposite ends of
+  the copy rows. The core is 320.6 um by 291.6 um, and its height is set by the attack capacitor.
+- The kit's MIM generator draws no top-plate lead at the foot of a single unit, only for a column.
+  The script draws that lead down from the middle of the plate for CGC.
+- The core_imbalance bench still carried the output impedance of an older S2D (334 kOhm and
+  75 fF). The current S2D gives 521 kOhm and 28 fF at 2 MHz (tt), and each output delivers
+  0.079 uA of standing current into the core in the 100 mV, 5% chain at tt. The bench uses these.
 - Magic refused to place a generated cell exactly on a copy of itself, and the script stopped at
   the second half of the log device. Each instance is parked at its own place when it is generated and then
   moved into its row.
