@@ -490,8 +490,8 @@ set detector_above {
     {Mp2h_2   pfet_01v8 4 1 8 {crel n2 t2 t2}}
     {Ms1      pfet_01v8 2 0.15 1 {acq_b t1 t1s vdd}}
     {Ms2      pfet_01v8 2 0.15 1 {acq_b t2 t2s vdd}}
-    {Mp2d     pfet_01v8 1 1 2 {chg_p chg_p vdd vdd}}
-    {Mchg     pfet_01v8 1 1 16 {chg_p crel vdd vdd}}
+    {Mp2d     pfet_01v8 1 4 1 {chg_p chg_p vdd vdd}}
+    {Mchg     pfet_01v8 1 4 8 {chg_p crel vdd vdd}}
     {Minv_p   pfet_01v8 1 0.15 1 {acquire acq_b vdd vdd}}
     {Mfol     pfet_01v8 20 0.5 40 {crel vss env env}}
 }
