@@ -138,6 +138,8 @@ plan was changed for each. No limit was eased.
      - high
      - An output common-mode loop in the S2D holds the common part of the two output currents
        at a small positive current, with a start-up hold and a phase-margin figure of its own.
+       The rectifier sums the diode current of each input with the clamp current of the other,
+       so what is left of the common part cancels in ``out``.
      - ``slicer_error``, own rows ``step_1pct`` (at least 40 mV at mean minus three sigma, 30
        samples, every corner) and ``pm_cm``, and ``standing_pct`` printed by the imbalance bench.
    * - V2
@@ -165,9 +167,11 @@ plan was changed for each. No limit was eased.
      - The chain and slicer run logs, which no longer report a singular matrix or the fallback.
    * - V5
      - The attack runs at ten times the current into ten times the capacitor of the original,
-       which no document stated.
+       which no document stated. It now runs at 12 uA into 40 pF, forty times both.
      - medium
-     - Kept for noise, and listed with its noise figure among the changes from the original.
+     - Kept for noise: at 3 uA the attack and hold pairs gave about 4 mV rms at ``bp``, at 12 and
+       16 uA the detector's whole share is 3.1 mV (noise bench, tt). To be listed with that
+       figure among the changes from the original.
      - The datasheet's list of changes (pending with the datasheet).
 
 Review of the changes
@@ -187,9 +191,10 @@ Review of the changes
        which the carrier amplitude and the transconductance move, so it leaves up to 30% of the
        peak as standing current.
      - high
-     - Both loops hold currents. The rectifier senses each half's DC current as a copy of its
-       diode current less a copy of its clamp current, and integrates the sum against a small
-       reference (common-mode loop) and the difference (C_z loop) on capacitors in the S2D.
+     - Both loops hold currents. The rectifier returns the difference of its two diode copies
+       (``senz``) and their common DC less a small target (``senc``), which the S2D integrates on
+       C_z and on the common-mode capacitor. Because the rectifier output takes only the
+       difference of the two inputs, the common-mode loop sets no part of the step.
      - Own row ``step_1pct``, ``chain_5pct`` at 400 mV, ``standing_pct`` of the imbalance bench.
    * - W2
      - The C_z loop nulled log-compressed voltages, so each millivolt of sense offset left about

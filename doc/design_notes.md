@@ -15,6 +15,21 @@ are from schematic simulations of the block named.
   the common part gives 18 mV rms at `bp`. About half of it comes from the three 200 kOhm
   gate-filter resistors of the S2D (R9, R10, R11) and 14% from M22, in the band from 30 to 300 kHz.
 
+### bp_noise attempts
+
+The own row asks for at most 1.4 mV rms at `bp` (noise bench, a `.noise` estimate). Each attempt
+below is at tt, schematic.
+
+1. The detector's attack follower and hold mirrors were redesigned (first cut): 5.57 mV, with the
+   detector fed from an ideal source, so the S2D was left out.
+2. `env` from a pfet follower, the attack and hold pairs at 12 and 16 uA, a ripple pole after the
+   band-pass loop, and the estimate extended to the whole chain: 18.6 mV, of which 18.1 mV is the
+   common part of the S2D output currents that each rectifier half passed at baseband.
+3. The rectifier sums each diode current with the other half's clamp current, so the common part
+   is rejected to 1.3%: 4.28 mV, with the detector at 3.09, the S2D near the carrier at 2.20, the
+   band-pass at 1.82 and the S2D near 6 MHz at 0.73 mV. The next steps are the S2D's input noise
+   at 2 MHz (129 nV/sqrt(Hz) against a budget of 26) and the detector's log and hold devices.
+
 ## bias
 
 - A pfet of L = 40 um has no model bin (the pfet maximum is 20 um). The ramp charger is 1/20 with a
