@@ -69,16 +69,16 @@ from the drawn core's netlist, extracted by Magic. The behavioural model is not 
 | rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 1.25% | ff_hot | schematic | met |
 | bp_noise (own): band-pass output noise, whole chain | at most 1.4 mV rms | 4.94 mV | ff_hot | schematic, estimate | missed (tt 4.28 mV) |
 
-The figures come from one run of `signoff run signoff/ronask.toml` and one of
-`signoff run signoff/core.toml` on 2026-12-24, on the design files of commit 2a5a2a4, at tt
-(27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). The
-chain's configuration ended SIGNOFF FAIL only because `signoff/pending` was not yet updated for
-this design, and every failure of that run is now listed there. The core's configuration ended
-SIGNOFF PASS. The half-cycle imbalance has a
-sigma of 1.35% at tt, 1.42% at ss_cold and 1.35% at ff_hot over 30 samples, while the drawn core
-alone has a sigma of 0.35 to 0.39%, so the spread comes from the S2D's residual DC error. Both planted faults
-are caught: a finger dropped from the rectifier's copy mirror M5 moves `rect_imbalance_nominal`
-out of its limit, and a strap left off one unit of the core's output mirror fails LVS.
+The figures come from one run of `signoff run signoff/ronask.toml` and one of `signoff run
+signoff/core.toml` on 2026-12-24, on the design files of commit 2a5a2a4, at tt (27 C, 1.8 V),
+ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). The chain's
+configuration ended SIGNOFF FAIL only because `signoff/pending` was not yet updated for this
+design, and every failure of that run is now listed there. The core's configuration ended SIGNOFF
+PASS. The half-cycle imbalance has a sigma of 1.35% at tt, 1.42% at ss_cold and 1.35% at ff_hot
+over 30 samples, while the drawn core alone has a sigma of 0.35 to 0.39%, so the spread comes from
+the S2D's residual DC error. Both planted faults are caught: a finger dropped from the rectifier's
+copy mirror M5 moves `rect_imbalance_nominal` out of its limit, and a strap left off one unit of
+the core's output mirror fails LVS.
 
 With the core's extracted netlist in place of its schematic, the chain at tt decodes every line
 (5% at 100, 200, 250 and 400 mV, 1% at 100 mV, and the ones-first payload) with 0 errors, first
@@ -94,13 +94,13 @@ The plot is from `make demo` on the design files of commit 2a5a2a4 (schematic, t
 
 ![Core layout](doc/core_layout.png)
 
-The core (rect and peakdet) is drawn by `layout/core.tcl` from Magic's sky130 device
-generators, in seven bands, each a row of devices on either side of its own routing channel. The
-input diodes with their copies into `sum` and into the sense mirrors, the output mirror with the
-`imon` copy (nineteen 2/0.5 units), the sense mirrors and the detector's log device are
-common-centroid with dummies at both ends, and the attack capacitor is a column of four MIM units
-on the right. The core has its own substrate taps and one ground, and every port is labelled on
-metal 4. It is 320.6 um by 291.6 um (93,493 um2) with 99 devices.
+The core (rect and peakdet) is drawn by `layout/core.tcl` from Magic's sky130 device generators,
+in seven bands, each a row of devices on either side of its own routing channel. The input diodes
+with their copies into `sum` and into the sense mirrors, the output mirror with the `imon` copy
+(nineteen 2/0.5 units) and the sense mirrors are common-centroid with dummies at both ends, the
+detector's log device sits between two dummies, and the attack capacitor is a column of four MIM
+units on the right. The core has its own substrate taps and one ground, and every port is labelled
+on metal 4. It is 320.6 um by 291.6 um (93,493 um2) with 99 devices.
 
 `signoff/core.toml` signs the core off alone: Magic and KLayout DRC, LVS against the schematics
 of rect and peakdet, and the bench `core_imbalance` on the extracted netlist. That bench drives
