@@ -23,9 +23,9 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - Hold rule: half the smallest hysteresis covers the threshold error at three sigma, half
        the ripple and 4.5 sigma of ``bp`` noise. Hysteresis 28 to 36 mV, threshold error 6 mV,
        ``bp`` noise under 1.4 mV rms.
-     - ``slicer_error`` (30 samples at every corner) and the own row ``bp_noise`` (``.noise``
-       estimate), both missed and pending. The chain at 1% over 30 samples (``make montecarlo``)
-       is not built yet and is pending.
+     - ``slicer_error`` (30 samples at every corner, met), the own row ``bp_noise`` (``.noise``
+       estimate, missed and pending), and the chain at 1% over 30 samples (``make montecarlo``,
+       0 errors in every sample, recorded in the README).
    * - R2
      - The imbalance budget adds to 4.4%, over the 4% row. Each S2D output's class-A bias
        mismatches by about 100 nA at one sigma, with no loop to null it.
@@ -48,7 +48,7 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - high
      - Plant the swap of the release and band-pass references instead, which starves the
        band-pass OTA.
-     - Planned as a fault on ``model_agreement``. The model bench and the faults are not built
+     - Planned as a fault on ``model_agreement``. The model bench and that fault are not built
        yet and are pending.
    * - R5
      - A chain run that stops at 100 us has decisions only up to 97 us and reads zero errors.
@@ -110,8 +110,9 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - The rectifier passes its current at a gain of one into wider log devices, about 5 uA
        peak at 100 mV, which lowers the log device's noise voltage by about 1.8 times. The
        detector's attack and hold stages were then found to dominate and were redesigned, from
-       15.7 to 5.6 mV rms at ``bp`` at tt, still over the budget.
-     - Own row ``bp_noise`` (bench ``noise``, detector held at 5 uA), missed and pending.
+       15.7 to 5.6 mV rms at ``bp`` at tt, still over the budget. The whole-chain estimate is
+       now 4.28 mV at tt.
+     - Own row ``bp_noise`` (bench ``noise``, the whole chain), missed and pending.
 
 Review of the first cut
 -----------------------
