@@ -58,12 +58,17 @@ def half_cycle_gains(time, value, period, start, stop, phase=0.0):
     return float(np.mean(first)) - floor, float(np.mean(second)) - floor, floor
 
 
-def imbalance_pct(time, value, period, start, stop, phase=0.0):
-    """100 (Ga - Gb) / mean of the two half-cycle gains, each its peak above the standing current."""
-    a, b, _ = half_cycle_gains(time, value, period, start, stop, phase)
+def gain_imbalance_pct(a, b):
+    """100 (Ga - Gb) / mean of the two half-cycle gains."""
     if a <= 0 or b <= 0:
         raise MeasureError("a half-cycle peak does not rise above the standing current")
     return float(100 * (a - b) / ((a + b) / 2))
+
+
+def imbalance_pct(time, value, period, start, stop, phase=0.0):
+    """Imbalance of the two half-cycle gains, each its peak above the standing current."""
+    a, b, _ = half_cycle_gains(time, value, period, start, stop, phase)
+    return gain_imbalance_pct(a, b)
 
 
 def step(time, value, at, before, after):

@@ -114,12 +114,13 @@ def estimate(folder):
     if not np.allclose(transfer_frequency, frequency, rtol=1e-6):
         raise NoiseError("the back-end density and transfer are on different sweeps")
     s2d_frequency, outp = density(os.path.join(folder, "s2d_outp.txt"))
+    others = []
     for name in ("s2d_outn.txt", "s2d_sum.txt"):
-        other, _ = density(os.path.join(folder, name))
+        other, value = density(os.path.join(folder, name))
         if not np.allclose(other, s2d_frequency, rtol=1e-6):
             raise NoiseError(f"{name} is on another sweep than s2d_outp.txt")
-    _, outn = density(os.path.join(folder, "s2d_outn.txt"))
-    _, total = density(os.path.join(folder, "s2d_sum.txt"))
+        others.append(value)
+    outn, total = others
 
     baseband, carrier, third = demodulated(s2d_frequency, outp, outn, total, frequency)
     gain = transfer ** 2

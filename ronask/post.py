@@ -49,7 +49,7 @@ def imbalance(folder):
     print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing")
     report("standing_ua", floor * 1e6)
     report("standing_pct", 100 * floor / ((gain_a + gain_b) / 2))
-    report("imbalance_pct", measure.imbalance_pct(time, c["i(vimon)"], period, start, stop))
+    report("imbalance_pct", measure.gain_imbalance_pct(gain_a, gain_b))
 
 
 SLICER_DIP = 70e-6
