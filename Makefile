@@ -79,3 +79,14 @@ PYTHON_EXE ?= $(PYTHON)
 
 layout-picture: build/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
+
+# Core netlist for the chain: signoff's extraction, with each device's parallel fingers merged
+.PHONY: extracted
+extracted: build/merged/core.spice
+
+build/merged/core.spice: build/layout/core.gds build/lvs/core.spice ronask/fingers.py
+	signoff extract signoff/core.toml core
+	@mkdir -p build/merged
+	$(PYTHON) -m ronask.fingers build/extracted/core.spice $@
+
+check: extracted

@@ -25,7 +25,6 @@ cw_rf rf_in 0 30f
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 cw_env env 0 20f
-cw_irect xcore.irect 0 10f
 
 .control
 set num_threads=1

@@ -16,4 +16,3 @@ cw_comp xdut.ib_comp 0 15f
 cw_ready xdut.ready 0 20f
 cw_acquire xdut.acquire 0 20f
 cw_run xdut.run 0 20f
-cw_irect xdut.xcore.irect 0 10f

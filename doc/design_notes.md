@@ -295,3 +295,13 @@ schematic.
 - Magic refused to place a generated cell exactly on a copy of itself, and the script stopped at
   the second half of the log device. Each instance is parked at its own place when it is generated and then
   moved into its row.
+- With the core's layout listed for the chain, a chain run took about 280 s of CPU in place of
+  about 45 s, because Magic writes one transistor for each of the core's 797 fingers. The chain
+  now simulates the extraction with each device's parallel fingers merged into one device with
+  `nf` fingers and the summed junction areas (`ronask/fingers.py`, 69 devices, every parasitic
+  capacitor kept). At tt without mismatch core_imbalance gives half-cycle gains of 3.9312 and
+  3.9373 uA on the merged netlist against 3.9312 and 3.9372 uA on the finger-by-finger one, and
+  the run takes 13 s in place of 68 s. Over 30 samples at tt the merged netlist gives -1.06 to
+  0.77% (mean and three sigma) against -1.35 to 0.99%. The sigmas (0.30 and 0.39%) differ by
+  about twice the sampling error of 30 samples. The mismatch of a merged device scales with its
+  whole gate area, as it does for the averaged fingers.
