@@ -1,0 +1,432 @@
+"""Model bench: block fits, step against the chain, PRBS count"""
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from . import bits, measure, model, noise, stimulus, waveform
+
+ROOT = os.getcwd()
+DECKS = os.path.join("benches", "model")
+NOISE_DECK = os.path.join("benches", "noise.sp")
+CARRIER_PERIOD = 1 / stimulus.CARRIER_HZ
+
+# Detector and band-pass runs: carrier from t = 0, dip from 25 us to 40 us (benches/model/detector.sp)
+BLOCK_DIP, BLOCK_BACK, BLOCK_END = 25e-6, 40e-6, 55e-6
+# The band-pass sees env held at its 10 us level before then, so it starts settled
+BLOCK_HOLD = 10e-6
+# Chain run: supply ramp, dip from 70 us to 90 us (benches/model/chain.sp)
+CHAIN_DIP, CHAIN_BACK, CHAIN_END = 70e-6, 90e-6, 110e-6
+
+STEP_CASE = (0.2, 0.05)
+PRBS_CASE = (0.1, 0.02)
+MODEL_STEP = 10e-9
+PRBS_STEP = 50e-9
+PRBS_SEED = 1023
+
+# Step measures: level over 4 us ahead of the edge, peak within 10 us after it
+BEFORE, AFTER = 4e-6, 10e-6
+
+
+class FitError(Exception):
+    pass
+
+
+def report(name, value):
+    if not np.isfinite(value):
+        raise FitError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def label(case):
+    return f"{round(case[0] * 1e3)}mv"
+
+
+# Simulation
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# A failed operating point falls back to a transient one and can leave a latch metastable
+FAILURES = ("error", "aborted", "timestep too small", "singular", "transient op")
+
+
+def compose(deck, params):
+    """The deck with the corner's header and cells, project includes made absolute."""
+    with open(os.path.join(ROOT, deck)) as handle:
+        lines = handle.read().splitlines()
+    out = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    out += [f".param {name}={value:.9g}" for name, value in params.items()]
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and os.path.exists(os.path.join(ROOT, words[1])):
+            line = f".include {os.path.join(ROOT, words[1])}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+REFIT = False
+
+
+def simulate(name, deck, params=None, files=None, outputs=("wave.txt",)):
+    """Run one deck with ngspice in its own folder under SIGNOFF_DIR; returns the folder."""
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    if REFIT:
+        print(f"reading {name} from {folder}")
+        return folder
+    os.makedirs(folder, exist_ok=True)
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    for file_name, text in (files or {}).items():
+        with open(os.path.join(folder, file_name), "w") as handle:
+            handle.write(text)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(compose(deck, params or {}))
+
+    print(f"simulating {name} ({deck})", flush=True)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    used = sum(os.times()[2:4])
+    print(f"  ngspice exit {result.returncode}, {used:.0f} s of child CPU so far", flush=True)
+    if result.returncode != 0:
+        raise FitError(f"ngspice exited with {result.returncode} on {name}, see {folder}/run.log")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in FAILURES):
+            raise FitError(f"{name}: {line.strip()}")
+    for output in outputs:
+        if not os.path.exists(os.path.join(folder, output)):
+            raise FitError(f"{name} wrote no {output}")
+    return folder
+
+
+def check_envelope(time, envelope, amplitude, index, dip, back, name):
+    """The deck's envelope must be the one the model is given."""
+    expected = np.interp(time, [0, dip, dip + stimulus.EDGE_S, back, back + stimulus.EDGE_S],
+                         [amplitude, amplitude, amplitude * (1 - index), amplitude * (1 - index), amplitude])
+    if np.max(np.abs(envelope - expected)) > 0.01 * amplitude * index:
+        raise FitError(f"the envelope of {name} is not the dip from {dip * 1e6:g} to {back * 1e6:g} us")
+    return expected
+
+
+def smooth(value, step):
+    """Mean over one carrier period, to take the ripple off env."""
+    count = int(round(CARRIER_PERIOD / step))
+    padded = np.concatenate([np.full(count, value[0]), value, np.full(count, value[-1])])
+    return np.convolve(padded, np.ones(count) / count, mode="same")[count:-count]
+
+
+# Rectifier and detector
+
+def fit_detector(folder, case):
+    amplitude, index = case
+    path = os.path.join(folder, "wave.txt")
+    time, columns = waveform.read(path, ["i(vimon)", "v(env)", "v(envelope)"])
+    waveform.require_span(time, BLOCK_END, path)
+    check_envelope(time, columns["v(envelope)"], amplitude, index, BLOCK_DIP, BLOCK_BACK, path)
+
+    # rectifier at the full amplitude
+    gain_a, gain_b, standing = measure.half_cycle_gains(time, columns["i(vimon)"], CARRIER_PERIOD,
+                                                        BLOCK_DIP - 10e-6, BLOCK_DIP)
+    rectifier = model.Rectifier((gain_a + gain_b) / 2 / amplitude, standing)
+
+    # log slope from the settled env on either side of the dip
+    high = measure.mean(time, columns["v(env)"], BLOCK_DIP - 10e-6, BLOCK_DIP)
+    low = measure.mean(time, columns["v(env)"], BLOCK_BACK - 7e-6, BLOCK_BACK)
+    after = measure.mean(time, columns["v(env)"], BLOCK_END - 7e-6, BLOCK_END)
+    ratio = rectifier.peak(amplitude) / rectifier.peak(amplitude * (1 - index))
+    if not high > low:
+        raise FitError(f"env did not fall in the dip ({high:.6f} V before, {low:.6f} V in it)")
+    if abs(after - high) > 0.1 * (high - low):
+        raise FitError(f"env did not come back after the dip ({high:.6f} V before, {after:.6f} V after)")
+    slope = (high - low) / np.log(ratio)
+
+    # attack and release from env about the dip, without the carrier ripple
+    grid = model.uniform_time(BLOCK_END, MODEL_STEP)
+    envelope = np.interp(grid, [0, BLOCK_DIP, BLOCK_DIP + stimulus.EDGE_S, BLOCK_BACK, BLOCK_BACK + stimulus.EDGE_S],
+                         [amplitude, amplitude, amplitude * (1 - index), amplitude * (1 - index), amplitude])
+    measured = smooth(np.interp(grid, time, columns["v(env)"]), MODEL_STEP) - high
+    window = ((grid > BLOCK_DIP - 1e-6) & (grid < BLOCK_BACK - 3e-6)) | (grid > BLOCK_BACK - 1e-6)
+    current = rectifier.peak(envelope)
+
+    def residual(values):
+        attack, release = np.exp(values[:2])
+        env = model.Detector(slope, attack, release, values[2] * 1e-6).run(grid, current)
+        return (smooth(env, MODEL_STEP) - measured)[window]
+
+    fit = least_squares(residual, [np.log(0.3e-6), np.log(50e-6), 0.2])
+    spread = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not fit.success or spread > 0.02 * (high - low):
+        raise FitError(f"attack and release fit left {spread * 1e6:.1f} uV rms on a {(high - low) * 1e3:.3f} mV step")
+    attack, release = np.exp(fit.x[:2])
+    delay = fit.x[2] * 1e-6
+    if not 0 <= delay < CARRIER_PERIOD * 2:
+        raise FitError(f"the detector's delay fitted to {delay * 1e6:.3f} us")
+    print(f"  env {high:.5f} V, step {(high - low) * 1e3:.4f} mV, fit residual {spread * 1e6:.1f} uV rms")
+    return rectifier, model.Detector(slope, attack, release, delay), high, (time, columns["v(env)"])
+
+
+# Band-pass
+
+def env_source(time, env):
+    """env of the detector run as a PWL source, held at its BLOCK_HOLD level before then."""
+    grid = np.arange(0, BLOCK_END + 1e-12, 25e-9)
+    level = np.interp(grid, time, env)
+    level[grid < BLOCK_HOLD] = np.interp(BLOCK_HOLD, time, env)
+    points = [f"{t * 1e6:.4f}u {v:.8f}" for t, v in zip(grid, level)]
+    rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return "vsource src 0 ac 1 pwl(" + "\n+ ".join(rows) + ")\n"
+
+
+def fit_small_signal(folder):
+    """Loop gain, high-pass and low-pass corners, and the ripple pole, from the ac run."""
+    frequency, columns = waveform.read(os.path.join(folder, "ac.txt"), ["gain", "loop"], complex_values=True)
+    frequency = frequency.real
+    band = frequency <= 5e6
+    s = 1j * frequency
+
+    def fit(function, start, data):
+        def residual(logs):
+            error = function(np.exp(logs)) / data
+            return np.concatenate([np.log(np.abs(error)), np.angle(error)])[np.tile(band, 2)]
+        result = least_squares(residual, np.log(start))
+        worst = float(np.max(np.abs(result.fun)))
+        if not result.success or worst > 0.25:
+            raise FitError(f"band-pass ac fit is off by up to {worst:.3f} (log magnitude or radians)")
+        return np.exp(result.x)
+
+    gain, highpass, lowpass = fit(lambda p: -p[0] * (s / p[1]) / (1 + s / p[1]) / (1 + s / p[2]),
+                                  [200, 30e3, 300e3], columns["loop"])
+    (ripple,) = fit(lambda p: 1 / (1 + s / p[0]), [1e6], columns["gain"] / columns["loop"])
+    return model.Bandpass.linear(gain, highpass, lowpass, ripple)
+
+
+def excursion_features(time, bp, edges):
+    """Peak of bp after each edge and the time it takes to fall to half of it."""
+    features = []
+    for edge in edges:
+        peak, _ = measure.step(time, bp, edge, BEFORE, AFTER)
+        t, v = measure.window(time, bp, edge, edge + AFTER)
+        top = int(np.argmax(np.abs(v)))
+        below = np.nonzero(np.abs(v[top:]) < 0.5 * abs(peak))[0]
+        if len(below) == 0:
+            raise measure.MeasureError(f"bp does not fall to half its peak within {AFTER * 1e6:g} us of {edge * 1e6:g} us")
+        # interpolate the half crossing, so the fit sees a smooth function of its parameters
+        k = top + below[0]
+        a, b = abs(v[k - 1]) - 0.5 * abs(peak), abs(v[k]) - 0.5 * abs(peak)
+        features.append((peak, t[k - 1] + a / (a - b) * (t[k] - t[k - 1]) - t[top]))
+    return features
+
+
+def fit_bandpass(folder, small):
+    """Gain and high-pass corner for each polarity at the run's swing; poles from the ac run."""
+    path = os.path.join(folder, "wave.txt")
+    time, columns = waveform.read(path, ["v(bp)", "v(src)"])
+    waveform.require_span(time, BLOCK_END, path)
+    grid = model.uniform_time(BLOCK_END, MODEL_STEP)
+    source = np.interp(grid, time, columns["v(src)"])
+    quiescent = measure.mean(time, columns["v(bp)"], BLOCK_HOLD - 2e-6, BLOCK_HOLD)
+    bp = np.interp(grid, time, columns["v(bp)"]) - quiescent
+    target = excursion_features(grid, bp, (BLOCK_DIP, BLOCK_BACK))
+    if not (target[0][0] > 0 and target[1][0] < 0):
+        raise FitError(f"bp moved {target[0][0] * 1e3:.1f} mV after the dip and {target[1][0] * 1e3:.1f} mV after the return")
+
+    def build(logs):
+        gain_up, highpass_up, gain_down, highpass_down = np.exp(logs)
+        return model.Bandpass(gain_up, gain_down, highpass_up, highpass_down, small.lowpass, small.ripple)
+
+    def residual(logs):
+        got = excursion_features(grid, build(logs).run(grid, source), (BLOCK_DIP, BLOCK_BACK))
+        return [np.log(g[i] / w[i]) for g, w in zip(got, target) for i in (0, 1)]
+
+    start = np.log([small.gain_up, small.highpass_up] * 2)
+    fit = least_squares(residual, start, diff_step=1e-2)
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > 0.01:
+        raise FitError(f"band-pass fit misses a peak or a decay by {100 * worst:.1f}%")
+    print(f"  bp {target[0][0] * 1e3:.2f} mV after the dip, {target[1][0] * 1e3:.2f} mV after the return")
+    return build(fit.x)
+
+
+# Comparator
+
+def fit_comparator(folder):
+    path = os.path.join(folder, "wave.txt")
+    time, columns = waveform.read(path, ["v(bp)", "v(data)", "v(vdd)"])
+    waveform.require_span(time, 32e-6, path)
+    vdd = float(columns["v(vdd)"][-1])
+    quiescent = measure.mean(time, columns["v(bp)"], 0.5e-6, 2e-6)
+    rise, fall, _ = measure.trip_points(time, columns["v(bp)"], columns["v(data)"], vdd, 4e-6, 32e-6)
+    return model.Comparator(rise - quiescent, fall - quiescent)
+
+
+# Noise at bp
+
+def noise_density(folder):
+    """Density at bp from the noise bench's runs, as ronask.noise sums it."""
+    frequency, back = noise.density(os.path.join(folder, "back_density.txt"))
+    _, transfer = noise.density(os.path.join(folder, "back_transfer.txt"))
+    s2d_frequency, outp = noise.density(os.path.join(folder, "s2d_outp.txt"))
+    _, outn = noise.density(os.path.join(folder, "s2d_outn.txt"))
+    _, total = noise.density(os.path.join(folder, "s2d_sum.txt"))
+    baseband, carrier, third = noise.demodulated(s2d_frequency, outp, outn, total, frequency)
+    density = np.sqrt(back ** 2 + transfer ** 2 * (baseband + carrier + third))
+
+    figures, _ = noise.estimate(folder)
+    expected = np.sqrt(sum(figures.values()))
+    if abs(model.rms(frequency, density) - expected) > 0.01 * expected:
+        raise FitError(f"noise density gives {model.rms(frequency, density) * 1e3:.3f} mV against "
+                       f"{expected * 1e3:.3f} mV from the noise bench")
+    return frequency, density
+
+
+# Chain run against the model
+
+def chain_steps(folder, chain):
+    amplitude, index = STEP_CASE
+    path = os.path.join(folder, "wave.txt")
+    time, columns = waveform.read(path, ["v(xdut.bp)", "v(xdut.env)", "v(envelope)"])
+    waveform.require_span(time, CHAIN_END, path)
+    check_envelope(time, columns["v(envelope)"], amplitude, index, CHAIN_DIP, CHAIN_BACK, path)
+
+    grid = model.uniform_time(CHAIN_END, MODEL_STEP)
+    envelope = np.interp(grid, [0, CHAIN_DIP, CHAIN_DIP + stimulus.EDGE_S, CHAIN_BACK, CHAIN_BACK + stimulus.EDGE_S],
+                         [amplitude, amplitude, amplitude * (1 - index), amplitude * (1 - index), amplitude])
+    waves = chain.run(grid, envelope, vdd=1.0)
+
+    steps = {}
+    for name, edge in (("step", CHAIN_DIP), ("return", CHAIN_BACK)):
+        transistor, _ = measure.step(time, columns["v(xdut.bp)"], edge, BEFORE, AFTER)
+        behavioural, _ = measure.step(grid, waves["bp"], edge, BEFORE, AFTER)
+        env_transistor, _ = measure.step(time, columns["v(xdut.env)"], edge, BEFORE, AFTER)
+        env_behavioural, _ = measure.step(grid, waves["env"], edge, BEFORE, AFTER)
+        print(f"  {name} at {edge * 1e6:g} us: env {env_transistor * 1e3:.4f} mV chain, {env_behavioural * 1e3:.4f} mV model; "
+              f"bp {transistor * 1e3:.2f} mV chain, {behavioural * 1e3:.2f} mV model")
+        steps[name] = (transistor, behavioural)
+    return steps
+
+
+def prbs_count(chain, vdd):
+    amplitude, index = PRBS_CASE
+    sequence = stimulus.sequence(stimulus.prbs10())
+    time, waves = chain.run_bits(sequence, amplitude, index, vdd, PRBS_STEP, seed=PRBS_SEED)
+    bp_noise = waves["bp"] - chain.run_bits(sequence, amplitude, index, vdd, PRBS_STEP)[1]["bp"]
+    result = bits.count(time, waves["data"], vdd, sequence, len(stimulus.PREAMBLE))
+    wrong = [k for k, (seen, bit) in enumerate(zip(result.decisions, sequence)) if seen != bit]
+    print(f"  {len(sequence) - len(stimulus.PREAMBLE)} PRBS bits, {float(np.std(bp_noise)) * 1e3:.3f} mV rms of noise at bp, "
+          f"wrong decisions at bits {wrong[:20]}")
+    return result.errors, float(np.std(bp_noise))
+
+
+# Bench
+
+def run():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise FitError(f"{name} is not set")
+
+    # run every block deck
+    folders = {}
+    for case in (STEP_CASE, PRBS_CASE):
+        amplitude, index = case
+        folders["detector", case] = simulate(f"detector_{label(case)}", os.path.join(DECKS, "detector.sp"),
+                                             {"amp_mv": amplitude * 1e3, "index_pct": index * 100})
+    fits = {}
+    for case in (STEP_CASE, PRBS_CASE):
+        print(f"fitting rectifier and detector at {label(case)}, {case[1] * 100:g}%")
+        fits[case] = fit_detector(folders["detector", case], case)
+        folders["bandpass", case] = simulate(f"bandpass_{label(case)}", os.path.join(DECKS, "bandpass.sp"),
+                                             files={"env.inc": env_source(*fits[case][3])},
+                                             outputs=("wave.txt", "ac.txt"))
+    folders["comparator"] = simulate("comparator", os.path.join(DECKS, "comparator.sp"), {"env_v": fits[PRBS_CASE][2]})
+    folders["noise"] = simulate("noise", NOISE_DECK, outputs=("back_density.txt", "back_transfer.txt", "back_devices.txt",
+                                                             "s2d_outp.txt", "s2d_outn.txt", "s2d_sum.txt"))
+    folders["chain"] = simulate("chain", os.path.join(DECKS, "chain.sp"),
+                                {"amp_mv": STEP_CASE[0] * 1e3, "index_pct": STEP_CASE[1] * 100})
+
+    # fit the back end
+    print("fitting band-pass, comparator and noise")
+    small = fit_small_signal(folders["bandpass", STEP_CASE])
+    bandpass = {case: fit_bandpass(folders["bandpass", case], small) for case in (STEP_CASE, PRBS_CASE)}
+    comparator = fit_comparator(folders["comparator"])
+    density = noise_density(folders["noise"])
+
+    chains = {}
+    for case in (STEP_CASE, PRBS_CASE):
+        rectifier, detector, _, _ = fits[case]
+        chains[case] = model.Chain(rectifier, detector, bandpass[case], comparator, density)
+
+    # compare and count
+    print(f"model against the chain at {label(STEP_CASE)}, {STEP_CASE[1] * 100:g}%")
+    steps = chain_steps(folders["chain"], chains[STEP_CASE])
+    print(f"model over the PRBS at {label(PRBS_CASE)}, {PRBS_CASE[1] * 100:g}%")
+    errors, bp_noise = prbs_count(chains[PRBS_CASE], vdd)
+
+    # fitted parameters
+    for case in (STEP_CASE, PRBS_CASE):
+        rectifier, detector, env_level, _ = fits[case]
+        tag = label(case)
+        report(f"rect_gain_{tag}_ua_per_v", rectifier.gain * 1e6)
+        report(f"rect_standing_{tag}_ua", rectifier.standing * 1e6)
+        report(f"det_slope_{tag}_mv", detector.slope * 1e3)
+        report(f"det_attack_{tag}_us", detector.attack * 1e6)
+        report(f"det_release_{tag}_us", detector.release * 1e6)
+        report(f"det_delay_{tag}_us", detector.delay * 1e6)
+        report(f"env_{tag}_v", env_level)
+        report(f"bpf_gain_up_{tag}_v_per_v", bandpass[case].gain_up)
+        report(f"bpf_gain_down_{tag}_v_per_v", bandpass[case].gain_down)
+        report(f"bpf_highpass_up_{tag}_khz", bandpass[case].highpass_up * 1e-3)
+        report(f"bpf_highpass_down_{tag}_khz", bandpass[case].highpass_down * 1e-3)
+    report("bpf_gain_ac_v_per_v", small.gain_up)
+    report("bpf_highpass_ac_khz", small.highpass_up * 1e-3)
+    report("bpf_lowpass_khz", small.lowpass * 1e-3)
+    report("bpf_ripple_khz", small.ripple * 1e-3)
+    report("comp_rise_mv", comparator.rise * 1e3)
+    report("comp_fall_mv", comparator.fall * 1e3)
+    report("comp_hysteresis_mv", comparator.hysteresis * 1e3)
+    report("noise_bp_mv", model.rms(*density) * 1e3)
+    report("prbs_noise_mv", bp_noise * 1e3)
+
+    # figures
+    transistor, behavioural = steps["step"]
+    report("chain_step_mv", transistor * 1e3)
+    report("model_step_mv", behavioural * 1e3)
+    transistor_back, behavioural_back = steps["return"]
+    report("chain_return_mv", transistor_back * 1e3)
+    report("model_return_mv", behavioural_back * 1e3)
+    report("return_error_pct", 100 * (behavioural_back - transistor_back) / transistor_back)
+    report("step_error_pct", 100 * (behavioural - transistor) / transistor)
+    report("prbs_errors", errors)
+
+
+def main(argv=None):
+    global REFIT
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--refit", action="store_true", help="fit again from the runs already in SIGNOFF_DIR")
+    REFIT = parser.parse_args(argv).refit
+    start = sum(os.times()[:4])
+    try:
+        run()
+    except (FitError, model.ModelError, measure.MeasureError, waveform.WaveformError, noise.NoiseError,
+            OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"model bench took {sum(os.times()[:4]) - start:.0f} s of CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
