@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import stimulus
+from . import stimulus, waveform
 
 
 @dataclass
@@ -56,3 +56,11 @@ def count(time, data, vdd, bits, first_checked):
         first_good = k
     first_good_us = first_good * stimulus.BIT_S * 1e6
     return Count(errors, first_good_us, decisions)
+
+
+def count_whole(time, data, vdd, bits, first_checked):
+    """As count, but a waveform that ends before the last bit raises instead of counting."""
+    if len(time) < 2 or time[0] > stimulus.DECISION_S:
+        raise waveform.WaveformError("the data waveform does not reach the first decision")
+    waveform.require_span(time, len(bits) * stimulus.BIT_S, "of data")
+    return count(time, data, vdd, bits, first_checked)

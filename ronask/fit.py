@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from . import bits, measure, model, noise, stimulus, waveform
 
@@ -130,7 +130,7 @@ def smooth(value, step):
 
 # Rectifier and detector
 
-def fit_detector(folder, case):
+def fit_detector(folder, case, release_rate=None):
     amplitude, index = case
     path = os.path.join(folder, "wave.txt")
     time, columns = waveform.read(path, ["i(vimon)", "v(env)", "v(envelope)"])
@@ -161,21 +161,26 @@ def fit_detector(folder, case):
     window = ((grid > BLOCK_DIP - 1e-6) & (grid < BLOCK_BACK - 3e-6)) | (grid > BLOCK_BACK - 1e-6)
     current = rectifier.peak(envelope)
 
+    # The release drains crel at a fixed rate, so a run given that rate fits only the rest
+    def build(values):
+        attack, settle = np.exp(values[:2])
+        release = slope / release_rate if release_rate else np.exp(values[3])
+        return model.Detector(slope, attack, release, values[2] * 1e-6, settle)
+
     def residual(values):
-        attack, release = np.exp(values[:2])
-        env = model.Detector(slope, attack, release, values[2] * 1e-6).run(grid, current)
+        env = build(values).run(grid, current)
         return (smooth(env, MODEL_STEP) - measured)[window]
 
-    fit = least_squares(residual, [np.log(0.3e-6), np.log(50e-6), 0.2])
+    start = [np.log(0.3e-6), np.log(0.3e-6), 0.2] + ([] if release_rate else [np.log(50e-6)])
+    fit = least_squares(residual, start)
     spread = float(np.sqrt(np.mean(fit.fun ** 2)))
     if not fit.success or spread > 0.02 * (high - low):
-        raise FitError(f"attack and release fit left {spread * 1e6:.1f} uV rms on a {(high - low) * 1e3:.3f} mV step")
-    attack, release = np.exp(fit.x[:2])
-    delay = fit.x[2] * 1e-6
-    if not 0 <= delay < CARRIER_PERIOD * 2:
-        raise FitError(f"the detector's delay fitted to {delay * 1e6:.3f} us")
+        raise FitError(f"the detector fit left {spread * 1e6:.1f} uV rms on a {(high - low) * 1e3:.3f} mV step")
+    detector = build(fit.x)
+    if not 0 <= detector.delay < CARRIER_PERIOD * 2:
+        raise FitError(f"the detector's delay fitted to {detector.delay * 1e6:.3f} us")
     print(f"  env {high:.5f} V, step {(high - low) * 1e3:.4f} mV, fit residual {spread * 1e6:.1f} uV rms")
-    return rectifier, model.Detector(slope, attack, release, delay), high, (time, columns["v(env)"])
+    return rectifier, detector, high, (time, columns["v(env)"])
 
 
 # Band-pass
@@ -243,21 +248,45 @@ def fit_bandpass(folder, small):
     if not (target[0][0] > 0 and target[1][0] < 0):
         raise FitError(f"bp moved {target[0][0] * 1e3:.1f} mV after the dip and {target[1][0] * 1e3:.1f} mV after the return")
 
-    def build(logs):
-        gain_up, highpass_up, gain_down, highpass_down = np.exp(logs)
+    # The half time sets each polarity's corner and the peak then sets its gain. The two hardly
+    # interact, since the dip's excursion has died away by the return, so three passes settle them.
+    values = {"up": [small.gain_up, small.highpass_up], "down": [small.gain_down, small.highpass_down]}
+
+    def build(gain_up, highpass_up, gain_down, highpass_down):
         return model.Bandpass(gain_up, gain_down, highpass_up, highpass_down, small.lowpass, small.ripple)
 
-    def residual(logs):
-        got = excursion_features(grid, build(logs).run(grid, source), (BLOCK_DIP, BLOCK_BACK))
-        return [np.log(g[i] / w[i]) for g, w in zip(got, target) for i in (0, 1)]
+    def features(side, gain, corner):
+        trial = dict(values)
+        trial[side] = [gain, corner]
+        edge = BLOCK_DIP if side == "up" else BLOCK_BACK
+        return excursion_features(grid, build(*trial["up"], *trial["down"]).run(grid, source), (edge,))[0]
 
-    start = np.log([small.gain_up, small.highpass_up] * 2)
-    fit = least_squares(residual, start, diff_step=1e-2)
-    worst = float(np.max(np.abs(fit.fun)))
-    if not fit.success or worst > 0.01:
-        raise FitError(f"band-pass fit misses a peak or a decay by {100 * worst:.1f}%")
+    def half_time(side, corner):
+        try:
+            return features(side, values[side][0], corner)[1]
+        except measure.MeasureError:
+            return np.nan
+
+    corners = np.logspace(np.log10(3e3), np.log10(1e6), 13)
+    for _ in range(3):
+        for side, (peak, half) in zip(("up", "down"), target):
+            # bracket the half time on a coarse sweep of the corner, then solve inside it
+            late = np.array([half_time(side, corner) for corner in corners]) - half
+            crossing = np.nonzero((late[:-1] > 0) & (late[1:] <= 0))[0]
+            if len(crossing) == 0:
+                raise FitError(f"no high-pass corner gives bp a half time of {half * 1e6:.3f} us ({side})")
+            low, high = corners[crossing[0]], corners[crossing[0] + 1]
+            corner = np.exp(brentq(lambda x: half_time(side, np.exp(x)) - half, np.log(low), np.log(high), xtol=1e-4))
+            reached, _ = features(side, values[side][0], corner)
+            values[side] = [values[side][0] * peak / reached, corner]
+
+    bandpass = build(*values["up"], *values["down"])
+    got = excursion_features(grid, bandpass.run(grid, source), (BLOCK_DIP, BLOCK_BACK))
+    worst = max(abs(np.log(g[i] / w[i])) for g, w in zip(got, target) for i in (0, 1))
+    if worst > 0.01:
+        raise FitError(f"band-pass fit misses a peak or a half time by {100 * worst:.1f}%")
     print(f"  bp {target[0][0] * 1e3:.2f} mV after the dip, {target[1][0] * 1e3:.2f} mV after the return")
-    return build(fit.x)
+    return bandpass
 
 
 # Comparator
@@ -323,7 +352,7 @@ def prbs_count(chain, vdd):
     sequence = stimulus.sequence(stimulus.prbs10())
     time, waves = chain.run_bits(sequence, amplitude, index, vdd, PRBS_STEP, seed=PRBS_SEED)
     bp_noise = waves["bp"] - chain.run_bits(sequence, amplitude, index, vdd, PRBS_STEP)[1]["bp"]
-    result = bits.count(time, waves["data"], vdd, sequence, len(stimulus.PREAMBLE))
+    result = bits.count_whole(time, waves["data"], vdd, sequence, len(stimulus.PREAMBLE))
     wrong = [k for k, (seen, bit) in enumerate(zip(result.decisions, sequence)) if seen != bit]
     print(f"  {len(sequence) - len(stimulus.PREAMBLE)} PRBS bits, {float(np.std(bp_noise)) * 1e3:.3f} mV rms of noise at bp, "
           f"wrong decisions at bits {wrong[:20]}")
@@ -345,9 +374,11 @@ def run():
         folders["detector", case] = simulate(f"detector_{label(case)}", os.path.join(DECKS, "detector.sp"),
                                              {"amp_mv": amplitude * 1e3, "index_pct": index * 100})
     fits = {}
+    release_rate = None
     for case in (STEP_CASE, PRBS_CASE):
         print(f"fitting rectifier and detector at {label(case)}, {case[1] * 100:g}%")
-        fits[case] = fit_detector(folders["detector", case], case)
+        fits[case] = fit_detector(folders["detector", case], case, release_rate)
+        release_rate = fits[case][1].slope / fits[case][1].release
         folders["bandpass", case] = simulate(f"bandpass_{label(case)}", os.path.join(DECKS, "bandpass.sp"),
                                              files={"env.inc": env_source(*fits[case][3])},
                                              outputs=("wave.txt", "ac.txt"))
@@ -385,6 +416,7 @@ def run():
         report(f"det_attack_{tag}_us", detector.attack * 1e6)
         report(f"det_release_{tag}_us", detector.release * 1e6)
         report(f"det_delay_{tag}_us", detector.delay * 1e6)
+        report(f"det_settle_{tag}_us", detector.settle * 1e6)
         report(f"env_{tag}_v", env_level)
         report(f"bpf_gain_up_{tag}_v_per_v", bandpass[case].gain_up)
         report(f"bpf_gain_down_{tag}_v_per_v", bandpass[case].gain_down)

@@ -57,12 +57,15 @@ class Detector:
     env holds slope ln(I / I0) of the peak current I, seen `delay` late because the detector
     refreshes only at the carrier peaks. It attacks a higher peak with the first-order time
     constant `attack`, and releases at slope / release volts per second, which is the held
-    current decaying with the time constant `release`.
+    current decaying with the time constant `release`. Within slope settle / release of the
+    new peak the release ends with the time constant `settle`, where the charge device starts
+    to conduct again. Without `settle` the release runs straight to the peak.
     """
     slope: float      # V per neper of peak current
     attack: float     # s
     release: float    # s
     delay: float = 0.0  # s
+    settle: float = None  # s
 
     def step(self, ratio):
         """Settled env step for a peak current that moves by `ratio`."""
@@ -71,15 +74,22 @@ class Detector:
     def run(self, time, current):
         current = np.interp(time - self.delay, time, np.asarray(current, dtype=float))
         target = self.slope * np.log(current / current[0])
+        knee = 0.0 if self.settle is None else self.slope * self.settle / self.release
         held = np.empty_like(target)
         level = target[0]
         held[0] = level
         for k in range(1, len(time)):
             dt = time[k] - time[k - 1]
-            if target[k] >= level:
-                level = target[k] + (level - target[k]) * np.exp(-dt / self.attack)
+            excess = level - target[k]
+            if excess <= 0:
+                excess *= np.exp(-dt / self.attack)
+            elif self.settle is None:
+                excess = max(excess - self.slope * dt / self.release, 0.0)
+            elif excess > knee:
+                excess = max(excess - self.slope * dt / self.release, knee)
             else:
-                level = max(level - self.slope * dt / self.release, target[k])
+                excess *= np.exp(-dt / self.settle)
+            level = target[k] + excess
             held[k] = level
         return held
 
@@ -118,12 +128,16 @@ class Bandpass:
         decay_up = np.exp(-2 * np.pi * self.highpass_up * step)
         decay_down = np.exp(-2 * np.pi * self.highpass_down * step)
 
-        # high-pass loop: each env change adds -gain times itself, the excursion then decays
+        # High-pass loop: each env change adds -gain times itself, and the excursion then decays.
+        # The polarity is that of the excursion, not of the change, so the carrier ripple on env
+        # is not rectified.
+        mean_gain = (self.gain_up + self.gain_down) / 2
         excursion = np.empty(len(change))
         level = 0.0
         for k, delta in enumerate(change):
-            level -= (self.gain_up if delta < 0 else self.gain_down) * delta
-            level *= decay_up if level > 0 else decay_down
+            up = level - mean_gain * delta > 0
+            level -= (self.gain_up if up else self.gain_down) * delta
+            level *= decay_up if up else decay_down
             excursion[k] = level
 
         return lowpass(lowpass(excursion, step, self.lowpass), step, self.ripple)
