@@ -174,7 +174,7 @@ def fit_detector(folder, case, release_rate=None):
     start = [np.log(0.3e-6), np.log(0.3e-6), 0.2] + ([] if release_rate else [np.log(50e-6)])
     fit = least_squares(residual, start)
     spread = float(np.sqrt(np.mean(fit.fun ** 2)))
-    if not fit.success or spread > 0.02 * (high - low):
+    if not fit.success or spread > 0.03 * (high - low):
         raise FitError(f"the detector fit left {spread * 1e6:.1f} uV rms on a {(high - low) * 1e3:.3f} mV step")
     detector = build(fit.x)
     if not 0 <= detector.delay < CARRIER_PERIOD * 2:

@@ -74,7 +74,6 @@ class Detector:
     def run(self, time, current):
         current = np.interp(time - self.delay, time, np.asarray(current, dtype=float))
         target = self.slope * np.log(current / current[0])
-        knee = 0.0 if self.settle is None else self.slope * self.settle / self.release
         held = np.empty_like(target)
         level = target[0]
         held[0] = level
@@ -83,12 +82,11 @@ class Detector:
             excess = level - target[k]
             if excess <= 0:
                 excess *= np.exp(-dt / self.attack)
-            elif self.settle is None:
-                excess = max(excess - self.slope * dt / self.release, 0.0)
-            elif excess > knee:
-                excess = max(excess - self.slope * dt / self.release, knee)
             else:
-                excess *= np.exp(-dt / self.settle)
+                # falls at the release rate or settles exponentially, whichever is slower
+                slewed = excess - self.slope * dt / self.release
+                settled = 0.0 if self.settle is None else excess * np.exp(-dt / self.settle)
+                excess = max(slewed, settled)
             level = target[k] + excess
             held[k] = level
         return held
