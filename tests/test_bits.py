@@ -1,7 +1,8 @@
 import numpy as np
+import pytest
 
-from ronask import bits, stimulus
-from waves import data_wave
+from ronask import bits, stimulus, waveform
+from waves import data_wave, write
 
 SEQUENCE = stimulus.sequence(stimulus.PATTERN)
 FIRST = len(stimulus.PREAMBLE)
@@ -64,3 +65,35 @@ def test_supply_sets_the_decision_levels():
     time, data = data_wave(SEQUENCE, vdd=1.7)
     assert count(time, data, vdd=1.7).errors == 0
     assert count(time, data, vdd=1.9).errors == 5
+
+
+PRBS = stimulus.sequence(stimulus.prbs10(60))
+
+
+def wrdata_count(tmp_path, time, data, vdd=1.8):
+    write(tmp_path / "wave.txt", ["time", "v(data)", "v(vdd)"], [time, data, np.full_like(time, vdd)])
+    time, columns = waveform.read(tmp_path / "wave.txt", ["v(data)", "v(vdd)"])
+    return bits.count_whole(time, columns["v(data)"], float(columns["v(vdd)"][-1]), PRBS, FIRST)
+
+
+def test_prbs_wrdata_with_known_errors_is_counted_exactly(tmp_path):
+    print("counting a PRBS data waveform read back from wrdata")
+    time, data = data_wave(PRBS)
+    assert wrdata_count(tmp_path, time, data).errors == 0
+    for k in (10, 30, 31, 50):
+        inside = (time >= k * 10e-6 + 2e-6) & (time < (k + 1) * 10e-6 + 1e-6)
+        data[inside] = 1.8 - data[inside]
+    assert wrdata_count(tmp_path, time, data).errors == 4
+
+
+def test_prbs_wrdata_with_inverted_polarity_fails_every_bit(tmp_path):
+    time, data = data_wave(PRBS, invert=True)
+    assert wrdata_count(tmp_path, time, data).errors == 60
+
+
+def test_truncated_prbs_wrdata_fails_instead_of_counting(tmp_path):
+    time, data = data_wave(PRBS, end=400e-6)
+    with pytest.raises(waveform.WaveformError):
+        wrdata_count(tmp_path, time, data)
+    with pytest.raises(waveform.WaveformError):
+        bits.count_whole(time[time > 20e-6], data[time > 20e-6], 1.8, PRBS, FIRST)

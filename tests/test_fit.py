@@ -47,7 +47,7 @@ def test_detector_fit_takes_a_given_release_rate(tmp_path):
     assert got.slope / got.release == pytest.approx(0.042 / 60e-6, rel=1e-6)
     assert got.attack == pytest.approx(0.4e-6, rel=0.1)
     with pytest.raises(fit.FitError):
-        fit.fit_detector(folder, fit.STEP_CASE, release_rate=0.042 / 30e-6)
+        fit.fit_detector(folder, fit.STEP_CASE, release_rate=0.042 / 180e-6)
 
 
 def test_truncated_detector_run_fails(tmp_path):

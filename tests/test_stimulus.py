@@ -39,3 +39,22 @@ def test_pwl_source_names_levels_by_parameter(tmp_path):
     assert "venv0 envelope0 0 pwl(0.0000u {alo}" in text
     assert "60.0000u {ahi} 60.5000u {alo}" in text
     assert "venv1 envelope1" in text
+
+
+def test_prbs10_follows_its_polynomial():
+    print("checking PRBS10 against x^10 + x^7 + 1 and its run lengths")
+    bits = stimulus.prbs10(1023 + 10)
+    assert all(bits[k + 10] == bits[k] ^ bits[k + 3] for k in range(1023))
+    runs = {0: 0, 1: 0}
+    length = 1
+    for previous, bit in zip(bits[:1022], bits[1:1023]):
+        length = length + 1 if bit == previous else 1
+        runs[bit] = max(runs[bit], length)
+    assert runs == {0: 9, 1: 10}
+
+
+def test_prbs_envelope_dips_by_the_index():
+    bits = stimulus.sequence(stimulus.prbs10())
+    t = stimulus.decision_times(bits)
+    env = stimulus.envelope(bits, 0.1, 0.02, t)
+    assert np.allclose(env, np.where(np.array(bits) == 1, 0.1, 0.098))

@@ -295,3 +295,47 @@ schematic.
 - Magic refused to place a generated cell exactly on a copy of itself, and the script stopped at
   the second half of the log device. Each instance is parked at its own place when it is generated and then
   moved into its row.
+
+## Model
+
+The behavioural model (`ronask/model.py`) follows the chain block by block, and the command bench
+`model` (`ronask/fit.py`) takes every parameter from block runs at the same corner. Each block run
+has its own bias cell, so a wiring slip in `spice/ronask.spice` is seen only by the chain run.
+
+| block | model | taken from |
+|---|---|---|
+| rectifier | peak current = standing current + gain times carrier amplitude | half-cycle gains and floor at `imon`, S2D and core from the 1 kOhm source |
+| detector | env = slope ln(I / I0), seen after a delay, first-order attack, release at slope / release volts per second that settles with its own time constant near the new peak | settled env step of one dip (slope), then a least-squares fit of the env waveform. The 100 mV run takes the release rate of the 200 mV run |
+| band-pass | loop gain and high-pass corner for each polarity of the excursion, then the loop's low-pass pole and the ripple RC | low-pass and ripple poles from an ac run, gains and corners from the peak and half time of `bp` when the band-pass is driven by the detector run's env at the same amplitude and index |
+| comparator | trip levels about the quiescent `bp` | a 100 kHz triangle through the band-pass, loaded by the comparator |
+| noise | seeded samples with the spectrum of the noise bench's estimate at `bp` | `benches/noise.sp` at the same corner, summed as the noise bench sums it |
+
+`step_error_pct` is the model's `bp` step for a 5% dip at 200 mV against that of a chain run with
+the same envelope (dip at 70 us after the supply ramp), each the peak deviation within 10 us from
+the level over the 4 us before the dip. `prbs_errors` counts the model's errors over the 1023-bit
+PRBS at 100 mV and 2% after the preamble, with seeded noise at `bp`.
+
+- The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
+  ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
+  it after the return. The pseudo-resistor conducts more at a large swing, and its conductance
+  stays up for several microseconds after the swing. Even for a 0.2 mV env step (about 23 mV at
+  `bp`) the block's step was 19% below its own ac response. The gain and the high-pass corner
+  are fitted for each polarity at the bench's swing, from a band-pass run driven by the
+  detector's env at the same amplitude and index.
+- An exponential (sinh) law for the pseudo-resistor left 15 mV rms on `bp` and both peaks about
+  25% low, because the conductance depends on how long the swing has lasted and not on the swing
+  alone. It was not adopted.
+- Choosing the band-pass gain by the sign of each env change rectified the 2 MHz ripple on env
+  and made the per-polarity fit diverge. The polarity is that of the excursion.
+- A detector with a linear release and a first-order attack left 79 uV rms on the 2.08 mV env
+  step and put the model's `bp` step 11% below the chain at tt. The detector refreshes only at
+  the carrier peaks, so env follows the envelope about 0.4 us late. With a fitted delay the
+  residual is 12 uV.
+- At ff_hot the release ends over about 1.5 us, where the charge device conducts again near the
+  new peak, and the linear release left 2.3% of the step as residual. The release settles with
+  its own time constant. At 2% the release is too short to fit its rate, so the 100 mV run takes
+  the release rate of the 200 mV run, since the release drains `crel` at a fixed current.
+- The planted swap of the release and band-pass references (tests/faults/refswap.patch) makes
+  the chain's step larger, not smaller: 228 mV against 197 mV at tt. The release runs from the
+  five times larger band-pass reference, and the starved band-pass has a lower high-pass corner.
+  The model keeps 198 mV, so step_error_pct reads -13.3% and the row fails.
