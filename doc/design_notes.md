@@ -315,6 +315,20 @@ the same envelope (dip at 70 us after the supply ramp), each the peak deviation 
 the level over the 4 us before the dip. `prbs_errors` counts the model's errors over the 1023-bit
 PRBS at 100 mV and 2% after the preamble, with seeded noise at `bp`.
 
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| chain step at `bp` (mV) | 196.5 | 178.7 | 182.5 |
+| model step at `bp` (mV) | 198.1 | 175.5 | 190.9 |
+| step_error_pct (limit -10 to 10) | 0.77 | -1.81 | 4.63 |
+| error after the return (%) | 1.34 | 2.53 | 1.09 |
+| prbs_errors (seeded noise at `bp`, mV rms) | 1 (4.29) | 0 (3.82) | 8 (4.96) |
+| CPU time of the bench (s) | 120 | 120 | 114 |
+
+These come from `signoff sim signoff/ronask.toml model -j 1 --samples 0` on the design files of
+commit 5e4bff9 (model against schematic). With the reference swap planted, the same command at
+tt gives step_error_pct -13.3%. The PRBS errors are single toggles of `data` in runs of equal
+bits, where the noise at `bp` crosses half the hysteresis, as the bp_noise row predicts.
+
 - The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
   ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
   it after the return. The pseudo-resistor conducts more at a large swing, and its conductance
