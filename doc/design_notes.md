@@ -326,8 +326,8 @@ PRBS at 100 mV and 2% after the preamble, with seeded noise at `bp`.
 
 These come from `signoff sim signoff/ronask.toml model -j 1 --samples 0` on the design files of
 commit 5e4bff9 (model against schematic). With the reference swap planted, the same command at
-tt gives step_error_pct -13.3%. The PRBS errors are single toggles of `data` in runs of equal
-bits, where the noise at `bp` crosses half the hysteresis, as the bp_noise row predicts.
+tt gives step_error_pct -13.3%. Each PRBS error starts with a spurious toggle of `data` in a run
+of equal bits, where the noise at `bp` crosses a trip level, as the bp_noise row predicts.
 
 - The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
   ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
