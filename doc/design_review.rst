@@ -48,8 +48,10 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - high
      - Plant the swap of the release and band-pass references instead, which starves the
        band-pass OTA.
-     - Planned as a fault on ``model_agreement``. The model bench and that fault are not built
-       yet and are pending.
+     - The fault ``tests/faults/refswap.patch`` on ``model_agreement`` in
+       ``signoff/ronask.toml``. The swap makes the chain's step larger, not smaller (228 mV
+       against 198 mV at tt), because the release runs faster and the starved band-pass has a
+       lower high-pass corner, and the row reads -13.3% (model bench at tt).
    * - R5
      - A chain run that stops at 100 us has decisions only up to 97 us and reads zero errors.
      - medium
@@ -78,7 +80,9 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - medium
      - The model fits the ``env`` step per amplitude from block runs. Band-pass swing 0.4 V,
        clipped recovery within 2 us.
-     - ``chain_5pct`` at 400 mV at every corner. ``model_agreement`` is pending with the model.
+     - ``chain_5pct`` at 400 mV at every corner. The model bench fits the detector's slope from
+       a block run at each of its two amplitudes (100 and 200 mV), and ``model_agreement`` holds
+       the model's 200 mV step to the chain's at every corner.
    * - R9
      - CI time was about 50 minutes, and the imbalance bench had no budget.
      - medium

@@ -335,6 +335,10 @@ def chain_steps(folder, chain):
                          [amplitude, amplitude, amplitude * (1 - index), amplitude * (1 - index), amplitude])
     waves = chain.run(grid, envelope, vdd=1.0)
 
+    # keep the model's waves beside the chain run for the datasheet figures
+    np.savetxt(os.path.join(folder, "model_wave.txt"), np.column_stack([grid, waves["env"], waves["bp"]]),
+               header="time model_env model_bp", comments="", fmt="%.10e")
+
     steps = {}
     for name, edge in (("step", CHAIN_DIP), ("return", CHAIN_BACK)):
         transistor, _ = measure.step(time, columns["v(xdut.bp)"], edge, BEFORE, AFTER)

@@ -1,0 +1,155 @@
+# ronask ASK receiver
+
+ronask recovers 100 kbps forward data from the 2 MHz carrier of an inductive link, inside the
+implant that the same carrier powers. It runs on SKY130 from 1.7 to 1.9 V over 0 to 70 C and
+draws about 390 uA. The carrier may be 100 to 400 mV peak from a 1 kOhm source, and a bit 0 may
+dip its envelope by as little as 1%, so nearly all link energy stays in the carrier. `data` is a
+CMOS level, high for a full carrier.
+
+The receiver converts the envelope into a logarithmic voltage, so a dip of a given index gives
+nearly the same step at every carrier amplitude, and needs no gain control. It follows Liang,
+Yang and Liu, "An ASK Demodulator for Data Telemetry in Biomedical Application" (Section III),
+with the changes listed at the end of this datasheet.
+
+## Block diagram
+
+```
+rf_in --[s2d]==outp/outn==>[rect]--irect-->[peakdet]--env-->[bpf]--bp-->[comp]--> data
+          | replica tail  <==senz/senc==   |   crel (125 pF off chip)      | ref
+          | C_z and CM loops               |   env follower                |
+          +------- [bias]: reference currents, ready / acquire / run ---------+
+                           core = rect + peakdet (drawn)
+```
+
+| block | function |
+|---|---|
+| s2d | single-to-differential OTA: degenerated input pair with replica tail bias, two complementary output currents (about 4.5 uA of rectified peak at 100 mV, tt), a C_z loop that nulls their DC difference at the unused input, and an output common-mode loop that trims their common DC |
+| rect | current-mode full-wave rectifier: each half's diode copy plus the other half's clamp current, so the output is the rectified difference of the two S2D outputs, with DC sense currents `senz` and `senc` back to the S2D |
+| peakdet | log-domain peak detector: attack on chip, release into the external `crel`, and a pfet follower that drives `env` from `crel` at about 2 kOhm |
+| bpf | first-order band-pass with capacitive feedback, about 46 dB, high-pass near 36 kHz, low-pass near 350 kHz and a ripple pole near 300 kHz after the loop |
+| comp | continuous-time comparator with about 38 mV of hysteresis at `bp`, and a rail-to-rail output buffer |
+| bias | PTAT reference with start-up, one reference current for each block, and the start-up sequence `ready`, `acquire`, `run` |
+
+The rectifier and the peak detector are drawn as one core (see Layout).
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd | supply | 1.7 to 1.9 V |
+| vss | supply | ground and substrate |
+| rf_in | input | carrier from the coil, 0 V DC, through the source's own 1 kOhm |
+| crel | analog | release capacitor to vss, 125 pF C0G off chip |
+| data | output | high for a full carrier, drives 100 fF |
+
+The core's test output `imon` (a copy of the rectifier output into a port held near 0.5 V) is
+tied to vdd in the receiver, where its copy carries no current.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply | 1.7 | 1.8 | 1.9 | V |
+| temperature | 0 | 27 | 70 | C |
+| carrier frequency | | 2 | | MHz |
+| carrier amplitude, peak, behind 1 kOhm | 100 | | 400 | mV |
+| modulation index (dip of a bit 0) | 1 | | 5 | % |
+| bit rate | | 100 | | kbps |
+| envelope edge | | 0.5 | | us |
+| `crel`, C0G, with 2 pF of pad and 1 nA of leakage | | 125 | | pF |
+| load on `data` | | | 100 | fF |
+
+Corners: tt (27 C, 1.8 V), ss_cold (slow, 0 C, 1.7 V, high R and C) and ff_hot (fast, 70 C, 1.9 V,
+low R and C).
+
+## Start-up
+
+The carrier is present from the start, because it is the implant's supply. After the supply
+ramps (10 us in every bench) the bias reference settles within 1% by about 9.4 us, and the bias
+cell then raises three signals in turn.
+
+| signal | time at tt | until then |
+|---|---|---|
+| `ready` | about 22 us | the S2D holds C_z and its common-mode capacitor at their bias |
+| `acquire` | about 30 us | the detector holds `crel` empty with its attack off |
+| `run` | about 38 us | the band-pass holds its output at `ref` |
+
+Send a preamble of 0 1 0 1 0 1 (60 us) ahead of the payload. Its last edge, at 50 us, sets the
+slicer, and every decision from 60 us on is correct at every corner. Sample `data` 7 us into each
+bit.
+
+## Performance
+
+Every figure is labelled with its kind: model (the behavioural model, from block runs at the same
+corner), schematic (leaf cells as transistors with junction areas and estimated wire loads) or
+extracted (the drawn core from its extracted netlist, the other blocks as schematic). The chain
+rows simulate the drawn core from its extracted netlist. Each figure is the worst over the
+corners and samples named, from run A or B below.
+
+| row | limit | figure | where | kind | run | status |
+|---|---|---|---|---|---|---|
+FIGURES
+
+Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, RUNS
+
+## Curves
+
+CURVES
+
+## Behavioural model
+
+The model in `ronask/model.py` follows the chain block by block: the rectifier's peak current as
+its standing current plus a gain times the carrier amplitude, the detector's log slope with a
+delay, attack, release and settling, the band-pass's gain and high-pass corner for each polarity
+of its excursion with its low-pass and ripple poles, and the comparator's two trip levels. It
+carries the chain's noise at `bp` as seeded samples with the spectrum of the noise bench's
+estimate. The command bench `model` fits every parameter from block runs at the same corner,
+compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain run
+(`step_error_pct`), and counts the model's errors over a 1023-bit PRBS at 2% and 100 mV
+(`prbs_errors`).
+
+MODEL
+
+The band-pass is fitted per polarity at the bench's swing because its pseudo-resistor conducts
+more at a large swing, which the small-signal poles do not describe (they put the model's step
+33% high). Each PRBS error starts with a spurious toggle of `data` in a run of equal bits, where
+the noise at `bp` crosses a trip level, so `model_prbs` is missed for the same reason as
+`bp_noise`.
+
+## Noise
+
+NOISE
+
+## Crossings and Monte Carlo
+
+CROSSINGS
+
+## Layout
+
+![Core layout](core_layout.png)
+
+The core (rect and peakdet) is 320.6 um by 291.6 um (93,493 um2) with 99 devices, drawn in
+Magic from the kit's device generators. The input diodes with their copies, the output mirror with
+the `imon` copy and the sense mirrors are common-centroid with dummies at both ends, the
+detector's log device sits between two dummies, and the attack capacitor is a column of four MIM
+units of 70 um by 70 um on the right. The core has its own substrate taps and one ground, and
+every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matches.
+
+## Changes from the original
+
+| change | reason |
+|---|---|
+| SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um | the open kit of this IP |
+| 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by about 0.8 mV/us, so it follows a 5% dip within about 2 us, and the held peak barely droops between carrier peaks |
+| attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, with the same time constant of about 0.11 us | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
+| hold comparator that charges `crel` only while the attack node is above it, through a 1:8 charge mirror of long units | exponential charging without a dead zone held the log average rather than the peak, a 1:50 mirror rang on each step, and short units leaked the release current at ff_hot and 70 C |
+| pfet follower with its own reference drives `env` from `crel` | a resistor of about 30 kOhm in the `env` path gave about 2 mV rms at `bp` on its own, and the band-pass input would otherwise load `crel` |
+| rectifier clamps are class-AB followers biased from one replica, and the output sums each half's diode current with the other half's clamp current | the original's clamp amplifiers are local loops that rang at the crossings, and the sum takes the difference of the two S2D outputs, so their common DC and noise cancel to 1.3% |
+| the C_z loop integrates a current difference (`senz`) from the rectifier, in place of the filtered output voltages | the rectifier's input nodes are logarithmic in current, so a loop on their voltages left 5 to 6.6% of half-cycle imbalance |
+| an output common-mode loop in the S2D (`senc` onto a 34 pF capacitor that trims the class-A sinks) | the common DC of the outputs would otherwise add to every half-cycle peak and dilute a 1% dip by a factor that changes with corner and mismatch |
+| PTAT bias cell with start-up and the sequence `ready`, `acquire`, `run` | the original takes its bias from outside. The log-domain time constants are C n UT / I, so a PTAT current holds them nearly constant over temperature, and the loops, the detector and the band-pass must not start on a false state |
+| fixed-gain first-order band-pass in place of the variable-gain amplifier | the log step does not depend on the carrier amplitude, so no gain control is needed |
+| band-pass OTA with an nfet input pair and pfet folding cascodes, a pseudo-resistor high-pass biased by a replica with an nfet path beside it, and an RC ripple pole after the loop, in place of the self-biased differential cascode | a pfet pair needs about 0.9 V of gate drive at a 0.9 V common mode from 1.8 V, the replica holds the non-inverting input at `ref`, the nfet path recovers a large negative swing, and the ripple pole filters the carrier outside the loop so the phase margin is kept |
+| band-pass held at `ref` until `run` | its high-pass node would otherwise start far from `ref` behind tens of megaohms |
+| comparator with hysteresis set by a positive-feedback load ratio of 1.61, a 10 uA tail and an output buffer | the original's comparator was marked as needing modification; the ratio gives about 38 mV of hysteresis at `bp` at every corner, and the tail keeps the delay under 200 ns |
+| `imon` test output, a copy of the rectifier's output mirror | lets the half-cycle imbalance be measured at a port of the drawn core |
