@@ -48,10 +48,10 @@ demo: netlist
 	$(PYTHON) -m ronask.demo
 
 # outside CI: block benches at the crossings of the ranges, and the 1% chain under mismatch
-crossings: netlist
+crossings: netlist extracted
 	signoff run signoff/extra/crossings.toml
 
-montecarlo: netlist
+montecarlo: netlist extracted
 	signoff run signoff/extra/montecarlo.toml
 
 clean:
