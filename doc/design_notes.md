@@ -30,6 +30,14 @@ below is at tt, schematic.
    band-pass at 1.82 and the S2D near 6 MHz at 0.73 mV. The next steps are the S2D's input noise
    at 2 MHz (129 nV/sqrt(Hz) against a budget of 26) and the detector's log and hold devices.
 
+The row is out of reach in this architecture without a much larger detector. The band-pass gain
+is about 210 over a noise bandwidth of about 0.4 MHz, so the detector's 3.09 mV is about
+23 nV/sqrt(Hz) at `env`. A weak-inversion device at the 5 uA carrier peak gives
+43 mV x sqrt(2q / 5 uA), about 11 nV/sqrt(Hz), at the fitted log slope, so the detector acts like
+four such devices. To bring the detector alone to 0.8 mV its current would have to rise about
+fifteen times, and the attack capacitor with it to keep 0.11 us (about 600 pF in place of 40 pF),
+while the band-pass (1.82 mV) and the S2D (2.26 mV) would each have to fall by a similar factor.
+
 ## bias
 
 - A pfet of L = 40 um has no model bin (the pfet maximum is 20 um). The ramp charger is 1/20 with a
