@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/s2d_vcm.spice build/loops/bpf_vm.spice
 STIMULUS := build/stim/envelope.inc
 
-.PHONY: all netlist test check demo crossings montecarlo clean
+.PHONY: all netlist test check demo crossings montecarlo noisecheck figures clean
 
 all: netlist
 
@@ -53,6 +53,24 @@ crossings: netlist
 
 montecarlo: netlist
 	signoff run signoff/extra/montecarlo.toml
+
+# outside CI: the bp noise estimate against a chain transient with seeded noise sources
+noisecheck: netlist
+	signoff run signoff/extra/noisecheck.toml -j 2
+
+# Datasheet figures in doc/. Each run is repeated only when the design or its bench is newer.
+NOISE_RUN := build/signoff/ronask.sim.noise/spec/noise/tt
+CHECK_RUN := build/signoff/noisecheck.sim.noisecheck/spec/noisecheck/tt
+DESIGN := $(NETLISTS) spice/core.spice spice/ronask.spice benches/wires.inc
+
+$(NOISE_RUN)/back_density.txt: $(DESIGN) benches/noise.sp
+	signoff sim signoff/ronask.toml noise --corner tt
+
+$(CHECK_RUN)/off/wave.txt: $(DESIGN) benches/extra/noisecheck.sp ronask/noisecheck.py
+	signoff sim signoff/extra/noisecheck.toml noisecheck --corner tt
+
+figures: netlist $(NOISE_RUN)/back_density.txt $(CHECK_RUN)/off/wave.txt
+	$(PYTHON) -m ronask.figures --noise $(NOISE_RUN) --check $(CHECK_RUN)
 
 clean:
 	rm -rf build
