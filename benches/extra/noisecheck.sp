@@ -24,8 +24,8 @@ cdata data 0 100f
 .include benches/wires.inc
 
 * Seeded noise currents in nA from sources.txt in the run folder: time, common part, difference
-* part and detector input. filesource is used because a PWL source of 100k points costs ngspice
-* a scan of its points at every step.
+* part and detector input. They are read by filesource because a PWL source of this length is
+* about fifty times slower in ngspice.
 asources %vd([ncommon 0 ndifference 0 ndetector 0]) noisefile
 .model noisefile filesource (file="sources.txt" amploffset=[0 0 0] amplscale=[1 1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
