@@ -30,6 +30,88 @@ below is at tt, schematic.
    band-pass at 1.82 and the S2D near 6 MHz at 0.73 mV. The next steps are the S2D's input noise
    at 2 MHz (129 nV/sqrt(Hz) against a budget of 26) and the detector's log and hold devices.
 
+## Noise method check
+
+`make noisecheck` (`signoff run signoff/extra/noisecheck.toml -j 2`, outside CI) checks the method
+of the bp_noise estimate against a chain transient with seeded noise sources. At each corner its
+command runs the noise bench with the density of every device at `bp` written as well, and makes
+three current sources from those densities with fixed seeds:
+
+- the common part (p + n)/2 and the difference part (p - n)/2 of the two S2D output currents, from
+  1 kHz to 19.9 MHz, injected as their sum at `outp` and their difference at `outn`, so both the
+  carrier band and the 6 MHz band are present and the correlation is the one the estimate assumes,
+- the detector's own density referred to its input current through the bench's transfer, from
+  1 kHz to 1 MHz, injected at the detector input. Above 1 MHz the referral grows with the attack
+  pole, and such a current would alias at the 4 MHz peaks of the rectified carrier.
+
+The series have 5 ns samples, raised by 1/sinc^4 for the linear interpolation, and are read by an
+XSPICE filesource. The band-pass, bias and comparator shares are on neither side, and the estimate
+is recomputed for the same shares: the detector below 1 MHz and the three S2D parts. The chain
+(`benches/extra/noisecheck.sp`) is the whole receiver with the chain bench's wire loads and a
+steady 100 mV carrier from t = 0, run to 520 us, with the sources on from 20 us. The noise is `bp`
+with the sources on less `bp` with them off, over 120 to 520 us, which removes the carrier ripple
+and the slow settling. Two more runs split it into the S2D and detector parts, and one run with a
+tone on each source (detector 3 nA at 75 kHz, difference 5 nA at 2.125 MHz, common 100 nA at
+100 kHz) compares each transfer with the one the estimate uses. Each rms rests on about 200
+independent samples, 2T(int S)^2/int S^2 from the estimate's density, so its one-sigma error is
+about 5%.
+
+| figure (schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| estimate of the same shares (mV rms) | 3.87 | 3.42 | 4.45 |
+| transient (mV rms) | 7.66 | 7.91 | 5.49 |
+| transient over estimate | +98% | +131% | +23% |
+| S2D parts, estimate and transient (mV) | 2.32, 3.61 | 1.74, 3.13 | 2.97, 2.98 |
+| detector, estimate and transient (mV) | 3.09, 6.67 | 2.94, 7.22 | 3.31, 4.51 |
+| independent samples (one-sigma error of the rms) | 226 (4.7%) | 197 (5.0%) | 206 (4.9%) |
+| detector tone, transient over estimate | 2.34 | 2.67 | 1.54 |
+| difference tone, transient over estimate | 1.47 | 1.55 | 1.02 |
+| common tone, transient over estimate | 0.03 | 1.20 | 1.15 |
+| bp_noise with the band-pass, bias and comparator shares added (mV) | 7.88 | 8.08 | 5.90 |
+| `data` edges in the 400 us window | 0 | 0 | 0 |
+| carrier ripple at `bp`, sources off (mV peak to peak) | 0.11 | 0.04 | 0.29 |
+| CPU time of the check (s) | 688 | 704 | 696 |
+
+These are from one run of `make noisecheck` on the design files of commit e5476d5, which prints
+them as the figures of its own row `noise_method` (transient over estimate within 30%). The row
+fails at tt and ss_cold. The whole run took 23 minutes on two cores.
+
+- The transient gives 98% more noise at `bp` than the estimate at tt and 131% more at ss_cold,
+  against the 30% allowed. At ff_hot it gives 23% more. The tone run shows the cause. A current
+  added at the detector input with the carrier present moves `bp` by 1.5 to 2.7 times what the
+  transfer at a steady 5 uA gives, although the log device peaks at 4.66 uA at tt and 5.42 uA at
+  ff_hot (a 60 us run of the same deck without sources). So the detector's small-signal gain with
+  the carrier is not the log slope at the peak current, and it changes with the corner. The hold
+  charges `crel` over a part of each half-cycle where the current is below its peak, which may
+  account for it, but that was not isolated. The rectifier passes the difference part with 0.58
+  to 0.66 of the (2/pi) weight (difference tone over detector tone), so the S2D parts come out
+  1.0 to 1.8 times the estimate. The common part is rejected to 0.04% at tt and to 1.5% at ss_cold
+  and ff_hot, against the 1.3% that the estimate uses. This is not fixed. The estimate must bring
+  each part to `bp` through the transfer with the carrier present, for example by the tone ratios
+  of the same corner. With the band-pass, bias and comparator shares added at their estimates,
+  the transient gives 7.88 mV at tt against the 4.28 mV of bp_noise (see the next note).
+- The detector's own noise is referred to its input at the 5 uA operating point. That holds for
+  the log device, whose noise is a current at the input, but the attack and hold pairs and the
+  follower act after the logarithm, so for them the transient overstates by up to the detector
+  tone ratio. The detector part of the transient is an upper bound. The S2D part has no such
+  caveat and is 55% over the estimate at tt, 79% at ss_cold and 0.5% at ff_hot.
+- The device densities were first taken from a deck with the back end alone, which gave a
+  detector share of 3.215 mV at ss_cold against 2.943 mV in the noise bench. Source stepping
+  settles the hold loop at another operating point when the front end is absent. The check now
+  writes the device densities from the noise bench deck itself.
+- A PWL current source of 52k points took 26 s of CPU over 500 us into a lone RC, against 0.5 s
+  for three sources of the same length read by an XSPICE filesource. The check uses filesource.
+
+![Noise density at bp, tt](noise_bp_tt.png)
+
+![Carrier ripple at bp, tt](ripple_bp_tt.png)
+
+Both plots are from `make figures` (schematic, tt), which runs `signoff sim signoff/ronask.toml
+noise --corner tt` and `signoff sim signoff/extra/noisecheck.toml noisecheck --corner tt` where
+their folders are older than the design, and then `python3 -m ronask.figures`. The first is the
+noise bench's estimate, and the second is the check's run without sources. Each names its command
+and commit below the plot.
+
 ## bias
 
 - A pfet of L = 40 um has no model bin (the pfet maximum is 20 um). The ramp charger is 1/20 with a
