@@ -63,15 +63,31 @@ NOISE_RUN := build/signoff/ronask.sim.noise/spec/noise/tt
 CHECK_RUN := build/signoff/noisecheck.sim.noisecheck/spec/noisecheck/tt
 DESIGN := $(NETLISTS) spice/core.spice spice/ronask.spice benches/wires.inc
 
-$(NOISE_RUN)/back_density.txt: $(DESIGN) benches/noise.sp
-	signoff sim signoff/ronask.toml noise --corner tt
+# signoff sim exits 1 while a row of the run misses (bp_noise, noise_method, model_prbs), so a
+# run counts for a figure when its output is whole; each figure checks its span
+$(NOISE_RUN)/back_density.txt: $(DESIGN) build/merged/core.spice benches/noise.sp
+	signoff sim signoff/ronask.toml noise --corner tt || test -s $@
 
-# signoff exits 1 while the noise_method row misses, so the run counts when its waveform is whole
 $(CHECK_RUN)/off/wave.txt: $(DESIGN) benches/extra/noisecheck.sp ronask/noisecheck.py
 	signoff sim signoff/extra/noisecheck.toml noisecheck --corner tt || test -s $@
 
-figures: netlist $(NOISE_RUN)/back_density.txt $(CHECK_RUN)/off/wave.txt
-	$(PYTHON) -m ronask.figures --noise $(NOISE_RUN) --check $(CHECK_RUN)
+CHAIN_RUN := build/signoff/figures.chain1/spec/chain/tt_amp_mv_100.0_index_pct_1.0
+AMPLITUDE_RUN := build/signoff/figures.chain5/spec/chain
+MODEL_RUN := build/signoff/figures.model/spec/model/tt
+
+$(CHAIN_RUN)/wave.txt: $(DESIGN) build/merged/core.spice benches/chain.sp
+	signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100 --at index_pct=1 -j 2 --out build/signoff/figures.chain1
+
+$(AMPLITUDE_RUN)/tt_amp_mv_400.0_index_pct_5.0/wave.txt: $(DESIGN) build/merged/core.spice benches/chain.sp
+	signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100,200,300,400 --at index_pct=5 -j 4 --out build/signoff/figures.chain5
+
+$(MODEL_RUN)/chain/model_wave.txt: $(DESIGN) build/merged/core.spice $(wildcard benches/model/*.sp) ronask/fit.py ronask/model.py
+	signoff sim signoff/ronask.toml model --corner tt --samples 0 --out build/signoff/figures.model || test -s $@
+
+figures: netlist $(NOISE_RUN)/back_density.txt $(CHECK_RUN)/off/wave.txt $(CHAIN_RUN)/wave.txt \
+	  $(AMPLITUDE_RUN)/tt_amp_mv_400.0_index_pct_5.0/wave.txt $(MODEL_RUN)/chain/model_wave.txt
+	$(PYTHON) -m ronask.figures --noise $(NOISE_RUN) --check $(CHECK_RUN) --chain $(CHAIN_RUN) \
+	  --amplitudes $(AMPLITUDE_RUN) --model $(MODEL_RUN)
 
 clean:
 	rm -rf build

@@ -94,7 +94,28 @@ Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/co
 
 ## Curves
 
-CURVES
+![Chain at 1% and 100 mV](chain_1pct_tt.png)
+
+At 1% and 100 mV a bit 0 lowers `env` by about 0.45 mV, which the band-pass turns into an edge of
+about 50 mV at `bp`. The comparator's hysteresis of about 38 mV at `bp` holds `data` through runs
+of equal bits.
+
+![Band-pass step response](step_response_tt.png)
+
+The step response of the back end to a 5% dip at 200 mV, from the chain and from the model at the
+same corner. The response settles without ringing, so the detector's hold loop and the band-pass
+loop are stable in the large signal as well.
+
+![env step against carrier amplitude](env_step_tt.png)
+
+The `env` step for a 5% dip grows only slowly with the carrier amplitude, because `env` is
+logarithmic in the peak current. The slope per neper is about 1.3 to 1.7 n UT, larger than in weak
+inversion, since the log devices move toward moderate inversion at larger carriers. The release
+(left, falling edge) runs at about 0.8 mV/us and the attack (rising edge) within a microsecond.
+
+![Noise density at bp](noise_bp_tt.png)
+
+![Carrier ripple at bp](ripple_bp_tt.png)
 
 ## Behavioural model
 
