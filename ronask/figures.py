@@ -58,17 +58,11 @@ def pyplot():
 def noise_spectrum(folder, png, revision):
     """Density at bp of each part of the estimate, from a noise bench run folder."""
     corner = corner_of(folder)
-    frequency, back = noise.density(os.path.join(folder, "back_density.txt"))
-    _, transfer = noise.density(os.path.join(folder, "back_transfer.txt"))
-    s2d_frequency, outp = noise.density(os.path.join(folder, "s2d_outp.txt"))
-    _, outn = noise.density(os.path.join(folder, "s2d_outn.txt"))
-    _, total = noise.density(os.path.join(folder, "s2d_sum.txt"))
-    baseband, carrier, third = noise.demodulated(s2d_frequency, outp, outn, total, frequency)
-    gain = transfer ** 2
-    parts = [("back end (detector, band-pass, bias, comparator)", back ** 2),
-             ("S2D near the carrier", gain * carrier),
-             ("S2D near 6 MHz", gain * third),
-             ("S2D common part", gain * baseband)]
+    frequency, powers = noise.densities(folder)
+    parts = [("back end (detector, band-pass, bias, comparator)", powers["back_end"]),
+             ("S2D near the carrier", powers["s2d_carrier"]),
+             ("S2D near 6 MHz", powers["s2d_third"]),
+             ("S2D common part", powers["s2d_common"])]
     whole = sum(power for _, power in parts)
     rms = math.sqrt(noise.integrate(frequency, whole)) * 1e3
     print(f"noise at bp ({corner}): {rms:.3f} mV rms from 1 kHz to 10 MHz")

@@ -305,13 +305,8 @@ def fit_comparator(folder):
 
 def noise_density(folder):
     """Density at bp from the noise bench's runs, as ronask.noise sums it."""
-    frequency, back = noise.density(os.path.join(folder, "back_density.txt"))
-    _, transfer = noise.density(os.path.join(folder, "back_transfer.txt"))
-    s2d_frequency, outp = noise.density(os.path.join(folder, "s2d_outp.txt"))
-    _, outn = noise.density(os.path.join(folder, "s2d_outn.txt"))
-    _, total = noise.density(os.path.join(folder, "s2d_sum.txt"))
-    baseband, carrier, third = noise.demodulated(s2d_frequency, outp, outn, total, frequency)
-    density = np.sqrt(back ** 2 + transfer ** 2 * (baseband + carrier + third))
+    frequency, powers = noise.densities(folder)
+    density = np.sqrt(sum(powers.values()))
 
     figures, _ = noise.estimate(folder)
     expected = np.sqrt(sum(figures.values()))

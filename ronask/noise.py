@@ -108,7 +108,8 @@ def device_shares(path):
     return shares, total ** 2
 
 
-def estimate(folder):
+def densities(folder):
+    """Power densities at bp (V^2/Hz) of the back end and of each S2D part, on the back-end sweep."""
     frequency, back = density(os.path.join(folder, "back_density.txt"))
     transfer_frequency, transfer = density(os.path.join(folder, "back_transfer.txt"))
     if not np.allclose(transfer_frequency, frequency, rtol=1e-6):
@@ -124,12 +125,13 @@ def estimate(folder):
 
     baseband, carrier, third = demodulated(s2d_frequency, outp, outn, total, frequency)
     gain = transfer ** 2
-    figures = {
-        "back_end": integrate(frequency, back ** 2),
-        "s2d_common": integrate(frequency, gain * baseband),
-        "s2d_carrier": integrate(frequency, gain * carrier),
-        "s2d_third": integrate(frequency, gain * third),
-    }
+    return frequency, {"back_end": back ** 2, "s2d_common": gain * baseband,
+                       "s2d_carrier": gain * carrier, "s2d_third": gain * third}
+
+
+def estimate(folder):
+    frequency, powers = densities(folder)
+    figures = {name: integrate(frequency, power) for name, power in powers.items()}
     shares, device_total = device_shares(os.path.join(folder, "back_devices.txt"))
     if abs(device_total - figures["back_end"]) > 0.05 * figures["back_end"]:
         raise NoiseError(f"back-end total {math.sqrt(device_total) * 1e3:.3f} mV from ngspice against "

@@ -120,20 +120,14 @@ def estimate(noise_folder):
     out of both sides.
     """
     figures, shares = noise.estimate(noise_folder)
-    frequency, back = noise.density(os.path.join(noise_folder, "back_density.txt"))
-    _, transfer = noise.density(os.path.join(noise_folder, "back_transfer.txt"))
-    s2d_frequency, outp = noise.density(os.path.join(noise_folder, "s2d_outp.txt"))
-    _, outn = noise.density(os.path.join(noise_folder, "s2d_outn.txt"))
-    _, total = noise.density(os.path.join(noise_folder, "s2d_sum.txt"))
-    baseband, carrier, third = noise.demodulated(s2d_frequency, outp, outn, total, frequency)
-    gain = transfer ** 2
+    frequency, powers = noise.densities(noise_folder)
 
     detector_frequency, detector = detector_density(noise_folder)
     if not np.allclose(detector_frequency, frequency, rtol=1e-6):
         raise CheckError("the device densities and the bench density are on different sweeps")
     detector_power = detector ** 2 * ((frequency >= DETECTOR_BAND[0]) & (frequency <= DETECTOR_BAND[1]))
-    density = {"detector": detector_power, "s2d_carrier": gain * carrier,
-               "s2d_third": gain * third, "s2d_common": gain * baseband}
+    density = {"detector": detector_power, "s2d_carrier": powers["s2d_carrier"],
+               "s2d_third": powers["s2d_third"], "s2d_common": powers["s2d_common"]}
     like = {name: noise.integrate(frequency, power) for name, power in density.items()}
     detector_whole = noise.integrate(frequency, detector ** 2)
     if abs(detector_whole - shares["detector"]) > 0.05 * shares["detector"]:

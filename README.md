@@ -42,55 +42,26 @@ detector holds `crel` empty with its attack off, and until `run` the band-pass h
 
 ## Results
 
-Every figure below is labelled with its kind. Schematic figures are from leaf cells as
-transistors with junction areas and estimated wire loads between blocks. Extracted figures are
-from the drawn core's netlist, extracted by Magic. The behavioural model is not built yet.
+The datasheet, `doc/datasheet.md`, is the user guide: operating conditions, start-up, every
+figure with its curves, the behavioural model and the changes from the original design. The table
+below gives every row of the specification and the project's own rows.
 
-| row | limit | figure (worst) | where | kind | status |
-|---|---|---|---|---|---|
-| chain_5pct: 10-bit pattern, 5% index, 100 to 400 mV, every corner | 0 errors | 0 errors | all 9 runs | schematic, and extracted core by hand | met (see below for the extracted core) |
-| chain_1pct: 10-bit pattern, 1% index, 100 mV, typical | 0 errors | 0 errors | tt | schematic | met |
-| rect_imbalance: half-cycle gain imbalance at 100 mV, mean and three sigma | -4 to 4% | -2.85 to 5.22% | ff_hot, 30 samples | schematic | missed (tt -3.33 to 4.77%, ss_cold -4.00 to 4.53%) |
-| slicer_error: threshold error over the 1% step, mean and three sigma | -30 to 30% | -16.64 to 6.04% | ss_cold, 30 samples | schematic | met |
-| pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | schematic | met |
-| pm_cz: C_z loop | at least 50 deg | 71.5 deg | ff_hot | schematic | met |
-| pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | met |
-| startup_bias: bias within 1% of final | at most 20 us | 9.37 us | ss_cold | schematic | met |
-| startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | schematic | met |
-| supply_current: mean over the pattern at 250 mV | at most 700 uA | 389 uA | tt | schematic | met |
-| model_agreement: model step against transistors | -10 to 10% | none | | model | not built |
-| chain_1pct_corners (stretch): 1% index, 100 mV, every corner | 0 errors | 0 errors | every corner | schematic | met |
-| model_prbs (stretch): 1023-bit PRBS, 2% index | 0 errors | none | | model | not built |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.77%, ff_hot -1.26 to 0.97%) | extracted | met |
-| core DRC (Magic and KLayout) and LVS | clean, match | clean, match | | extracted | met |
-| chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | schematic | met |
-| pm_cm (own): S2D output common-mode loop | at least 50 deg | 65.5 deg | ff_hot | schematic | met |
-| step_1pct (own): 1% step at `bp`, mean minus three sigma | at least 40 mV | 43.6 mV | ff_hot, 30 samples | schematic | met |
-| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 1.25% | ff_hot | schematic | met |
-| bp_noise (own): band-pass output noise, whole chain | at most 1.4 mV rms | 4.94 mV | ff_hot | schematic, estimate | missed (tt 4.28 mV) |
+Every figure is labelled with its kind. Model figures are from the behavioural model with its
+parameters fitted from block runs at the same corner. Schematic figures are from leaf cells as
+transistors with junction areas and estimated wire loads between blocks. Extracted figures
+simulate the drawn core from its extracted netlist and the other blocks as schematic, since only
+the core is drawn. Every chain row is of that kind.
 
-The figures come from one run of `signoff run signoff/ronask.toml` and one of `signoff run
-signoff/core.toml` on 2026-12-24, on the design files of commit 2a5a2a4, at tt (27 C, 1.8 V),
-ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). The chain's
-configuration ended SIGNOFF FAIL only because `signoff/pending` was not yet updated for this
-design, and every failure of that run is now listed there. The core's configuration ended SIGNOFF
-PASS. The half-cycle imbalance has a sigma of 1.35% at tt, 1.42% at ss_cold and 1.35% at ff_hot
-over 30 samples, while the drawn core alone has a sigma of 0.35 to 0.39%, so the spread comes from
-the S2D's residual DC error. Both planted faults are caught: a finger dropped from the rectifier's
-copy mirror M5 moves `rect_imbalance_nominal` out of its limit, and a strap left off one unit of
-the core's output mirror fails LVS.
+RESULTSTABLE
 
-With the core's extracted netlist in place of its schematic, the chain decodes every line with 0
-errors at tt (5% at 100, 200, 250 and 400 mV, 1% at 100 mV, and the ones-first payload, first good
-bit at 30 us, 369 to 411 uA of supply current), and the 5% lines at 100, 200 and 400 mV with 0
-errors at ss_cold (first good bit at 50 us) and ff_hot (30 us). These runs used `signoff sim
-signoff/ronask.toml chain --samples 0` with the core listed with its layout and its wire-load
-estimate dropped, on the design files of commits b6ef540 (tt) and 14d76b0 (ss_cold and ff_hot),
-which hold the same circuits (extracted core). The other lines were not run at ss_cold and ff_hot.
+RUNSTEXT
 
-![Chain at tt, 100 mV, 5%](doc/chain_tt_100mv_5pct.png)
-
-The plot is from `make demo` on the design files of commit 2a5a2a4 (schematic, tt).
+The chain simulates the core from signoff's extraction with each device's parallel fingers merged
+(`make extracted`, `ronask/fingers.py`). Magic writes one transistor for each of the core's 797
+fingers, which made a chain run about five times slower. The merged netlist has 69 devices and
+every parasitic capacitor, signoff matches it against the schematic before each run, and on
+core_imbalance at tt it gives the same half-cycle gains as the finger-by-finger netlist to within
+0.01%.
 
 ## Core layout
 
@@ -105,17 +76,20 @@ units on the right. The core has its own substrate taps and one ground, and ever
 on metal 4. It is 320.6 um by 291.6 um (93,493 um2) with 99 devices.
 
 `signoff/core.toml` signs the core off alone: Magic and KLayout DRC, LVS against the schematics
-of rect and peakdet, and the bench `core_imbalance` on the extracted netlist. That bench drives
-the core with two complementary 2 MHz currents of 5 uA peak, each through the S2D's output
-impedance at 2 MHz (521 kOhm and 28 fF) with the S2D's standing current of 0.079 uA, and loads
-`env` with the band-pass. Its figures are in the results table. The picture is from
-`make layout-picture`.
+of rect and peakdet, and the bench `core_imbalance` on signoff's own extraction, finger by
+finger. That bench drives the core with two complementary 2 MHz currents of 5 uA peak, each
+through the S2D's output impedance at 2 MHz (521 kOhm and 28 fF) with the S2D's standing current
+of 0.079 uA, and loads `env` with the band-pass. The picture is from `make layout-picture`.
 
-The chain's own configuration still simulates the schematic core, with estimated wire loads.
-Listed with its layout, the extracted core has one device for each of its 803 fingers, and a
-chain run then takes about 280 s of CPU in place of about 60 s, which puts the whole CI run well
-over its time budget. The chain with the extracted core was run by hand (see the results), and
-the rest stays on the pending list.
+## Model
+
+`ronask/model.py` follows the chain block by block, and the command bench `model`
+(`ronask/fit.py`) fits its parameters from block runs in `benches/model/` at the same corner,
+each with its own bias cell, so that a wiring slip in `spice/ronask.spice` is seen only by the
+bench's one transistor chain run. The bench prints every fitted parameter with its unit, the model's
+`bp` step against the chain's for a 5% dip at 200 mV (`step_error_pct`) and the model's errors over
+the 1023-bit PRBS at 2% and 100 mV with seeded noise at `bp` (`prbs_errors`). The datasheet gives
+the parameters at each corner.
 
 ## Noise
 
@@ -126,53 +100,26 @@ difference of the output currents near 2 MHz and near 6 MHz is folded to baseban
 rectifier's square wave, with weights (2/pi)^2 and a ninth of that. Their common part is passed
 at the rectifier's measured common-mode transfer of 1.3% (a 100 nA common current at 100 kHz
 into both inputs with the 100 mV carrier present, tt). Each part is brought to `bp` by the
-transfer from the detector input to `bp`. The rectifier's own mirrors are not in the estimate,
-and the estimate has not yet been checked against a chain transient with seeded noise sources.
+transfer from the detector input to `bp`. The rectifier's own mirrors are not in the estimate.
 
-| share at `bp` (mV rms) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| detector | 3.09 | 2.94 | 3.31 |
-| band-pass | 1.82 | 1.67 | 2.09 |
-| bias | 0.16 | 0.12 | 0.53 |
-| comparator | 0.04 | 0.04 | 0.04 |
-| S2D near the carrier | 2.20 | 1.65 | 2.81 |
-| S2D near 6 MHz | 0.73 | 0.55 | 0.93 |
-| S2D common part | 0.15 | 0.11 | 0.19 |
-| total (bp_noise) | 4.28 | 3.81 | 4.94 |
+NOISETABLE
 
-These are from the noise bench of the run named under the results table (schematic, estimate).
+`make noisecheck` checks the method once, outside CI, against a chain transient with seeded noise
+sources of the same densities at the S2D outputs and the detector input (design files of commit
+e5476d5, schematic). The transient gives 98% more noise than the estimate of the same shares at
+tt, 131% at ss_cold and 23% at ff_hot, against the 30% that the check allows, so the estimate is
+low by up to a factor of two. The design notes give the method, the tone runs that locate the
+difference, and the caveats. The estimate has not been corrected, and the row is missed either
+way.
 
 ## Crossings and Monte Carlo
 
-`make crossings` runs each block's shortest bench once, without mismatch, at the crossings of
-the specification's ranges: slow and cold with the passives low, fast and hot at 1.7 V with the
-passives low and high, and typical with the passives high and low. The table below is from one
-run of `signoff run signoff/extra/crossings.toml` on the design files of commit 2a5a2a4
-(schematic). The chain runs at 100 mV and 5%, the step and slicer error at 100 mV and 1%.
-
-| row | limit | ss, 0 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC high | tt, RC high | tt, RC low |
-|---|---|---|---|---|---|---|
-| chain errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| bias settled (us) | at most 20 | 9.43 | 9.31 | 9.26 | 9.31 | 9.36 |
-| first good bit (us) | at most 60 | 20 | 30 | 50 | 50 | 30 |
-| imbalance, nominal (%) | -4 to 4 | 1.40 | 3.31 | 0.89 | 0.29 | 1.28 |
-| minimum of `imon` (% of gain) | at most 5 (budget) | 8.5 | 11.4 | 12.1 | 10.6 | 10.0 |
-| slicer error (%) | -30 to 30 | -3.2 | -6.3 | -8.0 | -4.4 | -2.5 |
-| 1% step (mV) | at least 40 | 54.5 | 58.5 | 51.4 | 52.4 | 59.3 |
-| pm_replica (deg) | at least 50 | 86.8 | 86.5 | 87.0 | 86.7 | 86.1 |
-| pm_cz (deg) | at least 50 | 66.9 | 69.9 | 75.2 | 74.4 | 68.8 |
-| pm_cm (deg) | at least 50 | 61.4 | 63.9 | 68.9 | 68.3 | 63.1 |
-| pm_bandpass (deg) | at least 50 | 102.1 | 106.7 | 103.7 | 100.3 | 102.1 |
-| bp_noise (mV rms, estimate) | at most 1.4 | 4.65 | 5.24 | 4.21 | 3.91 | 4.78 |
-
-The minimum of `imon` and the noise miss at every crossing, as at the three corners. No block
-stops working at a crossing, and no row was added for one.
-
-`make montecarlo` runs the chain at 1% and 100 mV over 30 mismatch samples at tt. One run of
-`signoff run signoff/extra/montecarlo.toml` on the design files of commit 338ea06 (schematic,
-before the detector's charge-mirror change) decoded the pattern with 0 errors in every sample.
-Because transient devices are silent, this run checks the hold rule for offset and hysteresis
-under mismatch but not for noise.
+`make crossings` runs each block's shortest bench once, without mismatch, at five crossings of
+the ranges, and `make montecarlo` runs the chain at 1% and 100 mV over 30 samples at tt. Both ran
+on the design files of commit CROSSCOMMIT (drawn core extracted). No block stops working at a
+crossing, and only the minimum of `imon` and the noise estimate miss there, as at the three
+corners. The Monte Carlo chain decoded the pattern with 0 errors in every sample. The datasheet
+has the table.
 
 ## Use
 
@@ -180,8 +127,8 @@ Build the netlists and the core layout, and run everything that CI runs:
 
     make check
 
-Run the chain once at the typical corner (100 mV, 5%), print each decision against its bit and
-write a plot of `env`, `bp` and `data` to `build/demo/`:
+Run the chain once at the typical corner (100 mV, 5%, schematic core), print each decision
+against its bit and write a plot of `env`, `bp` and `data` to `build/demo/`:
 
     make demo
 
@@ -190,7 +137,10 @@ While you work on one bench, run it at one corner with
     signoff sim signoff/ronask.toml chain --corner tt
 
 `make layout` draws the core in Magic and writes its GDS and extracted netlist under
-`build/layout/`. `make crossings` and `make montecarlo` run outside CI (see above).
+`build/layout/`, and `make extracted` writes the merged netlist that the chain simulates.
+`make crossings`, `make montecarlo` and `make noisecheck` run outside CI (see above).
+`make figures` runs the benches behind the datasheet's curves at tt where they are older than the
+design, and redraws the PNGs in `doc/` with `ronask/figures.py`.
 
 `make check` builds the xschem netlists and the core layout, runs pytest and then `signoff run`
 on each configuration in `signoff/`. The last line of `signoff run` is its verdict, and only
@@ -219,11 +169,11 @@ which `.ci/run` prints.
 | xschem/ | leaf schematics: bias, s2d, rect, peakdet, bpf, comp |
 | spice/ | core.spice (rect and peakdet) and ronask.spice (the receiver) |
 | layout/ | core.tcl (the core in Magic) and picture.py (the layout picture) |
-| benches/ | ngspice decks chain, imbalance, slicer, loops, noise and core_imbalance, with the wire-load estimate |
-| ronask/ | stimulus, bit decisions and error count, waveform measurements, noise estimate, loop-break copies, demo |
+| benches/ | ngspice decks chain, imbalance, slicer, loops, noise and core_imbalance, with the wire-load estimate; model/ holds the model bench's block decks and extra/ the noise check |
+| ronask/ | stimulus, bit decisions and error count, waveform measurements, noise estimate, loop-break copies, the behavioural model and its fits, the finger merge of the extracted core, the noise check, the datasheet figures, demo |
 | tests/ | pytest, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | ronask.toml and core.toml, the copied limits, the pending list, and extra/ for the runs outside CI |
-| doc/ | design_review.rst, design_notes.md and the plots |
+| doc/ | datasheet.md, design_review.rst, design_notes.md and the plots |
 
 ## Benches
 
@@ -235,9 +185,9 @@ which `.ci/run` prints.
 | loops | four loop-break copies, two ac runs (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | noise | the back end and the S2D by `.noise`, brought to `bp` (see Noise) | bp_noise_mv and each share |
 | core_imbalance | the drawn core alone, driven by two complementary currents, 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
+| model | command bench: detector, band-pass, comparator and noise block runs, their fits, one chain run at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors |
 
-On 8 cores the run of `signoff/ronask.toml` named above took 15.7 minutes (92 minutes of CPU,
-faults included) and that of `signoff/core.toml` took 10.6 minutes (77 minutes of CPU, its LVS fault included).
+CITIMES
 
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision

@@ -139,11 +139,56 @@ the noise at `bp` crosses a trip level, so `model_prbs` is missed for the same r
 
 ## Noise
 
-NOISE
+ngspice devices are silent in transient, so the noise at `bp` is an estimate from `.noise`, and
+the row `bp_noise` (an own row of at most 1.4 mV rms, from the slicer's hold rule) says so. The
+noise bench runs `.noise` on the back end (the detector held at the 100 mV carrier-peak current of
+5 uA, the band-pass and the comparator) and on the two S2D output currents as they enter the core.
+The difference of the output currents near 2 MHz and near 6 MHz is folded to baseband by the
+rectifier's square wave, with weights (2/pi)^2 and a ninth of that, their common part is passed at
+the rectifier's measured common-mode transfer of 1.3%, and each part is brought to `bp` by the
+transfer from the detector input.
+
+NOISETABLE
+
+The estimate misses the row by about three times at every corner. The detector's share alone is
+about 23 nV/sqrt(Hz) at `env`, and bringing it under 1 mV would take about fifteen times its
+current and attack capacitor (see the design notes).
+
+The method was checked once against a chain transient with seeded noise sources of the same
+densities at the S2D outputs and the detector input, on a steady 100 mV carrier (`make
+noisecheck`, outside CI, schematic, design files of commit e5476d5, about 200 independent samples
+a corner). The transient gave more noise than the estimate of the same shares, by 98% at tt, 131%
+at ss_cold and 23% at ff_hot, against the 30% that the check allows. With the carrier present a
+current at the detector input moves `bp` by 1.5 to 2.7 times what the estimate's steady 5 uA
+transfer gives, and the rectifier passes the S2D's difference current at about 0.6 of the weight
+used. With the band-pass, bias and comparator shares added, the transient gives 7.88 mV at tt
+(against 4.28 mV estimated). Treat the estimate as low by up to a factor of two. The estimate has
+not been corrected. The detector part of the transient is an upper bound, because the attack,
+hold and follower devices act after the logarithm but were injected at its input.
+
+The carrier ripple at `bp` is 0.11 mV peak to peak at tt, 0.04 mV at ss_cold and 0.29 mV at ff_hot
+on a steady 100 mV carrier (the same check's runs without sources), against a budget of 3 mV.
 
 ## Crossings and Monte Carlo
 
-CROSSINGS
+`make crossings` runs each block's shortest bench once, without mismatch, at the crossings of
+the ranges: slow and cold with the passives low, fast and hot at 1.7 V with the passives low and
+high, and typical with the passives high and low. The table is from one run of `signoff run
+signoff/extra/crossings.toml` on the design files of commit CROSSCOMMIT (drawn core extracted,
+other blocks schematic). The chain runs at 100 mV and 5%, the step and the slicer error at 100 mV
+and 1%.
+
+| row | limit | ss, 0 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC high | tt, RC high | tt, RC low |
+|---|---|---|---|---|---|---|
+CROSSTABLE
+
+No block stops working at a crossing. The minimum of `imon` and the noise estimate miss at every
+crossing, as they do at the three corners.
+
+`make montecarlo` runs the chain at 1% and 100 mV over 30 mismatch samples at tt. One run of
+`signoff run signoff/extra/montecarlo.toml` on the design files of commit MCCOMMIT (drawn core
+extracted) decoded the pattern with 0 errors in every sample. Transient devices are silent, so
+this run checks the slicer's hold rule for offset and hysteresis under mismatch, not for noise.
 
 ## Layout
 
