@@ -275,6 +275,15 @@ C {lab_pin.sym} 1500 780 0 0 {name=l119 lab=vcm}
 C {lab_pin.sym} 1540 810 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 1540 780 0 1 {name=l121 lab=vss}
 T {matches M42} 1480 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 780 0 0 {name=R12 W=0.35 L=160 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1780 750 0 1 {name=l200 lab=fn}
+C {lab_pin.sym} 1780 810 0 1 {name=l201 lab=fk}
+C {lab_pin.sym} 1760 780 0 0 {name=l202 lab=vss}
+T {150 k on fn only, outn 1.4% below outp against the rectifier's C_z sense offset} 1740 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 780 0 0 {name=C11 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2040 750 0 1 {name=l203 lab=fk}
+C {lab_pin.sym} 2040 810 0 1 {name=l204 lab=vdd}
+T {5 pF, keeps the DC out of R12} 2000 830 0 0 0.2 0.2 {}
 T {replica tail} -400 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 1040 0 0 {name=M20 L=0.5 W=8.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,10 +362,10 @@ C {lab_pin.sym} 2060 1070 0 1 {name=l155 lab=vtf}
 C {lab_pin.sym} 2060 1040 0 1 {name=l156 lab=vss}
 T {bypasses R11 until ready} 2000 1090 0 0 0.2 0.2 {}
 T {C_z loop} -400 1170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 1270 0 1 {name=l157 lab=vx}
 C {lab_pin.sym} -300 1330 0 1 {name=l158 lab=vss}
-T {C_z, crossover near 60 kHz with the 1/8 sense} -340 1350 0 0 0.2 0.2 {}
+T {C_z 9 pF, 65 to 112 kHz, settled 6 us after the carrier starts} -340 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
