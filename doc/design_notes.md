@@ -105,6 +105,53 @@ below is at tt, schematic.
   flips run at about 60 nA without a carrier. The loop capacitor is 34 pF, which gives 62 to 65
   degrees at 42 to 61 kHz.
 
+- The imbalance bench starts the carrier at the operating point and reads 6 to 10 us, but the
+  18 pF C_z loop was still settling there. At the carrier's start the rectifier's sense path (one
+  flip on side a, three on side b) and the input coupling kick `vx` by about 3 mV, and the loop
+  recovered with a time constant of about 2 us. Without mismatch the bench read 0.27, 0.92 and
+  1.50% at ss_cold, tt and ff_hot, while the same runs continued to 30 us settle at 1.14, 1.22
+  and 1.49%. C_z is 9 pF (pm_cz 51.7 to 54.6 degrees), and the window now reads within 0.1 to
+  0.2% of the settled figure.
+- The settled imbalance without mismatch (1.14 to 1.49%) was 0.70, 0.80 and 0.98% from the
+  rectifier's C_z sense, measured with ideal complementary currents whose DC is set by
+  behavioural C_z and common-mode integrators, and 0.42 to 0.51% from the S2D. The S2D's outn gain
+  was 0.28% above outp (ac, outputs held), because the tail at `sn` conducts with the input
+  swing. R12 (150 kOhm, AC-coupled by C11) loads the fold node `fn` so that outn is 1.4% below
+  outp, which moves the C_z null by about -0.8% of imbalance per percent. The settled figure is
+  -0.17, +0.08 and +0.45% at ss_cold, tt and ff_hot. R12's noise raises bp_noise at tt from
+  4.3118 to 4.3164 mV.
+- A mismatch sample is drawn instance by instance in netlist order, so adding R12 and C11 gave
+  every later device, the core included, new draws. The S2D before the change, with the same two
+  instances added but inert (C11 1 um by 1 um), gave a sigma of 1.37% at tt against 1.16% with
+  the old draws, so a 30-sample sigma of this row moves by about 0.2% between draw sets of one
+  circuit.
+
+### rect_imbalance attribution
+
+Each row below is the imbalance bench at tt over the same 30 samples (extracted core, commit
+00b34ce), with mismatch left on one group of devices only. A device is taken out of the draw by
+a very large `mult`, which scales only its mismatch, so the other devices keep their draws. All
+devices together give a mean of +0.70% and a sigma of 1.16%, and none give +0.92%.
+
+| mismatch on | sigma (%) |
+|---|---|
+| bias cell | 0.015 |
+| whole S2D | 0.086 |
+| whole core | 1.14 |
+| rectifier C_z and common-mode sense path | 1.06 |
+| rectifier signal path (diodes, copies into `sum`, clamps, output mirror) | 0.78 |
+| C_z sense side a: M21, M27, M28 | 0.65 |
+| C_z sense side b: M22, M30, M44, M45, M46 | 0.81 |
+| senz cascode M51 to M54 | 0.01 |
+| senc path and target stack | 0.07 |
+
+The spread is set by the rectifier's C_z sense copies. A sense ratio error shifts the null by
+about 2/pi of itself in imbalance, because the loop equates the mean diode currents, which carry
+the half-wave mean of the carrier. The core_imbalance bench holds `senz` and `senc` at fixed
+voltages, so it does not see this path. With the mismatch of the eight sense devices above scaled
+as for four times their area, the sigma at tt falls to 0.83% (pfet units alone 0.99%, nfet copies
+and flips alone 0.99%), and at sixteen times to 0.76%.
+
 ## rect
 
 - Input diodes of L = 20 um in eight 0.5 um fingers swung the input node from 0.45 to 1.0 V, and its
@@ -170,6 +217,14 @@ schematic.
 4. As 3 with the C_z and common-mode sense units four times wider (W = 8 um): sigma fell only to
    1.18 to 1.29% and the mean moved to +2%, so the sense units are not the main spread and the
    wider units were not kept.
+5. C_z halved to 9 pF so the window reads the settled figure, and R12 on `fn` to cancel the
+   systematic part (commit faffc71, schematic S2D with the extracted core,
+   `signoff sim signoff/ronask.toml imbalance --corner X -j 2 --samples 30`): -4.99 to 4.12% at
+   ss_cold (mean -0.44, sigma 1.52), -4.38 to 4.09% at tt (mean -0.15, sigma 1.41), -3.96 to
+   4.23% at ff_hot (mean +0.14, sigma 1.37). The mean is centred at every corner, but the row is
+   missed, because the spread is the rectifier's C_z sense (see the attribution under s2d) and these
+   samples are new draws. Four times the area in the rectifier's eight C_z sense devices would
+   bring the sigma to about 0.83%.
 
 ## peakdet
 
