@@ -307,8 +307,9 @@ schematic.
 3. Class-AB clamps from a replica, no filter: -2.33 to 3.65% at tt, -2.93 to 3.45% at ss_cold,
    -1.73 to 4.31% at ff_hot (sigma 1.34 to 1.42%, nominal +0.79% at tt).
 4. As 3 with the C_z and common-mode sense units four times wider (W = 8 um): sigma fell only to
-   1.18 to 1.29% and the mean moved to +2%, so the sense units are not the main spread and the
-   wider units were not kept.
+   1.18 to 1.29% and the mean moved to +2%, and the wider units were not kept. Only the pfet
+   sense units were widened; the attribution under s2d puts the spread in the whole sense path,
+   nfet copies and flips included.
 5. C_z halved to 9 pF so the window reads the settled figure, and R12 on `fn` to cancel the
    systematic part (commit faffc71, schematic S2D with the extracted core,
    `signoff sim signoff/ronask.toml imbalance --corner X -j 2 --samples 30`): -4.99 to 4.12% at
