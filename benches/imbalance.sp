@@ -31,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vimon) v(env)
-tran 2n 10u 0 2n
+tran 2n 24u 0 2n
 wrdata wave.txt i(vimon) v(env)
 .endc
 .end

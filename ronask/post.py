@@ -39,11 +39,17 @@ def chain(folder):
     report("idd_ua", idd * 1e6)
 
 
-def imbalance(folder):
+# The chain's front end is read once the C_z loop has settled from the carrier's start, while the
+# core alone has no loop and is read early
+IMBALANCE_WINDOW = (20e-6, 24e-6)
+CORE_IMBALANCE_WINDOW = (6e-6, 10e-6)
+
+
+def imbalance(folder, window=IMBALANCE_WINDOW):
     path = os.path.join(folder, "wave.txt")
     time, c = waveform.read(path, ["i(vimon)"])
     period = 1 / stimulus.CARRIER_HZ
-    start, stop = 6e-6, 10e-6
+    start, stop = window
     waveform.require_span(time, stop, path)
     gain_a, gain_b, floor = measure.half_cycle_gains(time, c["i(vimon)"], period, start, stop)
     print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing")
@@ -90,7 +96,11 @@ def loops(folder):
         report(f"pm_{loop}_deg", margin)
 
 
-BENCHES = {"chain": chain, "imbalance": imbalance, "slicer": slicer, "loops": loops}
+def core_imbalance(folder):
+    imbalance(folder, CORE_IMBALANCE_WINDOW)
+
+
+BENCHES = {"chain": chain, "imbalance": imbalance, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops}
 
 
 def main(argv=None):

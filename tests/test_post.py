@@ -58,17 +58,24 @@ def test_missing_waveform_fails(tmp_path):
     assert post.main(["loops", str(tmp_path)]) != 0
 
 
+def imbalance_case(tmp_path, bench, end):
+    time = np.arange(0, end, 2e-9)
+    wave = np.sin(2 * np.pi * 2e6 * time)
+    current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
+    return post.main([bench, str(tmp_path)])
+
+
 def test_imbalance_post_reads_the_monitor_current(tmp_path, capsys):
-    time = np.arange(0, 10e-6, 2e-9)
-    wave = np.sin(2 * np.pi * 2e6 * time)
-    current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
-    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
-    assert post.main(["imbalance", str(tmp_path)]) != 0
-    time = np.arange(0, 10.01e-6, 2e-9)
-    wave = np.sin(2 * np.pi * 2e6 * time)
-    current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
-    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
-    assert post.main(["imbalance", str(tmp_path)]) == 0
+    print("imbalance window after the C_z loop settles")
+    assert imbalance_case(tmp_path, "imbalance", 24e-6) != 0
+    assert imbalance_case(tmp_path, "imbalance", 24.01e-6) == 0
+    assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_core_imbalance_post_reads_early(tmp_path, capsys):
+    assert imbalance_case(tmp_path, "core_imbalance", 10e-6) != 0
+    assert imbalance_case(tmp_path, "core_imbalance", 10.01e-6) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
 
 

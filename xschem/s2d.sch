@@ -362,10 +362,10 @@ C {lab_pin.sym} 2060 1070 0 1 {name=l155 lab=vtf}
 C {lab_pin.sym} 2060 1040 0 1 {name=l156 lab=vss}
 T {bypasses R11 until ready} 2000 1090 0 0 0.2 0.2 {}
 T {C_z loop} -400 1170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -300 1300 0 0 {name=C6 model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
 C {lab_pin.sym} -300 1270 0 1 {name=l157 lab=vx}
 C {lab_pin.sym} -300 1330 0 1 {name=l158 lab=vss}
-T {C_z 9 pF, 65 to 112 kHz, settled 6 us after the carrier starts} -340 1350 0 0 0.2 0.2 {}
+T {C_z 18 pF, 9 pF left 45 deg at ss and 0 C with low C} -340 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -40 1300 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -52,7 +52,28 @@ transistors with junction areas and estimated wire loads between blocks. Extract
 simulate the drawn core from its extracted netlist and the other blocks as schematic, since only
 the core is drawn. Every chain row is of that kind.
 
-RESULTSTABLE
+| row | limit | figure | where | kind | run | status |
+|---|---|---|---|---|---|---|
+| chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
+| chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -4.99 to 4.12% | ss_cold, 30 samples (tt -4.38 to 4.09%, ff_hot -3.96 to 4.23%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.65 to 2.81% | ss_cold, 30 samples | extracted | A | met |
+| pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 51.7 deg | ff_hot | extracted | A | met |
+| pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
+| startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
+| startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 4.87% | ff_hot (tt -1.02%, ss_cold -3.65%) | model against extracted | A | met |
+| chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.97%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
+| chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.8 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.58% | ff_hot | extracted | A | met |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
 
 RUNSTEXT
 
@@ -102,7 +123,18 @@ at the rectifier's measured common-mode transfer of 1.3% (a 100 nA common curren
 into both inputs with the 100 mV carrier present, tt). Each part is brought to `bp` by the
 transfer from the detector input to `bp`. The rectifier's own mirrors are not in the estimate.
 
-NOISETABLE
+| share at `bp` (mV rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| detector | 3.09 | 2.96 | 3.31 |
+| band-pass | 1.82 | 1.67 | 2.09 |
+| bias | 0.16 | 0.12 | 0.53 |
+| comparator | 0.04 | 0.04 | 0.04 |
+| S2D near the carrier | 2.27 | 1.70 | 2.88 |
+| S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
+| S2D common part | 0.15 | 0.12 | 0.20 |
+| total (bp_noise) | 4.32 | 3.85 | 4.99 |
+
+The shares are from the noise bench of run A (extracted core in the front end, estimate).
 
 `make noisecheck` checks the method once, outside CI, against a chain transient with seeded noise
 sources of the same densities at the S2D outputs and the detector input (design files of commit

@@ -88,7 +88,26 @@ corners and samples named, from run A or B below.
 
 | row | limit | figure | where | kind | run | status |
 |---|---|---|---|---|---|---|
-FIGURES
+| chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
+| chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -4.99 to 4.12% | ss_cold, 30 samples (tt -4.38 to 4.09%, ff_hot -3.96 to 4.23%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.65 to 2.81% | ss_cold, 30 samples | extracted | A | met |
+| pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 51.7 deg | ff_hot | extracted | A | met |
+| pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
+| startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
+| startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 4.87% | ff_hot (tt -1.02%, ss_cold -3.65%) | model against extracted | A | met |
+| chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.97%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
+| chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.8 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.58% | ff_hot | extracted | A | met |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, RUNS
 
@@ -96,9 +115,10 @@ Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/co
 
 ![Chain at 1% and 100 mV](chain_1pct_tt.png)
 
-At 1% and 100 mV a bit 0 lowers `env` by about 0.45 mV, which the band-pass turns into an edge of
+At 1% and 100 mV a bit 0 lowers `env` by about 0.4 mV, which the band-pass turns into an edge of
 about 50 mV at `bp`. The comparator's hysteresis of about 38 mV at `bp` holds `data` through runs
-of equal bits.
+of equal bits. Each `data` edge kicks `bp` by up to about 40 mV through the comparator's input, in
+the direction of the new state, and the kick has died out well before the next decision.
 
 ![Band-pass step response](step_response_tt.png)
 
@@ -108,10 +128,13 @@ loop are stable in the large signal as well.
 
 ![env step against carrier amplitude](env_step_tt.png)
 
-The `env` step for a 5% dip grows only slowly with the carrier amplitude, because `env` is
-logarithmic in the peak current. The slope per neper is about 1.3 to 1.7 n UT, larger than in weak
-inversion, since the log devices move toward moderate inversion at larger carriers. The release
-(left, falling edge) runs at about 0.8 mV/us and the attack (rising edge) within a microsecond.
+The `env` step for a 5% dip is 2.1 to 2.5 mV from 100 to 300 mV, against 1.3 mV for n UT
+ln(1/(1 - m)) with n = 1 at 27 C. The log devices sit near moderate inversion, and the model fits
+the slope at each amplitude (43.5 mV per neper at tt). `env` falls at the release slope, about
+0.5 mV/us, and rises at the attack within a microsecond, without overshoot, so the detector's hold
+loop is stable. At 400 mV the fall slows after about 1.6 mV and `env` returns to its level over
+more than 10 us after the dip. The 400 mV chain still decodes every bit at every corner, but the
+source of that slow part has not been isolated.
 
 ![Noise density at bp](noise_bp_tt.png)
 
@@ -129,7 +152,31 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 (`step_error_pct`), and counts the model's errors over a 1023-bit PRBS at 2% and 100 mV
 (`prbs_errors`).
 
-MODEL
+| parameter | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rectifier gain at 200 mV | uA/V | 43.8 | 37.6 | 50.1 |
+| rectifier standing current at 200 mV | uA | 0.66 | 0.53 | 0.92 |
+| detector log slope at 200 mV | mV | 43.9 | 39.5 | 47.9 |
+| detector log slope at 100 mV | mV | 43.5 | 40.4 | 47.1 |
+| attack time constant at 200 mV | us | 0.35 | 0.43 | 0.53 |
+| release time constant at 200 mV | us | 65.3 | 74.5 | 71.8 |
+| detector delay at 200 mV | us | 0.49 | 0.56 | 0.38 |
+| env at 200 mV | V | 1.338 | 1.431 | 1.206 |
+| band-pass gain, small signal | V/V | 210 | 206 | 214 |
+| band-pass high-pass, small signal | kHz | 36.1 | 29.4 | 48.0 |
+| band-pass low-pass | kHz | 352 | 280 | 449 |
+| ripple pole | kHz | 300 | 263 | 348 |
+| band-pass gain, rising and falling excursion at 200 mV | V/V | 262 and 223 | 258 and 217 | 254 and 205 |
+| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 111 and 210 | 98 and 149 | 100 and 195 |
+| comparator trip levels about the quiescent bp | mV | -23.0 and 15.6 | -22.6 and 15.6 | -23.6 and 15.6 |
+| comparator hysteresis at bp | mV | 38.6 | 38.1 | 39.2 |
+| noise at bp, estimate | mV rms | 4.32 | 3.85 | 4.99 |
+| chain step at bp, 5% at 200 mV | mV | 198.9 | 180.4 | 188.3 |
+| model step at bp | mV | 196.8 | 173.8 | 197.5 |
+| step_error_pct (model_agreement, -10 to 10) | % | -1.02 | -3.65 | +4.87 |
+| prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 11 |
+
+These are from the model bench of run A.
 
 The band-pass is fitted per polarity at the bench's swing because its pseudo-resistor conducts
 more at a large swing, which the small-signal poles do not describe (they put the model's step
@@ -148,7 +195,18 @@ rectifier's square wave, with weights (2/pi)^2 and a ninth of that, their common
 the rectifier's measured common-mode transfer of 1.3%, and each part is brought to `bp` by the
 transfer from the detector input.
 
-NOISETABLE
+| share at `bp` (mV rms) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| detector | 3.09 | 2.96 | 3.31 |
+| band-pass | 1.82 | 1.67 | 2.09 |
+| bias | 0.16 | 0.12 | 0.53 |
+| comparator | 0.04 | 0.04 | 0.04 |
+| S2D near the carrier | 2.27 | 1.70 | 2.88 |
+| S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
+| S2D common part | 0.15 | 0.12 | 0.20 |
+| total (bp_noise) | 4.32 | 3.85 | 4.99 |
+
+The shares are from the noise bench of run A (extracted core in the front end, estimate).
 
 The estimate misses the row by about three times at every corner. The detector's share alone is
 about 23 nV/sqrt(Hz) at `env`, and bringing it under 1 mV would take about fifteen times its
@@ -206,7 +264,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 | change | reason |
 |---|---|
 | SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um | the open kit of this IP |
-| 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by about 0.8 mV/us, so it follows a 5% dip within about 2 us, and the held peak barely droops between carrier peaks |
+| 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by about 0.5 mV/us, so it follows a 5% dip within about 4 us of the 10 us bit, and the held peak barely droops between carrier peaks |
 | attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, with the same time constant of about 0.11 us | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
 | hold comparator that charges `crel` only while the attack node is above it, through a 1:8 charge mirror of long units | exponential charging without a dead zone held the log average rather than the peak, a 1:50 mirror rang on each step, and short units leaked the release current at ff_hot and 70 C |
 | pfet follower with its own reference drives `env` from `crel` | a resistor of about 30 kOhm in the `env` path gave about 2 mV rms at `bp` on its own, and the band-pass input would otherwise load `crel` |

@@ -202,8 +202,10 @@ and commit below the plot.
   flip on side a, three on side b) and the input coupling kick `vx` by about 3 mV, and the loop
   recovered with a time constant of about 2 us. Without mismatch the bench read 0.27, 0.92 and
   1.50% at ss_cold, tt and ff_hot, while the same runs continued to 30 us settle at 1.14, 1.22
-  and 1.49%. C_z is 9 pF (pm_cz 51.7 to 54.6 degrees), and the window now reads within 0.1 to
-  0.2% of the settled figure.
+  and 1.49%. C_z was halved to 9 pF, which gave 51.7 to 54.6 degrees at the three corners but
+  45.3, 49.0 and 47.7 degrees at three of the crossings (ss, 0 C with low RC, ff, 70 C at 1.7 V,
+  and tt with low RC). C_z is 18 pF again, and the imbalance bench runs to 24 us and reads from
+  20 to 24 us, after the loop has settled.
 - The settled imbalance without mismatch (1.14 to 1.49%) was 0.70, 0.80 and 0.98% from the
   rectifier's C_z sense, measured with ideal complementary currents whose DC is set by
   behavioural C_z and common-mode integrators, and 0.42 to 0.51% from the S2D. The S2D's outn gain
@@ -317,7 +319,13 @@ schematic.
    4.23% at ff_hot (mean +0.14, sigma 1.37). The mean is centred at every corner, but the row is
    missed, because the spread is the rectifier's C_z sense (see the attribution under s2d) and these
    samples are new draws. Four times the area in the rectifier's eight C_z sense devices would
-   bring the sigma to about 0.83%.
+   bring the sigma to about 0.83%. The 9 pF C_z was then undone because it left too little phase
+   margin at the crossings (see under s2d).
+6. As 5 with C_z at 18 pF, R12 kept, and the bench read from 20 to 24 us after the carrier
+   starts (`signoff sim signoff/ronask.toml imbalance --corner tt,ss_cold,ff_hot --samples 30`):
+   -4.64 to 3.83% at tt (mean -0.41, sigma 1.41), -5.16 to 3.92% at ss_cold (mean -0.62, sigma
+   1.51), -4.19 to 3.99% at ff_hot (mean -0.10, sigma 1.36). Without mismatch it reads 0.03,
+   -0.19 and 0.34%. The row stays missed until the sense devices in the core are larger.
 
 ## peakdet
 
