@@ -72,7 +72,8 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
      - medium
      - Ripple budgeted with the weaker half-cycle skipped, under 3 mV at ``bp``, with the pole
        of R6.
-     - Chain rows. The ripple figure of the datasheet is pending with the datasheet.
+     - Chain rows, and the ripple at ``bp`` in the datasheet (0.12 mV peak to peak at tt on a
+       steady 100 mV carrier, noise check run, schematic).
    * - R8
      - The log step grows with carrier amplitude toward moderate inversion, so a model with
        n UT ln(1/(1 - m)) misses the 200 mV step by 15 to 24%, and the 5% pulse at 400 mV passes
@@ -95,7 +96,8 @@ finding; where that is not built yet, it is on the pending list (``signoff/pendi
        acts as a distributed RC line.
      - medium
      - The high-pass element is a MOS pseudo-resistor biased by a replica.
-     - ``pm_bandpass`` and the band-pass corners of the datasheet (pending with it).
+     - ``pm_bandpass`` and the band-pass poles fitted by the model bench, given in the
+       datasheet at each corner.
    * - R11
      - ``run`` at 54 us, which the first budget allowed, misses the last preamble edge at 50 us.
        A payload that opens with 1 1 then has no edge until 80 us, and the slicer keeps its
@@ -163,7 +165,8 @@ plan was changed for each. No limit was eased.
      - The noise bench estimates the whole chain: the back end by ``.noise``, and the S2D's
        output currents near the carrier, near 6 MHz and their common part in the band, each
        brought to ``bp`` by the detector's slope.
-     - Own row ``bp_noise`` (bench ``noise``, a ``.noise`` estimate).
+     - Own row ``bp_noise`` (bench ``noise``, a ``.noise`` estimate), and ``make noisecheck``,
+       which finds the estimate low by up to a factor of two (design notes, Noise method check).
    * - V4
      - Two wire loads sat on ``xdut.rf_in`` and ``xdut.data``, which are ports, so they made two
        floating nodes and the operating point fell back to a transient.
@@ -177,7 +180,7 @@ plan was changed for each. No limit was eased.
      - Kept for noise: at 3 uA the attack and hold pairs gave about 4 mV rms at ``bp``, at 12 and
        16 uA the detector's whole share is 3.1 mV (noise bench, tt). To be listed with that
        figure among the changes from the original.
-     - The datasheet's list of changes (pending with the datasheet).
+     - The datasheet's list of changes from the original.
 
 Review of the changes
 ---------------------

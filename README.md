@@ -56,26 +56,38 @@ the core is drawn. Every chain row is of that kind.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -4.99 to 4.12% | ss_cold, 30 samples (tt -4.38 to 4.09%, ff_hot -3.96 to 4.23%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.65 to 2.81% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -5.16 to 3.92% | ss_cold, 30 samples (tt -4.64 to 3.83%, ff_hot -4.19 to 3.99%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.89 to 3.00% | ss_cold, 30 samples | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
-| pm_cz: C_z loop | at least 50 deg | 51.7 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 68.6 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
 | supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 4.87% | ff_hot (tt -1.02%, ss_cold -3.65%) | model against extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.58% | ff_hot (tt -1.06%, ss_cold -3.00%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.97%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.77%, ff_hot -1.26 to 0.97%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.8 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ss_cold, 30 samples | extracted | A | met |
-| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.58% | ff_hot | extracted | A | met |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.9 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ff_hot, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.34% | ff_hot | extracted | A | met |
 | bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
 
-RUNSTEXT
+Run A is `signoff run signoff/ronask.toml` and run B is `signoff run signoff/core.toml`, both
+run once by `.ci/run` on a clean clone of commit 60e6807 with an empty HOME, on 8 cores, at tt
+(27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). Run A
+ended SIGNOFF OPEN, with rect_imbalance and bp_noise missed and listed in `signoff/pending`, and
+run B ended SIGNOFF PASS. Both planted faults of run A are caught: the finger dropped from the
+rectifier's copy mirror M5 (schematic and layout alike) moves `rect_imbalance_nominal` to
+-14.2% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
+to -22.0% at ff_hot. Run B's strap left off one unit of the output mirror fails LVS.
+
+The imbalance bench reads `imon` from 20 to 24 us after the carrier starts, once the C_z loop has
+settled. Mismatch of one group of devices at a time puts 1.06% of its 1.16% sigma (tt) in the
+rectifier's C_z sense copies and flips in the drawn core, which `core_imbalance` does not see
+because it holds `senz` and `senc` at fixed voltages. The design notes record six attempts.
 
 The chain simulates the core from signoff's extraction with each device's parallel fingers merged
 (`make extracted`, `ronask/fingers.py`). Magic writes one transistor for each of the core's 797
@@ -129,7 +141,7 @@ transfer from the detector input to `bp`. The rectifier's own mirrors are not in
 | band-pass | 1.82 | 1.67 | 2.09 |
 | bias | 0.16 | 0.12 | 0.53 |
 | comparator | 0.04 | 0.04 | 0.04 |
-| S2D near the carrier | 2.27 | 1.70 | 2.88 |
+| S2D near the carrier | 2.27 | 1.70 | 2.89 |
 | S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
 | S2D common part | 0.15 | 0.12 | 0.20 |
 | total (bp_noise) | 4.32 | 3.85 | 4.99 |
@@ -148,7 +160,7 @@ way.
 
 `make crossings` runs each block's shortest bench once, without mismatch, at five crossings of
 the ranges, and `make montecarlo` runs the chain at 1% and 100 mV over 30 samples at tt. Both ran
-on the design files of commit CROSSCOMMIT (drawn core extracted). No block stops working at a
+on the design files of commit 60e6807 (drawn core extracted). No block stops working at a
 crossing, and only the minimum of `imon` and the noise estimate miss there, as at the three
 corners. The Monte Carlo chain decoded the pattern with 0 errors in every sample. The datasheet
 has the table.
@@ -219,7 +231,8 @@ which `.ci/run` prints.
 | core_imbalance | the drawn core alone, driven by two complementary currents, 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
 | model | command bench: detector, band-pass, comparator and noise block runs, their fits, one chain run at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors |
 
-CITIMES
+`.ci/run` on commit 60e6807 took 30.5 minutes on 8 cores (211 minutes of CPU), with 104 pytest
+cases, both configurations and their three planted faults.
 
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision

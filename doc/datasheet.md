@@ -90,28 +90,37 @@ corners and samples named, from run A or B below.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -4.99 to 4.12% | ss_cold, 30 samples (tt -4.38 to 4.09%, ff_hot -3.96 to 4.23%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.65 to 2.81% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -5.16 to 3.92% | ss_cold, 30 samples (tt -4.64 to 3.83%, ff_hot -4.19 to 3.99%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.89 to 3.00% | ss_cold, 30 samples | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
-| pm_cz: C_z loop | at least 50 deg | 51.7 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 68.6 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
 | supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 4.87% | ff_hot (tt -1.02%, ss_cold -3.65%) | model against extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.58% | ff_hot (tt -1.06%, ss_cold -3.00%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.97%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.77%, ff_hot -1.26 to 0.97%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.8 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ss_cold, 30 samples | extracted | A | met |
-| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.58% | ff_hot | extracted | A | met |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.9 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ff_hot, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.34% | ff_hot | extracted | A | met |
 | bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
 
-Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, RUNS
+Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, both
+run once by `.ci/run` (`make check`) on a clean clone of commit 60e6807 with an empty HOME, on
+8 cores, at tt (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R
+and C), with 30 fixed-seed mismatch samples where a row asks for them. Run A ended SIGNOFF OPEN
+(rect_imbalance and bp_noise missed, both on the pending list) and run B SIGNOFF PASS. The design
+files of that commit are the ones described here.
 
 ## Curves
+
+The curves are from `make figures` on commit 60e6807 at tt. Each names its bench below the plot.
+Those that simulate the chain use the drawn core's extracted netlist, and the ripple comes from the
+noise check's run, which simulates the schematic core.
 
 ![Chain at 1% and 100 mV](chain_1pct_tt.png)
 
@@ -128,7 +137,7 @@ loop are stable in the large signal as well.
 
 ![env step against carrier amplitude](env_step_tt.png)
 
-The `env` step for a 5% dip is 2.1 to 2.5 mV from 100 to 300 mV, against 1.3 mV for n UT
+The `env` step for a 5% dip is 2.1 to 2.4 mV from 100 to 300 mV, against 1.3 mV for n UT
 ln(1/(1 - m)) with n = 1 at 27 C. The log devices sit near moderate inversion, and the model fits
 the slope at each amplitude (43.5 mV per neper at tt). `env` falls at the release slope, about
 0.5 mV/us, and rises at the attack within a microsecond, without overshoot, so the detector's hold
@@ -154,26 +163,26 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rectifier gain at 200 mV | uA/V | 43.8 | 37.6 | 50.1 |
+| rectifier gain at 200 mV | uA/V | 43.6 | 37.5 | 49.7 |
 | rectifier standing current at 200 mV | uA | 0.66 | 0.53 | 0.92 |
-| detector log slope at 200 mV | mV | 43.9 | 39.5 | 47.9 |
-| detector log slope at 100 mV | mV | 43.5 | 40.4 | 47.1 |
+| detector log slope at 200 mV | mV | 43.5 | 39.3 | 47.5 |
+| detector log slope at 100 mV | mV | 43.5 | 40.3 | 46.7 |
 | attack time constant at 200 mV | us | 0.35 | 0.43 | 0.53 |
-| release time constant at 200 mV | us | 65.3 | 74.5 | 71.8 |
+| release time constant at 200 mV | us | 64.9 | 74.2 | 71.5 |
 | detector delay at 200 mV | us | 0.49 | 0.56 | 0.38 |
-| env at 200 mV | V | 1.338 | 1.431 | 1.206 |
+| env at 200 mV | V | 1.338 | 1.430 | 1.205 |
 | band-pass gain, small signal | V/V | 210 | 206 | 214 |
 | band-pass high-pass, small signal | kHz | 36.1 | 29.4 | 48.0 |
 | band-pass low-pass | kHz | 352 | 280 | 449 |
 | ripple pole | kHz | 300 | 263 | 348 |
-| band-pass gain, rising and falling excursion at 200 mV | V/V | 262 and 223 | 258 and 217 | 254 and 205 |
-| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 111 and 210 | 98 and 149 | 100 and 195 |
+| band-pass gain, rising and falling excursion at 200 mV | V/V | 264 and 221 | 259 and 218 | 260 and 207 |
+| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 111 and 206 | 98 and 150 | 102 and 196 |
 | comparator trip levels about the quiescent bp | mV | -23.0 and 15.6 | -22.6 and 15.6 | -23.6 and 15.6 |
 | comparator hysteresis at bp | mV | 38.6 | 38.1 | 39.2 |
 | noise at bp, estimate | mV rms | 4.32 | 3.85 | 4.99 |
-| chain step at bp, 5% at 200 mV | mV | 198.9 | 180.4 | 188.3 |
-| model step at bp | mV | 196.8 | 173.8 | 197.5 |
-| step_error_pct (model_agreement, -10 to 10) | % | -1.02 | -3.65 | +4.87 |
+| chain step at bp, 5% at 200 mV | mV | 198.5 | 179.0 | 187.7 |
+| model step at bp | mV | 196.4 | 173.7 | 198.2 |
+| step_error_pct (model_agreement, -10 to 10) | % | -1.06 | -3.00 | +5.58 |
 | prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 11 |
 
 These are from the model bench of run A.
@@ -201,7 +210,7 @@ transfer from the detector input.
 | band-pass | 1.82 | 1.67 | 2.09 |
 | bias | 0.16 | 0.12 | 0.53 |
 | comparator | 0.04 | 0.04 | 0.04 |
-| S2D near the carrier | 2.27 | 1.70 | 2.88 |
+| S2D near the carrier | 2.27 | 1.70 | 2.89 |
 | S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
 | S2D common part | 0.15 | 0.12 | 0.20 |
 | total (bp_noise) | 4.32 | 3.85 | 4.99 |
@@ -224,27 +233,39 @@ used. With the band-pass, bias and comparator shares added, the transient gives 
 not been corrected. The detector part of the transient is an upper bound, because the attack,
 hold and follower devices act after the logarithm but were injected at its input.
 
-The carrier ripple at `bp` is 0.11 mV peak to peak at tt, 0.04 mV at ss_cold and 0.29 mV at ff_hot
-on a steady 100 mV carrier (the same check's runs without sources), against a budget of 3 mV.
+The carrier ripple at `bp` on a steady 100 mV carrier is 0.12 mV peak to peak at tt (the figure
+above, the check's run without sources on commit 60e6807), and was 0.04 mV at ss_cold and 0.29 mV
+at ff_hot in the check's runs on commit e5476d5, against a budget of 3 mV.
 
 ## Crossings and Monte Carlo
 
 `make crossings` runs each block's shortest bench once, without mismatch, at the crossings of
 the ranges: slow and cold with the passives low, fast and hot at 1.7 V with the passives low and
 high, and typical with the passives high and low. The table is from one run of `signoff run
-signoff/extra/crossings.toml` on the design files of commit CROSSCOMMIT (drawn core extracted,
+signoff/extra/crossings.toml` on the design files of commit 60e6807 (drawn core extracted,
 other blocks schematic). The chain runs at 100 mV and 5%, the step and the slicer error at 100 mV
 and 1%.
 
 | row | limit | ss, 0 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC high | tt, RC high | tt, RC low |
 |---|---|---|---|---|---|---|
-CROSSTABLE
+| chain errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| bias settled (us) | at most 20 | 9.43 | 9.31 | 9.26 | 9.31 | 9.36 |
+| first good bit (us) | at most 60 | 20 | 30 | 50 | 50 | 30 |
+| imbalance, nominal (%) | -4 to 4 | 0.24 | 2.28 | 0.72 | -0.11 | 0.26 |
+| minimum of `imon` (% of gain) | at most 5 (budget) | 9.9 | 13.6 | 14.8 | 12.8 | 11.8 |
+| slicer error (%) | -30 to 30 | -3.2 | -6.0 | -7.6 | -4.7 | -2.9 |
+| 1% step (mV) | at least 40 | 55.3 | 59.6 | 53.5 | 49.4 | 57.9 |
+| pm_replica (deg) | at least 50 | 86.8 | 86.5 | 87.0 | 86.7 | 86.1 |
+| pm_cz (deg) | at least 50 | 64.1 | 66.8 | 72.7 | 71.9 | 65.8 |
+| pm_cm (deg) | at least 50 | 58.7 | 61.1 | 66.4 | 65.9 | 60.3 |
+| pm_bandpass (deg) | at least 50 | 102.1 | 106.7 | 103.7 | 100.3 | 102.1 |
+| bp_noise (mV rms, estimate) | at most 1.4 | 4.70 | 5.30 | 4.25 | 3.94 | 4.83 |
 
 No block stops working at a crossing. The minimum of `imon` and the noise estimate miss at every
 crossing, as they do at the three corners.
 
 `make montecarlo` runs the chain at 1% and 100 mV over 30 mismatch samples at tt. One run of
-`signoff run signoff/extra/montecarlo.toml` on the design files of commit MCCOMMIT (drawn core
+`signoff run signoff/extra/montecarlo.toml` on the design files of commit 60e6807 (drawn core
 extracted) decoded the pattern with 0 errors in every sample. Transient devices are silent, so
 this run checks the slicer's hold rule for offset and hysteresis under mismatch, not for noise.
 
