@@ -19,42 +19,77 @@ def mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
-def half_cycle_peaks(time, value, period, start, stop, phase=0.0):
-    """Peaks of each half cycle: (first halves, second halves).
+# The notches of a rectified carrier recur every half period, so they alone cannot tell the halves
+# apart. A notch is taken to lag its carrier zero crossing by between -0.1 and 0.4 of a period
+# (-50 to 200 ns at 2 MHz), and the halves are told apart correctly for any delay in that range.
+NOTCH_LEAD = 0.1
 
-    Half cycle k spans [start + phase + k period/2, ... + period/2); even k are the first
-    halves (the positive carrier half when start is a carrier zero crossing).
+
+def notches(time, value, period, start, stop):
+    """Notches of a rectified carrier in [start, stop]: (times, minima, delay).
+
+    start is a carrier zero crossing at which the positive half begins. The first notch returned
+    opens a half cycle driven by the positive carrier half.
     """
     half = period / 2
-    count = int(np.floor((stop - start - phase) / half + 1e-9))
+    count = int(np.floor((stop - start) / half + 1e-9))
     if count < 4:
         raise MeasureError("fewer than two whole carrier cycles in the window")
-    first, second = [], []
-    for k in range(count):
-        lo = start + phase + k * half
-        t, v = window(time, value, lo, lo + half)
-        (first if k % 2 == 0 else second).append(float(np.max(v)))
-    return np.array(first), np.array(second)
+
+    # fold the window on the half period to find where the notches sit
+    points = 200
+    grid = start + np.arange(count * points) * (half / points)
+    t, v = window(time, value, start, stop)
+    profile = np.interp(grid, t, v).reshape(count, points).mean(axis=0)
+    delay = np.argmin(profile) * half / points
+    if delay >= half - NOTCH_LEAD * period:
+        delay -= half
+
+    # take each notch as the lowest sample within a quarter period of its place
+    first = int(np.ceil((half / 2 - delay) / half - 1e-9))
+    last = int(np.floor((stop - start - half / 2 - delay) / half + 1e-9))
+    indices = np.arange(first, last + 1)
+    times, minima = [], []
+    for k in indices:
+        centre = start + delay + k * half
+        t, v = window(time, value, centre - half / 2, centre + half / 2)
+        times.append(float(t[np.argmin(v)]))
+        minima.append(float(np.min(v)))
+    if first % 2:
+        times, minima = times[1:], minima[1:]
+    return np.array(times), np.array(minima), float(delay)
 
 
-def standing(time, value, period, start, stop, phase=0.0):
-    """Mean of the minima about each half-cycle boundary inside [start, stop]."""
-    half = period / 2
-    count = int(np.floor((stop - start - phase) / half + 1e-9))
-    if count < 4:
-        raise MeasureError("fewer than two whole carrier cycles in the window")
-    lows = []
-    for k in range(1, count):
-        centre = start + phase + k * half
-        _, v = window(time, value, centre - half / 2, centre + half / 2)
-        lows.append(float(np.min(v)))
-    return float(np.mean(lows))
+def half_cycle_peaks(time, value, period, start, stop):
+    """Peaks of the half cycles between notches: (halves a, halves b).
+
+    Half a is driven by the positive carrier half, when start is the zero crossing that begins it.
+    """
+    times, _, _ = notches(time, value, period, start, stop)
+    if len(times) < 5:
+        raise MeasureError("fewer than two half cycles of each kind between notches")
+    peaks = []
+    for lo, hi in zip(times[:-1], times[1:]):
+        inside = (time > lo) & (time < hi)
+        v = value[inside]
+        if len(v) < 3:
+            raise MeasureError(f"fewer than three points between the notches at {lo * 1e6:.4f} and {hi * 1e6:.4f} us")
+        if np.argmax(v) in (0, len(v) - 1):
+            raise MeasureError(f"the half cycle from {lo * 1e6:.4f} to {hi * 1e6:.4f} us peaks on its edge")
+        peaks.append(float(np.max(v)))
+    return np.array(peaks[0::2]), np.array(peaks[1::2])
 
 
-def half_cycle_gains(time, value, period, start, stop, phase=0.0):
+def standing(time, value, period, start, stop):
+    """Mean of the notch minima inside [start, stop]."""
+    _, minima, _ = notches(time, value, period, start, stop)
+    return float(np.mean(minima))
+
+
+def half_cycle_gains(time, value, period, start, stop):
     """Mean peak of each half above the standing current: (gain a, gain b, standing)."""
-    first, second = half_cycle_peaks(time, value, period, start, stop, phase)
-    floor = standing(time, value, period, start, stop, phase)
+    first, second = half_cycle_peaks(time, value, period, start, stop)
+    floor = standing(time, value, period, start, stop)
     return float(np.mean(first)) - floor, float(np.mean(second)) - floor, floor
 
 
@@ -65,9 +100,9 @@ def gain_imbalance_pct(a, b):
     return float(100 * (a - b) / ((a + b) / 2))
 
 
-def imbalance_pct(time, value, period, start, stop, phase=0.0):
+def imbalance_pct(time, value, period, start, stop):
     """Imbalance of the two half-cycle gains, each its peak above the standing current."""
-    a, b, _ = half_cycle_gains(time, value, period, start, stop, phase)
+    a, b, _ = half_cycle_gains(time, value, period, start, stop)
     return gain_imbalance_pct(a, b)
 
 
@@ -117,22 +152,40 @@ def settle_time(time, value, final_start, final_stop, tolerance=0.01):
 
 
 def phase_margin(frequency, loop_gain):
-    """Phase margin in degrees at the first unity crossing of a complex loop gain."""
+    """Worst phase margin in degrees over every downward unity crossing, and its frequency."""
     magnitude = np.abs(loop_gain)
     above = magnitude >= 1
     if not above[0]:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
+
+    # The return ratio of tian is real and positive at DC for negative feedback, and a causal loop
+    # lags from there wherever its gain falls. So the gain at the lowest frequency must have a
+    # positive real part, and the phase at every downward crossing must lie below zero.
+    if loop_gain[0].real <= 0:
+        raise MeasureError(f"loop gain at the lowest frequency has the wrong sign for negative feedback "
+                           f"(phase {np.degrees(np.angle(loop_gain[0])):.1f} deg)")
+
     down = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(down) == 0:
         raise MeasureError("loop gain never falls through 1")
-    i = down[0]
+
+    # judge every crossing, with the phase unwrapped from the lowest frequency
     phase = np.unwrap(np.angle(loop_gain))
-    x0, x1 = np.log(magnitude[i]), np.log(magnitude[i + 1])
-    share = x0 / (x0 - x1)
-    crossing = phase[i] + share * (phase[i + 1] - phase[i])
-    # Wrap the phase at DC into (-180, 180] so a sign convention of the probe cannot add 360
-    crossing -= 2 * np.pi * np.floor((phase[0] + np.pi) / (2 * np.pi))
-    return float(180 + np.degrees(crossing)), float(np.exp(np.log(frequency[i]) + share * (np.log(frequency[i + 1]) - np.log(frequency[i]))))
+    worst = None
+    for i in down:
+        x0, x1 = np.log(magnitude[i]), np.log(magnitude[i + 1])
+        share = x0 / (x0 - x1)
+        crossing = phase[i] + share * (phase[i + 1] - phase[i])
+        frequency_at = float(np.exp(np.log(frequency[i]) + share * (np.log(frequency[i + 1]) - np.log(frequency[i]))))
+
+        # reject a lead, which a conjugated loop gain shows
+        if crossing >= 0:
+            raise MeasureError(f"phase leads by {np.degrees(crossing):.1f} deg at the unity crossing at "
+                               f"{frequency_at:.4g} Hz, which no causal loop does")
+        margin = float(180 + np.degrees(crossing))
+        if worst is None or margin < worst[0]:
+            worst = (margin, frequency_at)
+    return worst
 
 
 def tian(vdriver_v, vreceiver_v, iprobe_i):

@@ -52,7 +52,9 @@ def imbalance(folder, window=IMBALANCE_WINDOW):
     start, stop = window
     waveform.require_span(time, stop, path)
     gain_a, gain_b, floor = measure.half_cycle_gains(time, c["i(vimon)"], period, start, stop)
-    print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing")
+    _, _, delay = measure.notches(time, c["i(vimon)"], period, start, stop)
+    print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing, "
+          f"notches {delay * 1e9:.1f} ns after the carrier's zero crossings")
     report("standing_ua", floor * 1e6)
     report("standing_pct", 100 * floor / ((gain_a + gain_b) / 2))
     report("imbalance_pct", measure.gain_imbalance_pct(gain_a, gain_b))

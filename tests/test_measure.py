@@ -7,10 +7,10 @@ from waves import comparator, triangle, two_pole
 PERIOD = 0.5e-6
 
 
-def rectified(a, b, stop=10e-6, step=2e-9, pedestal=0.0):
-    """Full-wave rectified carrier on a pedestal, first halves of peak a, second halves of peak b."""
+def rectified(a, b, stop=10e-6, step=2e-9, pedestal=0.0, delay=0.0):
+    """Full-wave rectified carrier on a pedestal, positive halves of peak a, negative halves of peak b."""
     time = np.arange(0, stop + step / 2, step)
-    wave = np.sin(2 * np.pi * time / PERIOD)
+    wave = np.sin(2 * np.pi * (time - delay) / PERIOD)
     return time, pedestal + np.where(wave >= 0, a * wave, -b * wave)
 
 
@@ -29,6 +29,34 @@ def test_imbalance_is_of_gains_above_the_pedestal(a, b, expected):
     assert floor == pytest.approx(2.0, abs=1e-6)
     assert (gain_a, gain_b) == pytest.approx((a, b), rel=1e-3)
     assert measure.imbalance_pct(time, value, PERIOD, 6e-6, 10e-6) == pytest.approx(expected, rel=1e-3)
+
+
+# The halves must keep their names from a lead of 50 ns to a lag of 200 ns after the carrier
+@pytest.mark.parametrize("delay", [0, 60e-9, 125e-9, 190e-9, -40e-9])
+@pytest.mark.parametrize("a, b, expected", [(5.1, 4.9, 4.0), (4.9, 5.1, -4.0)])
+def test_imbalance_of_a_delayed_monitor(delay, a, b, expected):
+    time, value = rectified(a, b, pedestal=0.5, delay=delay)
+    got = measure.imbalance_pct(time, value, PERIOD, 6e-6, 10e-6)
+    _, _, found = measure.notches(time, value, PERIOD, 6e-6, 10e-6)
+    print(f"halves {a} and {b} delayed by {delay * 1e9:g} ns: {got:.3f}%, notches at {found * 1e9:.1f} ns")
+    assert got == pytest.approx(expected, abs=0.2)
+    assert found == pytest.approx(delay, abs=2e-9)
+
+
+def test_standing_is_the_mean_of_the_notches():
+    time, value = rectified(5.1, 4.9, pedestal=0.5, delay=60e-9)
+    value = value + 0.3 * (time > 8e-6)
+    times, minima, _ = measure.notches(time, value, PERIOD, 6e-6, 10e-6)
+    expected = np.mean(np.where(times > 8e-6, 0.8, 0.5))
+    assert measure.standing(time, value, PERIOD, 6e-6, 10e-6) == pytest.approx(expected, abs=1e-6)
+
+
+def test_half_cycle_peaking_on_its_edge_fails():
+    print("sawtooth half cycles, each at its maximum just before the next notch")
+    time = np.arange(0, 10e-6, 2e-9)
+    value = 0.5 + ((time - 60e-9) % (PERIOD / 2)) / (PERIOD / 2)
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.half_cycle_peaks(time, value, PERIOD, 6e-6, 10e-6)
 
 
 def test_imbalance_fails_without_a_rise_above_the_pedestal():
@@ -90,10 +118,44 @@ def test_settle_fails_when_still_outside_at_the_end():
 def test_phase_margin_of_two_pole_loops():
     f = np.logspace(0, 9, 900)
     margin, crossing = measure.phase_margin(f, two_pole(f, 1e3, 1e3, 1e6))
-    assert margin == pytest.approx(51.83, abs=0.3)
+    assert margin == pytest.approx(51.90, abs=0.1)
     assert crossing == pytest.approx(786e3, rel=0.01)
     margin, _ = measure.phase_margin(f, two_pole(f, 1e3, 1e3, 1e5))
     assert margin == pytest.approx(18.0, abs=0.5)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    f = np.logspace(0, 9, 900)
+    print("negated two-pole loop of 51.9 deg, which read 231.9 deg before")
+    with pytest.raises(measure.MeasureError, match="wrong sign"):
+        measure.phase_margin(f, -two_pole(f, 1e3, 1e3, 1e6))
+
+
+def test_phase_margin_refuses_a_conjugated_loop():
+    f = np.logspace(0, 9, 900)
+    print("conjugated two-pole loop, leading by 128.1 deg at its crossing")
+    with pytest.raises(measure.MeasureError, match="leads"):
+        measure.phase_margin(f, np.conj(two_pole(f, 1e3, 1e3, 1e6)))
+
+
+def notch(f, centre, q_zero, q_pole):
+    s = 2j * np.pi * f
+    w = 2 * np.pi * centre
+    return (s**2 + s * w / q_zero + w**2) / (s**2 + s * w / q_pole + w**2)
+
+
+# A notch takes the two-pole loop of 51.9 deg below 1 once more, which adds a crossing below its
+# centre: 33.7 deg at 19.45 kHz for a notch at 20 kHz, 90.1 deg at 9.99 kHz for one at 10 kHz
+@pytest.mark.parametrize("centre, margin, crossing", [(20e3, 33.67, 19.45e3), (10e3, 54.32, 785.6e3)])
+def test_phase_margin_keeps_the_worst_crossing(centre, margin, crossing):
+    f = np.logspace(0, 9, 9001)
+    loop = two_pole(f, 1e3, 1e3, 1e6) * notch(f, centre, 30, 0.3)
+    magnitude = np.abs(loop)
+    assert np.count_nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1)) == 2
+    got_margin, got_crossing = measure.phase_margin(f, loop)
+    print(f"notch at {centre / 1e3:g} kHz: {got_margin:.2f} deg at {got_crossing / 1e3:.2f} kHz")
+    assert got_margin == pytest.approx(margin, abs=0.2)
+    assert got_crossing == pytest.approx(crossing, rel=0.01)
 
 
 def test_phase_margin_fails_without_a_crossing():
