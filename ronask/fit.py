@@ -3,13 +3,15 @@ import argparse
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from . import bits, measure, model, noise, stimulus, waveform
 
-ROOT = os.getcwd()
+# find the project from this file, since signoff may start the bench in its run folder
+ROOT = str(Path(__file__).resolve().parents[1])
 DECKS = os.path.join("benches", "model")
 NOISE_DECK = os.path.join("benches", "noise.sp")
 CARRIER_PERIOD = 1 / stimulus.CARRIER_HZ

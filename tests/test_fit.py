@@ -1,3 +1,8 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -115,6 +120,20 @@ def test_deck_gets_header_cells_and_absolute_includes(tmp_path, monkeypatch):
     assert text[2] == f".include {tmp_path / 'cells.spice'}"
     assert text[3] == ".param amp_mv=200"
     assert f".include {fit.ROOT}/spice/ronask.spice" in text
+
+
+def test_project_is_found_from_another_folder(tmp_path):
+    root = Path(__file__).resolve().parents[1]
+    print(f"composing a model deck from {tmp_path}")
+    script = "from ronask import fit; print(fit.ROOT); print(fit.compose('benches/model/chain.sp', {}))"
+    environment = dict(os.environ, PYTHONPATH=str(root), SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"))
+    result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == str(root)
+    assert f".include {root}/spice/ronask.spice" in lines
 
 
 def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch):
