@@ -58,9 +58,9 @@ def test_missing_waveform_fails(tmp_path):
     assert post.main(["loops", str(tmp_path)]) != 0
 
 
-def imbalance_case(tmp_path, bench, end):
+def imbalance_case(tmp_path, bench, end, delay=0.0):
     time = np.arange(0, end, 2e-9)
-    wave = np.sin(2 * np.pi * 2e6 * time)
+    wave = np.sin(2 * np.pi * 2e6 * (time - delay))
     current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
     write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
     return post.main([bench, str(tmp_path)])
@@ -77,6 +77,12 @@ def test_core_imbalance_post_reads_early(tmp_path, capsys):
     assert imbalance_case(tmp_path, "core_imbalance", 10e-6) != 0
     assert imbalance_case(tmp_path, "core_imbalance", 10.01e-6) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_imbalance_post_follows_the_notches(tmp_path, capsys):
+    print("monitor lagging the carrier by a quarter period")
+    assert imbalance_case(tmp_path, "imbalance", 24.01e-6, delay=125e-9) == 0
+    assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, abs=0.2)
 
 
 def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
@@ -97,12 +103,7 @@ def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
     assert got["error_pct"] == pytest.approx(100 * 2 / step, rel=0.02)
 
 
-def test_loops_post_reports_each_margin(tmp_path, capsys):
-    f = np.logspace(0, 9, 400)
-    gains = {"replica": two_pole(f, 1e3, 1e3, 1e6),
-             "cz": two_pole(f, 1e2, 1e2, 1e5),
-             "cm": two_pole(f, 1e2, 1e2, 3e4),
-             "bandpass": two_pole(f, 1e3, 1e3, 1e5)}
+def loops_case(tmp_path, f, gains):
     names, columns = ["frequency"], [f]
     for loop, gain in gains.items():
         for side, value in (("drv", -gain), ("rcv", np.ones_like(gain))):
@@ -114,9 +115,26 @@ def test_loops_post_reports_each_margin(tmp_path, capsys):
         names += [f"i(vbreak_{loop})"] * 2
         columns += [np.zeros_like(f), np.zeros_like(f)]
     write(tmp_path / "loop_i.txt", names, columns)
-    assert post.main(["loops", str(tmp_path)]) == 0
+    return post.main(["loops", str(tmp_path)])
+
+
+def test_loops_post_reports_each_margin(tmp_path, capsys):
+    f = np.logspace(0, 9, 400)
+    gains = {"replica": two_pole(f, 1e3, 1e3, 1e6),
+             "cz": two_pole(f, 1e2, 1e2, 1e5),
+             "cm": two_pole(f, 1e2, 1e2, 3e4),
+             "bandpass": two_pole(f, 1e3, 1e3, 1e5)}
+    assert loops_case(tmp_path, f, gains) == 0
     got = figures(capsys.readouterr().out)
     assert got["pm_replica_deg"] == pytest.approx(51.8, abs=0.5)
     assert got["pm_bandpass_deg"] == pytest.approx(18.0, abs=0.6)
     assert got["pm_cz_deg"] == pytest.approx(84.9, abs=0.5)
     assert got["pm_cm_deg"] == pytest.approx(73.0, abs=0.5)
+
+
+def test_loops_post_fails_on_a_swapped_input(tmp_path):
+    f = np.logspace(0, 9, 400)
+    gains = {loop: two_pole(f, 1e3, 1e3, 1e6) for loop in post.LOOPS}
+    gains["cz"] = -gains["cz"]
+    print("C_z loop with its input swapped")
+    assert loops_case(tmp_path, f, gains) != 0
