@@ -2,6 +2,12 @@
 
 CELLS := bias s2d rect peakdet bpf comp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# Put the virtual environment of .ci/run first on PATH, so that the python3 of the recipes and of
+# the post commands that signoff starts is the one with the pinned packages. signoff itself starts
+# its own Python by an absolute path.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
