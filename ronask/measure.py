@@ -48,9 +48,8 @@ def notches(time, value, period, start, stop):
     # take each notch as the lowest sample within a quarter period of its place
     first = int(np.ceil((half / 2 - delay) / half - 1e-9))
     last = int(np.floor((stop - start - half / 2 - delay) / half + 1e-9))
-    indices = np.arange(first, last + 1)
     times, minima = [], []
-    for k in indices:
+    for k in range(first, last + 1):
         centre = start + delay + k * half
         t, v = window(time, value, centre - half / 2, centre + half / 2)
         times.append(float(t[np.argmin(v)]))
