@@ -204,7 +204,15 @@ which `.ci/run` prints.
 | Python 3.11 with numpy, scipy, matplotlib and pytest | stimulus, measurements, tests and the plots, pinned in `requirements.txt` |
 | make | the build |
 
-`.ci/run` checks that these are present and installs the Python packages.
+`.ci/run` checks that these are present, installs make and python3-venv from apt where they are
+missing, and installs the pinned packages into a virtual environment in `build/venv`, since a
+system Python may refuse pip (PEP 668). The Makefile puts `build/venv/bin` first on PATH, so
+pytest, the build steps and the `python3` commands that signoff starts for the benches all run in
+that environment. signoff itself runs on its own Python. If you use make without `.ci/run`, make
+the environment first:
+
+    python3 -m venv build/venv
+    build/venv/bin/python3 -m pip install -r requirements.txt
 
 ## Files
 
@@ -230,6 +238,18 @@ which `.ci/run` prints.
 | noise | the back end and the S2D by `.noise`, brought to `bp` (see Noise) | bp_noise_mv and each share |
 | core_imbalance | the drawn core alone, driven by two complementary currents, 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
 | model | command bench: detector, band-pass, comparator and noise block runs, their fits, one chain run at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors |
+
+A loop's phase margin is the worst over every downward unity crossing of its loop gain. In the
+convention of Tian's method that the loops bench uses, negative feedback has a loop gain with a
+positive real part at the lowest frequency, which lags wherever its magnitude falls. A loop gain
+of the other sign (a swapped input) or one that leads at a crossing (a conjugated gain) therefore
+gives no figure.
+
+The imbalance benches take each half cycle between two notches of `imon` itself, and a half cycle
+whose maximum lies on its edge gives no figure. Half a is the half that the positive carrier half
+drives. The notches alone repeat every half period, so they are assumed to lag the carrier's zero
+crossings by -50 to 200 ns, and the bench prints the delay it finds (42 to 49 ns in the imbalance
+bench and 51 to 54 ns in core_imbalance at tt). The standing current is the mean of the notch minima.
 
 `.ci/run` on commit 60e6807 took 30.5 minutes on 8 cores (211 minutes of CPU), with 104 pytest
 cases, both configurations and their three planted faults.

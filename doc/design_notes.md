@@ -519,3 +519,40 @@ of equal bits, where the noise at `bp` crosses a trip level, as the bp_noise row
   the chain's step larger, not smaller: 228 mV against 197 mV at tt. The release runs from the
   five times larger band-pass reference, and the starved band-pass has a lower high-pass corner.
   The model keeps 198 mV, so step_error_pct reads -13.3% and the row fails.
+
+## Measurements
+
+- The phase margin was read at the first downward unity crossing, with the phase at the lowest
+  frequency wrapped into -180 to 180 degrees. A loop of the wrong sign then read 180 degrees too
+  much (a two-pole loop of 51.9 degrees read 231.9 degrees when negated), so a swapped
+  transconductor input, like the one in the first C_z loop, would have met the 50 degree rows.
+  A conjugated loop gain also gave a figure. In the convention of Tian's method that the loops
+  bench uses, negative feedback has a loop gain with a positive real part at the lowest
+  frequency, and a causal loop lags wherever its gain falls. `phase_margin` now refuses a loop
+  gain whose real part at the lowest frequency is not positive and a phase that leads at a
+  crossing, and it reports the worst margin over every downward crossing. The four loops read
+  the same margins as before to the last printed digit (`signoff sim signoff/ronask.toml loops
+  --corner X`, extracted core):
+
+  | loop | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | pm_replica_deg | 86.389 | 86.841 | 86.186 |
+  | pm_cz_deg | 69.236 | 70.488 | 68.607 |
+  | pm_cm_deg | 63.306 | 64.843 | 62.882 |
+  | pm_bandpass_deg | 101.01 | 99.873 | 107.03 |
+
+  Each has one downward crossing and a gain of 40 to 85 dB at 1 Hz, at a phase of 0 to -29
+  degrees.
+- The imbalance reading placed its half-cycle windows at fixed phases of the carrier, so a lag of
+  `imon` moved the notches into the windows. A true 4% imbalance read 0% for a lag of 125 ns and
+  -4% for 190 ns. The windows now run between the notches of `imon` itself. The notches are found
+  by folding the reading window on the half period and taking the lowest sample within a quarter
+  period of each, and a half cycle that peaks on its edge gives no figure. Half a is the one
+  that the positive carrier half drives, which is decided by taking the notches to lag the
+  carrier's zero crossings by -50 to 200 ns. In the imbalance bench at tt the notches lag by
+  42 to 49 ns, and the figures are unchanged: rect_imbalance -4.637 to 3.826% (mean -0.41%, sigma
+  1.41%, 30 samples) before and after, and rect_imbalance_nominal 0.0331% (`signoff sim
+  signoff/ronask.toml imbalance --corner tt --samples 30`, extracted core). In core_imbalance at
+  tt the notches lag by 51 to 54 ns, and the row reads -1.345 to 0.995% (`signoff sim
+  signoff/core.toml core_imbalance --corner tt`, extracted), where the fixed windows gave -1.346
+  to 0.995% on the same runs.
