@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import bits, measure, stimulus, waveform
+from . import bits, measure, stimulus, tail, waveform
 
 CHAIN_END = 160e-6
 FINAL_WINDOW = (150e-6, 160e-6)
@@ -18,7 +18,7 @@ def report(name, value):
 
 def chain(folder):
     path = os.path.join(folder, "wave.txt")
-    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"])
+    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"])
     waveform.require_span(time, CHAIN_END, path)
     key = int(round(c["v(patid)"][-1]))
     if key not in stimulus.PATTERNS:
@@ -37,6 +37,13 @@ def chain(folder):
     report("first_good_us", result.first_good_us)
     report("bias_settle_us", settle * 1e6)
     report("idd_ua", idd * 1e6)
+
+    # read the env tail last, so the other figures stand if it fails
+    worst_tail, readings = tail.worst(time, c["v(xdut.env)"], sequence, len(stimulus.PREAMBLE))
+    for r in readings:
+        print(f"  env tail after the {r.kind} edge at {r.edge * 1e6:.1f} us, {r.start * 1e6:.1f} to {r.stop * 1e6:.1f} us: "
+              f"{r.movement * 1e3:.4f} mV of a {r.step * 1e3:+.4f} mV step, {r.share_pct:.2f}%")
+    report("env_tail_pct", worst_tail)
 
 
 # The chain's front end is read once the C_z loop has settled from the carrier's start, while the

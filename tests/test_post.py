@@ -6,7 +6,7 @@ import pytest
 from ronask import post, stimulus
 from waves import comparator, data_wave, triangle, two_pole, write
 
-NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"]
+NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"]
 
 
 def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
@@ -15,7 +15,9 @@ def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
     vdd = np.full_like(time, 1.8)
     vr = 0.1 * (1 - np.exp(-time / 2e-6))
     idd = np.full_like(time, -300e-6)
-    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key)])
+    level = np.array(bits)[np.clip((time // stimulus.BIT_S).astype(int), 0, len(bits) - 1)]
+    env = 1.0 + 1.7e-3 * level
+    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key), env])
     return tmp_path
 
 
@@ -32,6 +34,7 @@ def test_chain_figures_of_a_clean_run(tmp_path, capsys, key):
     assert got["first_good_us"] == 0
     assert got["idd_ua"] == pytest.approx(300)
     assert got["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+    assert got["env_tail_pct"] == pytest.approx(0, abs=0.01)
 
 
 def test_chain_inverted_polarity_counts_every_bit(tmp_path, capsys):
