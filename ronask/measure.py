@@ -79,6 +79,41 @@ def step(time, value, at, before, after):
     return float(deviation[np.argmax(np.abs(deviation))]), level
 
 
+def sliding_mean(time, value, span, points=100):
+    """Mean over `span` about each instant, on a uniform grid of span / points: (grid, mean)."""
+    if time[-1] - time[0] < 2 * span:
+        raise MeasureError(f"fewer than two spans of {span:g} s in the waveform")
+    grid = np.arange(time[0], time[-1], span / points)
+    kernel = np.ones(points) / points
+    return grid[points // 2:len(grid) - points // 2 + 1], np.convolve(np.interp(grid, time, value), kernel, mode="valid")
+
+
+class Overshoot:
+    def __init__(self, size, overshoot_pct):
+        self.size, self.overshoot_pct = size, overshoot_pct
+
+
+def step_overshoot(time, value, edge, stop, settled):
+    """Size and overshoot of a step response from edge to stop.
+
+    The level before is the mean over `settled` ahead of the edge and the final level the mean
+    over the last `settled` of the window. The window must be long enough that the mean over the
+    `settled` before that differs from the final level by under 2% of the size. A response that
+    never passes its final level has no overshoot.
+    """
+    before = mean(time, value, edge - settled, edge)
+    final = mean(time, value, stop - settled, stop)
+    earlier = mean(time, value, stop - 2 * settled, stop - settled)
+    size = final - before
+    if size == 0:
+        raise MeasureError(f"no step at {edge:g} s")
+    if abs(earlier - final) > 0.02 * abs(size):
+        raise MeasureError(f"the step at {edge:g} s has not settled by {stop:g} s")
+    _, v = window(time, value, edge, stop)
+    peak = np.max((v - before) / size)
+    return Overshoot(float(size), float(100 * max(peak - 1, 0.0)))
+
+
 def crossings(time, value, threshold):
     """Times where value crosses threshold: (rising, falling), linearly interpolated."""
     above = value > threshold

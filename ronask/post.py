@@ -103,11 +103,42 @@ def loops(folder):
         report(f"pm_{loop}_deg", margin)
 
 
+# Loop steps of benches/loopstep.sp: each loop's integrating node in its own copy, and a copy
+# never stepped. The edges and the end must match the deck's tstep, tback and tran.
+LOOP_NODES = {"replica": ("a", "rd"), "cz": ("b", "vx"), "cm": ("d", "vcm")}
+STEP_EDGES = (40e-6, 70e-6, 100e-6)
+SETTLED = 5e-6
+
+
+def loopstep(folder):
+    path = os.path.join(folder, "step.txt")
+    names = {}
+    for loop, (copy, node) in LOOP_NODES.items():
+        names[loop] = (f"v(xs2d{copy}.{node})", f"v(xs2dr.{node})")
+    time, c = waveform.read(path, [name for pair in names.values() for name in pair])
+    waveform.require_span(time, STEP_EDGES[-1], path)
+    for loop, (stepped, reference) in names.items():
+        # average off the ripple that the step leaves in the difference
+        grid, response = measure.sliding_mean(time, c[stepped] - c[reference], 1 / stimulus.CARRIER_HZ)
+        # The mean reaches half a period ahead, so each window closes a period before its edge
+        guard = 1 / stimulus.CARRIER_HZ
+        up = measure.step_overshoot(grid, response, STEP_EDGES[0] - guard, STEP_EDGES[1] - guard, SETTLED)
+        down = measure.step_overshoot(grid, response, STEP_EDGES[1] - guard, STEP_EDGES[2] - guard, SETTLED)
+        print(f"{loop}: {up.size * 1e3:+.4f} mV up, overshoot {up.overshoot_pct:.2f}%, "
+              f"{down.size * 1e3:+.4f} mV down, overshoot {down.overshoot_pct:.2f}%")
+
+        # both edges must give the same size, or the step is too large to be linear
+        if not -down.size > 0 or abs(up.size + down.size) > 0.05 * abs(up.size):
+            raise measure.MeasureError(f"{loop} loop moved by {up.size:g} V up and {down.size:g} V down")
+        report(f"overshoot_{loop}_pct", max(up.overshoot_pct, down.overshoot_pct))
+
+
 def core_imbalance(folder):
     imbalance(folder, CORE_IMBALANCE_WINDOW)
 
 
-BENCHES = {"chain": chain, "imbalance": imbalance, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops}
+BENCHES = {"chain": chain, "imbalance": imbalance, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops,
+           "loopstep": loopstep}
 
 
 def main(argv=None):

@@ -125,3 +125,44 @@ def test_trip_points_of_an_inverting_comparator_swap_edges():
     assert at_rising == pytest.approx(0.885, abs=2e-5)
     assert at_falling == pytest.approx(0.915, abs=2e-5)
     assert centre == pytest.approx(0.9, abs=2e-5)
+
+
+def second_order(time, edge, zeta, natural_hz):
+    """Unit step response of a second-order low-pass from edge on, overshoot exp(-pi zeta / sqrt(1 - zeta^2))."""
+    t = np.clip(time - edge, 0, None)
+    wn = 2 * np.pi * natural_hz
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    return 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta * wn / wd * np.sin(wd * t))
+
+
+@pytest.mark.parametrize("zeta, size", [(0.478, 2e-3), (0.6, -1e-3), (0.3, 5e-4)])
+def test_step_overshoot_of_a_second_order_response(zeta, size):
+    print(f"second-order step, zeta {zeta}, size {size}")
+    time = np.linspace(0, 30e-6, 30001)
+    value = 0.7 + size * second_order(time, 5e-6, zeta, 300e3)
+    got = measure.step_overshoot(time, value, 5e-6, 30e-6, 5e-6)
+    assert got.size == pytest.approx(size, rel=1e-3)
+    assert got.overshoot_pct == pytest.approx(100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)), abs=0.05)
+
+
+def test_step_overshoot_fails_when_not_settled():
+    print("step still settling at the end of the window")
+    time = np.linspace(0, 30e-6, 30001)
+    value = 1e-3 * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / 10e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.step_overshoot(time, value, 5e-6, 30e-6, 5e-6)
+
+
+def test_sliding_mean_takes_off_a_carrier_ripple():
+    print("ramp with a 2 MHz ripple, averaged over one period")
+    time = np.linspace(0, 10e-6, 10001)
+    grid, mean = measure.sliding_mean(time, 1e3 * time + 0.01 * np.sin(2 * np.pi * 2e6 * time) ** 3, 0.5e-6)
+    assert np.max(np.abs(mean - 1e3 * grid)) < 1e-5
+
+
+@pytest.mark.parametrize("size", [1e-3, -1e-3])
+def test_step_overshoot_of_a_first_order_response_is_zero(size):
+    print(f"first-order step of {size}")
+    time = np.linspace(0, 30e-6, 30001)
+    value = size * (1 - np.exp(-np.clip(time - 5e-6, 0, None) / 1e-6))
+    assert measure.step_overshoot(time, value, 5e-6, 30e-6, 5e-6).overshoot_pct == pytest.approx(0, abs=1e-6)

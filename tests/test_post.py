@@ -123,3 +123,41 @@ def test_loops_post_reports_each_margin(tmp_path, capsys):
     assert got["pm_bandpass_deg"] == pytest.approx(18.0, abs=0.6)
     assert got["pm_cz_deg"] == pytest.approx(84.9, abs=0.5)
     assert got["pm_cm_deg"] == pytest.approx(73.0, abs=0.5)
+
+
+STEP_NAMES = ["v(xs2da.rd)", "v(xs2db.vx)", "v(xs2dd.vcm)", "v(xs2dr.rd)", "v(xs2dr.vx)", "v(xs2dr.vcm)"]
+
+
+def loopstep_folder(tmp_path, zetas=(0.5, 0.7, 0.9), down_scale=1.0, end=100e-6):
+    """Stepped copies with second-order responses of known damping, on a carrier ripple that the reference shares."""
+    from test_measure import second_order
+    time = np.arange(0, end + 1e-9, 5e-9)
+    ripple = 2e-4 * np.sin(2 * np.pi * stimulus.CARRIER_HZ * time) ** 2
+    levels = (1.42, 1.37, 0.70)
+    stepped = []
+    for level, zeta in zip(levels, zetas):
+        response = second_order(time, 40e-6, zeta, 120e3) - down_scale * second_order(time, 70e-6, zeta, 120e3)
+        stepped.append(level + ripple + 1e-3 * response)
+    reference = [level + ripple for level in levels]
+    write(tmp_path / "step.txt", ["time"] + STEP_NAMES, [time] + stepped + reference)
+    return tmp_path
+
+
+def test_loopstep_overshoots_of_known_responses(tmp_path, capsys):
+    print("loop steps with damping 0.5, 0.7 and 0.9")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path))]) == 0
+    got = figures(capsys.readouterr().out)
+    for loop, zeta in zip(("replica", "cz", "cm"), (0.5, 0.7, 0.9)):
+        expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+        assert got[f"overshoot_{loop}_pct"] == pytest.approx(expected, abs=0.3)
+
+
+def test_loopstep_fails_when_up_and_down_differ(tmp_path):
+    print("loop steps whose return is 20% smaller")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, down_scale=0.8))]) != 0
+
+
+def test_loopstep_fails_on_a_truncated_run(tmp_path):
+    print("loop steps cut at 90 us")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, end=90e-6))]) != 0
+    assert post.main(["loopstep", str(tmp_path / "missing")]) != 0
