@@ -183,6 +183,18 @@ def fit_detector(folder, case, release_rate=None):
     return rectifier, detector, high, (time, columns["v(env)"])
 
 
+def env_overshoot_pct(time, env):
+    """Overshoot of env at the return step of a detector run, over the step, ripple averaged out."""
+    low = measure.mean(time, env, BLOCK_BACK - 7e-6, BLOCK_BACK)
+    final = measure.mean(time, env, BLOCK_END - 7e-6, BLOCK_END)
+    if not final > low:
+        raise FitError(f"env did not rise at the return ({low:.6f} V before, {final:.6f} V after)")
+    grid = model.uniform_time(BLOCK_END, MODEL_STEP)
+    smoothed = smooth(np.interp(grid, time, env), MODEL_STEP)
+    inside = (grid > BLOCK_BACK) & (grid < BLOCK_END - CARRIER_PERIOD)
+    return 100 * (float(np.max(smoothed[inside])) - final) / (final - low)
+
+
 # Band-pass
 
 def env_source(time, env):
@@ -441,6 +453,7 @@ def run():
     report("return_error_pct", 100 * (behavioural_back - transistor_back) / transistor_back)
     report("step_error_pct", 100 * (behavioural - transistor) / transistor)
     report("prbs_errors", errors)
+    report("env_overshoot_pct", env_overshoot_pct(*fits[STEP_CASE][3]))
 
 
 def main(argv=None):

@@ -134,3 +134,34 @@ def test_bench_without_its_environment_exits_non_zero(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert fit.main([]) != 0
+
+
+def return_step(overshoot, sign=1.0, step=2e-3):
+    """env about the return: a step with a damped ring of known overshoot and a carrier ripple."""
+    time = model.uniform_time(fit.BLOCK_END, STEP)
+    after = np.clip(time - fit.BLOCK_BACK, 0, None)
+    shape = np.exp(-after / 2e-6) * np.sin(2 * np.pi * after / 16e-6)
+    ring = overshoot * shape / shape.max()
+    env = 1.3 + sign * step * np.where(time > fit.BLOCK_BACK, 1 - np.exp(-after / 0.1e-6) + ring, 0)
+    ripple = 50e-6 * ((time * stimulus.CARRIER_HZ) % 1 - 0.5)
+    return time, env + ripple
+
+
+@pytest.mark.parametrize("overshoot", [0.08, 0.2])
+def test_env_overshoot_of_a_known_ring(overshoot):
+    print(f"env overshoot of a return step with a {overshoot:.0%} ring")
+    time, env = return_step(overshoot)
+    assert fit.env_overshoot_pct(time, env) == pytest.approx(100 * overshoot, rel=0.03)
+
+
+def test_env_overshoot_of_a_clean_step_is_zero():
+    print("env overshoot of a first-order return step")
+    time, env = return_step(0.0)
+    assert fit.env_overshoot_pct(time, env) == pytest.approx(0, abs=0.3)
+
+
+def test_env_overshoot_fails_when_env_falls():
+    print("env that falls at the return")
+    time, env = return_step(0.1, sign=-1.0)
+    with pytest.raises(fit.FitError):
+        fit.env_overshoot_pct(time, env)
