@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOOPS := build/loops/s2d_vtail.spice build/loops/s2d_vx.spice build/loops/s2d_vcm.spice build/loops/bpf_vm.spice
 STIMULUS := build/stim/envelope.inc
 
-.PHONY: all netlist test check demo crossings montecarlo noisecheck figures clean
+.PHONY: all netlist test check demo crossings montecarlo noisecheck tailcheck figures clean
 
 all: netlist
 
@@ -57,6 +57,12 @@ montecarlo: netlist extracted
 # outside CI: the bp noise estimate against a chain transient with seeded noise sources
 noisecheck: netlist
 	signoff run signoff/extra/noisecheck.toml -j 2
+
+# outside CI: the env tail with the S2D loop nodes saved, free and with vcm held. signoff run
+# exits 1 while the free run misses its row, and the figure then checks every run it reads
+tailcheck: netlist extracted
+	-signoff run signoff/extra/tailcheck.toml -j 2
+	$(PYTHON) -m ronask.tailfigure
 
 # Datasheet figures in doc/. Each run is repeated only when the design or its bench is newer.
 NOISE_RUN := build/signoff/ronask.sim.noise/spec/noise/tt
