@@ -246,6 +246,101 @@ voltages, so it does not see this path. With the mismatch of the eight sense dev
 as for four times their area, the sigma at tt falls to 0.83% (pfet units alone 0.99%, nfet copies
 and flips alone 0.99%), and at sixteen times to 0.76%.
 
+### env_tail attempts
+
+The own row env_tail asks that `env` moves by at most 5% of the step after the data edges, at 5%
+index, at 100 and 400 mV and every corner (chain bench, extracted core). The chain's post script
+reads `env` averaged over whole carrier periods, so the ripple cancels. In each window the
+movement is the largest deviation of those period means from the first one, so a tail that
+turns back still counts at its peak, and the step is that first period less `env` averaged over
+the microsecond before the edge. A window opens 3 us after a return edge, or 8 us after the dip
+edge of a run of two or more zeros, and closes at the next edge of the stimulus. The row shares
+the runs of chain_5pct, because signoff keeps one run folder for each corner and parameter
+combination (`tt_amp_mv_400_index_pct_5`), so it adds no run to CI.
+
+| env_tail_pct (design of 49330b7) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 100 mV | 0.19 | 1.04 | 0.85 |
+| 400 mV | 85.70 | 8.77 | 48.22 |
+
+These are from `signoff sim signoff/ronask.toml chain --corner C --samples 0 --at amp_mv=100,400
+--at index_pct=5 --at pattern=0 -j 2` (extracted core). Every one of these runs decodes with 0
+errors. At 200 mV, which the row does not cover, the tail is 0.31, 2.37 and 0.91%.
+
+At 400 mV the common-mode loop follows the data. `vcm` swings from 582 to 620 mV with the pattern
+and `env` follows it with a time constant of about 15 us, while at 100 mV `vcm` stays within
+0.7 mV. With `vcm` held at its settled 400 mV level by a source (`make tailcheck`, outside CI)
+the tail falls to 0.42%, and with a second source holding `vx` as well to 0.40%, so the C_z loop
+plays no part. The
+cause is in the rectifier's sense path. At each carrier peak the sense diode nodes `fpa` and
+`fpb` fall to 0.166 and 0.170 V at 400 mV, against 0.50 V at 100 mV, so the nfet sense copies are
+in triode there and `senc` understates the diode current by an amount that grows with the
+amplitude. The common-mode loop then moves the S2D's common DC with every dip. With `vcm` held,
+`fpa` and `fpb` settle within a microsecond of each edge, so the slow part is the loop, not the
+sense nodes. The figure below shows the three runs.
+
+![env tail and the S2D loop nodes, tt](env_tail_tt.png)
+
+1. C10 halved to 17 pF, for a common-mode loop that settles sooner: 84.65% at 400 mV and tt,
+   pm_cm 44.5, 46.7 and 43.8 degrees at tt, ss_cold and ff_hot. The loop is faster but still far
+   from settled within the window, and the margin is lost. Undone.
+2. C10 doubled to 68 pF (184 um square), for a loop that follows the data less: 64.27% at
+   400 mV and tt, pm_cm 75.6, 76.5 and 75.3 degrees. A loop slow enough to keep the tail under
+   5% would need many times the 34 pF and would not settle from `ready` before the pattern
+   starts. Undone.
+3. The rectifier with its C_z sense copies at four times their area and every sense device kept
+   in saturation up to 400 mV (commit c381531 of the rectifier, merged into a working copy for
+   this run only), with the S2D unchanged: 2.61% and 0.57% at tt (100 and 400 mV), 2.00% and
+   1.22% at ss_cold, 1.39% and 0.30% at ff_hot. `fpa` now stays above 0.61 V at 400 mV and `vcm`
+   moves by 3.8 mV. What is left at 100 mV is a bump of about 0.05 mV within 5 us of each return
+   edge, where `vx` and `vcm` are kicked by the edge and recover. At 200 mV the tail is 1.08,
+   0.83 and 0.90%, the ones-first pattern at 100 mV gives 2.40, 1.98 and 1.60%, and the 1% chain
+   at tt 6.42%, which no row asks for. Every one of these chains decodes with 0 errors. The
+   larger sense devices lower the margins: pm_cz 58.7, 61.9 and 55.4 degrees and pm_cm 57.6,
+   61.6 and 54.3 degrees at tt, ss_cold and ff_hot, against 69.2, 70.5 and 68.6 and 63.3, 64.8
+   and 62.9 degrees before. The loopstep overshoots stay at 10.82, 12.09 and 9.60% for the replica, 0.00%
+   for C_z and 0.05, 0.02 and 0.16% for the common mode.
+
+Each attempt is the chain bench at 5% (`signoff sim signoff/ronask.toml chain --corner tt
+--samples 0 --at amp_mv=400 --at index_pct=5 --at pattern=0`) and the loops bench at every corner
+(`signoff sim signoff/ronask.toml loops --corner tt,ss_cold,ff_hot --samples 0`), extracted core.
+The row stays missed on this design until the rectifier keeps its sense devices in saturation.
+
+### Loops with the carrier
+
+The loops bench takes the margins without a carrier, where the loops run at about 60 nA a side.
+The loopstep bench (`benches/loopstep.sp`) steps each S2D loop with a steady 100 mV carrier,
+40 us after the operating point, by a current into its integrating node: 50 nA into `rd` for the
+replica tail, 20 nA into `vx` and 20 nA into `vcm`. The step returns to zero at 70 us, and the
+run ends at 100 us. Each loop has its own copy of the bias, S2D and core, and a fourth copy is
+never stepped, so each response is the stepped node less the same node of that copy. The carrier
+ripple then cancels except for the small part that the step itself changes, which a mean over
+one carrier period removes. The overshoot is the peak of the response over its settled size.
+
+A step small enough to stay linear gives the same size both ways, and the post script refuses a
+difference over 5%. Up and down differ by under 0.1% in every run below. It also refuses a
+window whose last two 5 us means differ by 2% of the size. The 20 nA steps are 0.4% of the 5 uA
+carrier peak, and the C_z step moves `vx` by 3.36 mV at tt.
+
+| overshoot (%) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| replica tail, step at `rd` | 10.82 | 12.09 | 9.60 |
+| C_z, step at `vx` | 0.00 | 0.03 | 0.00 |
+| common mode, step at `vcm` | 0.01 | 0.01 | 0.04 |
+
+These are from `signoff sim signoff/ronask.toml loopstep --corner tt,ss_cold,ff_hot --samples 0
+-j 2` on the design of 49330b7 (extracted core). The replica's figure is not a ring. `rd` rises
+within 0.1 us to 112% of its final level and then settles with a time constant of about 2 us.
+The C_z loop reaches 98% of its step in 7.7 to 13.7 us and the common-mode loop in 3.2 to 5.6 us
+(ff_hot to ss_cold), neither with overshoot, which points to more margin with the carrier than
+the loops bench finds without it.
+
+The rows step_replica, step_cz and step_cm allow 34%. The figure is the voltage of the node that
+takes the step, and for a current into the integrating node that voltage carries the loop's
+second pole as a zero. A loop of one integrator and one further pole at 50 degrees of margin
+overshoots by 34% there, where its closed-loop gain overshoots by 18% (55 degrees gives 23%, 60
+degrees 14.5%).
+
 ## rect
 
 - Input diodes of L = 20 um in eight 0.5 um fingers swung the input node from 0.45 to 1.0 V, and its
@@ -494,6 +589,12 @@ These come from `signoff sim signoff/ronask.toml model -j 1 --samples 0` on the 
 commit 5e4bff9 (model against schematic). With the reference swap planted, the same command at
 tt gives step_error_pct -13.3%. Each PRBS error starts with a spurious toggle of `data` in a run
 of equal bits, where the noise at `bp` crosses a trip level, as the bp_noise row predicts.
+
+The bench also prints `env_overshoot_pct`, the overshoot of `env` at the return step of the 200 mV
+detector run (40 us), averaged over one carrier period and taken over the step. It is printed
+only, with no row. It reads 0.056% at tt, 0.107% at ss_cold and 0.004% at ff_hot (`signoff sim
+signoff/ronask.toml model --corner C --samples 0`, design of 49330b7, extracted core), so the
+detector's hold loop settles without a ring at every corner.
 
 - The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
   ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
