@@ -509,11 +509,11 @@ set tails_above {
 
 # Rectifier bias, common-mode target, clamp followers and their gate replica
 set front_below {
-    {M37      nfet_01v8 1 20 1 {ib_rect senc tt1 vss}}
-    {M38      nfet_01v8 1 20 1 {ib_rect tt1 tt2 vss}}
-    {M39      nfet_01v8 1 20 1 {ib_rect tt2 tt3 vss}}
-    {M40      nfet_01v8 1 20 1 {ib_rect tt3 tt4 vss}}
-    {M41      nfet_01v8 1 20 1 {ib_rect tt4 vss vss}}
+    {M37      nfet_01v8 8 20 1 {ib_rect senc tt1 vss}}
+    {M38      nfet_01v8 8 20 1 {ib_rect tt1 tt2 vss}}
+    {M39      nfet_01v8 8 20 1 {ib_rect tt2 tt3 vss}}
+    {M40      nfet_01v8 8 20 1 {ib_rect tt3 tt4 vss}}
+    {M41      nfet_01v8 8 20 1 {ib_rect tt4 vss vss}}
     {Rref     res_high_po 1 85 1 {vss pref vss}}
     {M53      nfet_01v8 4 1 1 {nbc nbc nb1 vss}}
 }
@@ -560,38 +560,45 @@ set copy_below {
     {M66a     nfet_01v8 1 10 2 {rr rr vss vss}}
     {M4a      nfet_01v8 1 10 2 {inp inp vss vss}}
     {M5a      nfet_01v8 1 10 2 {inp sum vss vss}}
-    {M21a     nfet_01v8 1 10 2 {inp fpa vss vss}}
+    {M21a     nfet_01v8 1 20 1 {inp fpa vss vss} 4}
     {M10a     nfet_01v8 1 10 2 {inn inn vss vss}}
     {M11a     nfet_01v8 1 10 2 {inn sum vss vss}}
-    {M22a     nfet_01v8 1 10 2 {inn fpb vss vss}}
+    {M22a     nfet_01v8 1 20 1 {inn fpb vss vss} 4}
     {Dcopy2   nfet_01v8 1 10 2 {vss vss vss vss}}
 }
 set copy_above {
     {Dcopy3   nfet_01v8 1 10 2 {vss vss vss vss}}
-    {M22b     nfet_01v8 1 10 2 {inn fpb vss vss}}
+    {M22b     nfet_01v8 1 20 1 {inn fpb vss vss} 4}
     {M11b     nfet_01v8 1 10 2 {inn sum vss vss}}
     {M10b     nfet_01v8 1 10 2 {inn inn vss vss}}
-    {M21b     nfet_01v8 1 10 2 {inp fpa vss vss}}
+    {M21b     nfet_01v8 1 20 1 {inp fpa vss vss} 4}
     {M5b      nfet_01v8 1 10 2 {inp sum vss vss}}
     {M4b      nfet_01v8 1 10 2 {inp inp vss vss}}
     {M66b     nfet_01v8 1 10 2 {rr rr vss vss}}
     {Dcopy4   nfet_01v8 1 10 2 {vss vss vss vss}}
 }
 
-# Sense flips, each diode beside its copy
+# Sense flips. The C_z flip of half b is common-centroid below the channel, and the senc flip
+# above it keeps its diode beside its copy.
 set flip_below {
-    {Dflip1   nfet_01v8 2 20 1 {vss vss vss vss}}
-    {M46      nfet_01v8 2 20 1 {fzb zn vss vss}}
-    {M45      nfet_01v8 2 20 1 {fzb fzb vss vss}}
+    {Dflip1   nfet_01v8 4 20 1 {vss vss vss vss}}
+    {M45a     nfet_01v8 4 20 1 {fzb fzb vss vss}}
+    {M46a     nfet_01v8 4 20 1 {fzb zn vss vss}}
+    {M46b     nfet_01v8 4 20 1 {fzb zn vss vss}}
+    {M45b     nfet_01v8 4 20 1 {fzb fzb vss vss}}
+    {Dflip2   nfet_01v8 4 20 1 {vss vss vss vss}}
+}
+set flip_above {
+    {Dflip3   nfet_01v8 2 20 1 {vss vss vss vss}}
     {M54      nfet_01v8 2 20 1 {nb1 nb1 vss vss}}
     {M62      nfet_01v8 2 20 1 {fsc fsc vss vss}}
     {M63      nfet_01v8 2 20 1 {fsc senc vss vss}}
-    {Dflip2   nfet_01v8 2 20 1 {vss vss vss vss}}
+    {Dflip4   nfet_01v8 2 20 1 {vss vss vss vss}}
 }
 
 # DC sense mirrors of both halves on four rows, each pair point-symmetric about the array's centre
 proc sense_unit {name nets} {
-    return [list $name pfet_01v8 2 20 1 $nets]
+    return [list $name pfet_01v8 4 10 2 $nets 2]
 }
 set sense_nets [dict create \
     M27 {fpa fpa vdd vdd} M30 {fpb fpb vdd vdd} M28 {fpa senz vdd vdd} M29 {fpa senc vdd vdd} \
@@ -631,7 +638,7 @@ foreach {name below above} [list \
     tails $tails_below $tails_above \
     front $front_below [concat $mirror_row $front_above] \
     copy $copy_below $copy_above \
-    flip $flip_below {} \
+    flip $flip_below $flip_above \
     sense_low [lindex $sense_rows 0] [lindex $sense_rows 1] \
     sense_high [lindex $sense_rows 2] [lindex $sense_rows 3]] {
     set top [expr {[band $name $below $above $top] + $band_gap}]

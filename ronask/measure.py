@@ -19,6 +19,15 @@ def mean(time, value, start, stop):
     return float(np.trapezoid(v, t) / (t[-1] - t[0]))
 
 
+
+def saturation_margin(time, vds, vdsat, start, stop):
+    """Smallest |vds| - |vdsat| over [start, stop] and its time, for either polarity of device."""
+    t, drain = window(time, vds, start, stop)
+    _, saturation = window(time, vdsat, start, stop)
+    margin = np.abs(drain) - np.abs(saturation)
+    worst = int(np.argmin(margin))
+    return float(margin[worst]), float(t[worst])
+
 def half_cycle_peaks(time, value, period, start, stop, phase=0.0):
     """Peaks of each half cycle: (first halves, second halves).
 

@@ -58,6 +58,43 @@ def imbalance(folder, window=IMBALANCE_WINDOW):
     report("imbalance_pct", measure.gain_imbalance_pct(gain_a, gain_b))
 
 
+# Sense copies of the rectifier with a saturation probe in the imbalance bench, and the core nets
+# the probes are held at. A net that reads 0 V throughout was not found in the core.
+SENSE_PROBES = {"m21": "nfet", "m22": "nfet", "m46": "nfet", "m51": "nfet", "m63": "nfet",
+                "m28": "pfet", "m29": "pfet", "m31": "pfet", "m44": "pfet", "m61": "pfet"}
+SENSE_NETS = ("fpa", "fpb", "fzb", "zn", "nbc", "fsc", "sum")
+
+
+def probe_vector(device, quantity):
+    return f"@m.xsat_{device}.msky130_fd_pr__{SENSE_PROBES[device]}_01v8[{quantity}]"
+
+
+def sense_margin(folder, window=IMBALANCE_WINDOW):
+    """Smallest V_DS - V_DSsat of the sense copies, each from a kit replica at its own terminal voltages."""
+    path = os.path.join(folder, "sense.txt")
+    nets = [f"v(v_{net})" for net in SENSE_NETS]
+    vectors = [probe_vector(device, quantity) for device in SENSE_PROBES for quantity in ("vds", "vdsat")]
+    time, c = waveform.read(path, nets + vectors)
+    waveform.require_span(time, window[1], path)
+    for net, name in zip(SENSE_NETS, nets):
+        if np.max(np.abs(c[name])) < 1e-3:
+            raise measure.MeasureError(f"sense net {net} reads 0 V, so the probes did not find it in the core")
+    margins = {}
+    for device in SENSE_PROBES:
+        margins[device] = measure.saturation_margin(time, c[probe_vector(device, "vds")],
+                                                    c[probe_vector(device, "vdsat")], *window)
+    for device, (margin, at) in margins.items():
+        print(f"  {device}: {margin * 1e3:8.1f} mV at {at * 1e6:.3f} us")
+    worst = min(margins, key=lambda device: margins[device][0])
+    print(f"smallest sense margin in {worst}")
+    report("sense_margin_mv", margins[worst][0] * 1e3)
+
+
+def imbalance_with_margin(folder):
+    imbalance(folder)
+    sense_margin(folder)
+
+
 SLICER_DIP = 70e-6
 SLICER_END = 90e-6
 TRIANGLE = (60e-6, 90e-6)
@@ -100,7 +137,7 @@ def core_imbalance(folder):
     imbalance(folder, CORE_IMBALANCE_WINDOW)
 
 
-BENCHES = {"chain": chain, "imbalance": imbalance, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops}
+BENCHES = {"chain": chain, "imbalance": imbalance_with_margin, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops}
 
 
 def main(argv=None):
