@@ -125,3 +125,31 @@ def test_trip_points_of_an_inverting_comparator_swap_edges():
     assert at_rising == pytest.approx(0.885, abs=2e-5)
     assert at_falling == pytest.approx(0.915, abs=2e-5)
     assert centre == pytest.approx(0.9, abs=2e-5)
+
+
+def drain_dip(stop=24e-6, step=2e-9, dip_at=22e-6, sign=1.0):
+    """Drain voltage of 0.5 V that dips to 0.35 V once, against a steady 0.4 V saturation voltage."""
+    time = np.arange(0, stop + step / 2, step)
+    vds = 0.5 - 0.15 * np.exp(-(((time - dip_at) / 50e-9) ** 2))
+    return time, sign * vds, sign * np.full_like(time, 0.4)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_saturation_margin_finds_the_dip_for_either_polarity(sign):
+    print(f"saturation margin with device polarity {sign:+.0f}")
+    time, vds, vdsat = drain_dip(sign=sign)
+    margin, at = measure.saturation_margin(time, vds, vdsat, 20e-6, 24e-6)
+    assert margin == pytest.approx(-0.05, abs=1e-4)
+    assert at == pytest.approx(22e-6, abs=4e-9)
+
+
+def test_saturation_margin_ignores_a_dip_outside_the_window():
+    time, vds, vdsat = drain_dip(dip_at=10e-6)
+    margin, _ = measure.saturation_margin(time, vds, vdsat, 20e-6, 24e-6)
+    assert margin == pytest.approx(0.1, abs=1e-6)
+
+
+def test_saturation_margin_needs_points_in_the_window():
+    time, vds, vdsat = drain_dip(stop=10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.saturation_margin(time, vds, vdsat, 20e-6, 24e-6)

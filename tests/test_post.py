@@ -63,6 +63,8 @@ def imbalance_case(tmp_path, bench, end):
     wave = np.sin(2 * np.pi * 2e6 * time)
     current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
     write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
+    if bench == "imbalance":
+        sense_case(tmp_path, {})
     return post.main([bench, str(tmp_path)])
 
 
@@ -78,6 +80,57 @@ def test_core_imbalance_post_reads_early(tmp_path, capsys):
     assert imbalance_case(tmp_path, "core_imbalance", 10.01e-6) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
 
+
+
+def sense_case(tmp_path, margins, end=24.01e-6, dead=None, drop=None):
+    """sense.txt with steady probes, each device 0.3 V above saturation unless margins says otherwise."""
+    time = np.arange(0, end, 2e-9)
+    names, columns = ["time"], [time]
+    for net in post.SENSE_NETS:
+        names.append(f"v(v_{net})")
+        columns.append(np.zeros_like(time) if net == dead else np.full_like(time, 0.7))
+    for device, kind in post.SENSE_PROBES.items():
+        sign = -1.0 if kind == "pfet" else 1.0
+        for quantity, value in (("vds", 0.5 + margins.get(device, 0.3)), ("vdsat", 0.5)):
+            name = post.probe_vector(device, quantity)
+            if name != drop:
+                names.append(name)
+                columns.append(np.full_like(time, sign * value))
+    write(tmp_path / "sense.txt", names, columns)
+    return post.sense_margin(str(tmp_path))
+
+
+def test_sense_margin_is_the_smallest_of_any_device(tmp_path, capsys):
+    for margins in ({"m21": -0.02, "m61": 0.05}, {"m61": -0.02, "m21": 0.05}, {"m44": -0.02}):
+        print(f"sense margins {margins}")
+        sense_case(tmp_path, margins)
+        assert figures(capsys.readouterr().out)["sense_margin_mv"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_sense_margin_of_a_pfet_uses_magnitudes(tmp_path, capsys):
+    sense_case(tmp_path, {"m28": 0.12, "m21": 0.2})
+    assert figures(capsys.readouterr().out)["sense_margin_mv"] == pytest.approx(120, abs=1e-6)
+
+
+def test_sense_margin_refuses_a_net_missing_from_the_core(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        sense_case(tmp_path, {}, dead="fzb")
+
+
+def test_sense_margin_fails_without_its_probes(tmp_path):
+    with pytest.raises(post.waveform.WaveformError):
+        sense_case(tmp_path, {}, drop=post.probe_vector("m46", "vdsat"))
+    with pytest.raises(post.waveform.WaveformError):
+        sense_case(tmp_path, {}, end=20e-6)
+    (tmp_path / "sense.txt").unlink()
+    with pytest.raises(post.waveform.WaveformError):
+        post.sense_margin(str(tmp_path))
+
+
+def test_imbalance_bench_fails_without_its_sense_probes(tmp_path):
+    time = np.arange(0, 24.01e-6, 2e-9)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, np.sin(2 * np.pi * 2e6 * time)])
+    assert post.main(["imbalance", str(tmp_path)]) != 0
 
 def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
     print("slicer post script on a known step and trip centre")
