@@ -28,8 +28,8 @@ cw_env env 0 20f
 
 * sense-path saturation probes
 * Each probe is a kit replica of one rectifier sense copy, held at that copy's own terminal
-* voltages, so its vds and vdsat give the copy's drain-source margin. 1 TOhm holds a net that the
-* core lacks at 0 V, which the post script refuses.
+* voltages, so its vds less its vdsat is the copy's V_DS - V_DSsat (sense_margin_mv, the smallest).
+* 1 TOhm holds a net that the core lacks at 0 V, which the post script refuses.
 .subckt senseview out net
 rhold net 0 1e12
 eview out 0 net 0 1

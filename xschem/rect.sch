@@ -358,7 +358,7 @@ C {lab_pin.sym} 4400 1010 0 1 {name=l277 lab=senc}
 C {lab_pin.sym} 4360 1040 0 0 {name=l278 lab=ibias}
 C {lab_pin.sym} 4400 1070 0 1 {name=l279 lab=tt1}
 C {lab_pin.sym} 4400 1040 0 1 {name=l280 lab=vss}
-T {common-mode target, about 0.5 uA a side, 8x the first so the 4x sense diodes stay fast without a carrier} 4340 1090 0 0 0.2 0.2 {}
+T {common-mode target, 8x the first 60 nA a side, so the 4x sense diodes stay fast without a carrier} 4340 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4640 1040 0 0 {name=M38 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

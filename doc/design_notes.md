@@ -295,6 +295,74 @@ and flips alone 0.99%), and at sixteen times to 0.76%.
   about 580 kOhm, so the floor is 0.3 uA again. `imon` is a clean rectified sine, 4.2 uA of gain
   per half above a 0.43 uA notch at tt, and the 100 mV chain decodes the 5%, 1% and ones-first
   patterns with 0 errors at tt (chain bench, no mismatch).
+- At a 400 mV carrier the sense diode nodes `fpa` and `fpb` fell to 0.124 V at ss_cold (0.163 to
+  0.175 V at tt) at each carrier peak, so the nfet copies M21 and M22 ran in triode and the
+  common-mode loop node `vcm` swung by 24 mV with the data. Without mismatch the imbalance read
+  6.40, 2.47 and 13.15% at tt, ss_cold and ff_hot, and the standing current 4.4 to 5.6 uA
+  (schematic, `signoff sim signoff/ronask.toml imbalance --schematic --samples 0 --at amp_mv=100,400`).
+  The copy's V_DSsat is the input diode's overdrive, about 0.46 V at the 400 mV peak at ss_cold,
+  whatever the copy's size, so only the pfet diode's W/L can give it room. The pfet sense units
+  are now four 4/10 fingers (W = 16, nf = 4), 16 times the old W/L at four times the old area.
+- Pfet sense units of W = 8 um or wider (8/20, 16/10, 16/20) moved the imbalance without mismatch
+  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 2 to 6% more than one at
+  1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
+  4/20 and 4/10 fingers differ by 0.2 to 0.4% over the same drain voltages at tt, ss and ff. This
+  also explains why the fourth imbalance attempt moved the mean by +2%.
+- A copy of M4 stacked from four of its own devices (two in series, two in parallel) tracked M4
+  from +6.6% at 0.05 uA to -6.4% at 1 uA. M21 and M22 are W = 8, nf = 8, L = 20, which keeps the
+  1 um fingers and W/L of M4 at four times its area and tracks it within +0.5 to +3.7% from 0.05
+  to 20 uA. Both halves use the same device, so the C_z null does not see that ratio.
+- With four times the gate area on `fpa` and `fpb`, the sense diodes' pole at the 60 nA a side
+  that the common-mode loop holds without a carrier fell onto the loop crossovers, and pm_cz and
+  pm_cm read 46.6 and 38.1 degrees at tt (extracted). The common-mode target stack M37 to M41 is
+  W = 8 um in place of 1 um, which raises the current that each half stands at about eightfold, so
+  the pole clears the loops. On the schematic a 4x target gave 49 to 52 degrees (pm_cz) and 42 to
+  45 degrees (pm_cm), 6x gave 48.5 degrees for pm_cm at ff_hot, and 10x gave 60 to 68 degrees with
+  0.87 uA of standing current at tt. At 8x the loops give 55.4 to 61.9 degrees (pm_cz) and 54.3 to
+  61.6 degrees (pm_cm) at tt, ss_cold and ff_hot (extracted, `signoff sim signoff/ronask.toml loops
+  --corner tt,ss_cold,ff_hot -j 3`). The price is the standing current at `imon`, which rises from
+  15 to 19% of the half-cycle gain at 100 mV to 22 to 32%, since the common DC of both halves
+  stands in `sum` at each zero crossing.
+
+### Sense headroom
+
+The imbalance bench prints `sense_margin_mv`, the smallest V_DS - V_DSsat over the read window of
+ten sense copies: M21, M22, M46, M51 and M63 (nfet) and M28, M29, M31, M44 and M61 (pfet). The
+diodes need no check. The extracted core renumbers its devices, so the bench holds a kit replica
+of each copy at the copy's own terminal voltages, taken from the core's nets through
+voltage-controlled sources, and reads the replica's vds and vdsat. M29b and M31b share the
+terminals of M29 and M31. The target stack M37 to M41 is not probed.
+
+The probes were checked once against the devices' own vds and vdsat in the schematic core, in one
+run of the imbalance bench at ss_cold and 400 mV (commit c381531, `signoff sim
+signoff/ronask.toml imbalance --schematic --corner ss_cold --samples 0 --at amp_mv=400`, rerun
+with the devices' operating points saved). Each figure is the smallest V_DS - V_DSsat from 20 to
+24 us.
+
+| copy | device (mV) | probe (mV) |
+|---|---|---|
+| M21 | 22.4 | 22.5 |
+| M22 | 26.9 | 27.0 |
+| M46 | 520.8 | 520.8 |
+| M51 | 580.2 | 580.2 |
+| M63 | 274.8 | 274.9 |
+| M28 | 244.4 | 244.5 |
+| M29 | 853.7 | 853.8 |
+| M31 | 854.8 | 854.8 |
+| M44 | 892.8 | 892.9 |
+| M61 | 467.5 | 468.0 |
+
+On the extracted core the same bench gives 86.6, 39.3 and 87.6 mV at tt, ss_cold and ff_hot at
+400 mV, the smallest in M21 at each carrier peak, and 323 to 346 mV at 100 mV (commit c381531,
+`signoff sim signoff/ronask.toml imbalance --corner tt,ss_cold,ff_hot --samples 0 --at
+amp_mv=100,400 -j 3`). At ss_cold the extracted core leaves more margin than the schematic (39.3
+against 22.5 mV). At 400 mV the imbalance without mismatch is
+0.15, -0.47 and 0.53% and the standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15%
+and 4.4 to 5.6 uA with the copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
+signoff/ronask.toml chain --corner tt --at amp_mv=400 --at index_pct=5`, both patterns) there are
+0 errors, and `env`, averaged over each carrier period, moves by at most 0.014 mV (0.7% of its
+2.07 mV step) from 3 us after each return edge to the next edge, and by at most 0.006 mV from 8 us
+after a dip edge.
 
 ### rect_imbalance attempts
 
@@ -326,6 +394,29 @@ schematic.
    -4.64 to 3.83% at tt (mean -0.41, sigma 1.41), -5.16 to 3.92% at ss_cold (mean -0.62, sigma
    1.51), -4.19 to 3.99% at ff_hot (mean -0.10, sigma 1.36). Without mismatch it reads 0.03,
    -0.19 and 0.34%. The row stays missed until the sense devices in the core are larger.
+7. The eight C_z sense devices at four times their area, the pfet units as four 4/10 fingers for
+   headroom at 400 mV, and the common-mode target at eight times its current for the loops (commit
+   c381531, extracted core, `signoff sim signoff/ronask.toml imbalance --corner X --samples 30 -j 3`,
+   one corner at a time): -9.19 to 8.96% at tt (mean -0.11, sigma 3.02), -10.61 to 9.90% at
+   ss_cold (mean -0.35, sigma 3.42), -8.20 to 8.69% at ff_hot (mean +0.25, sigma 2.82). Without
+   mismatch it reads 0.79, 0.70 and 1.09% at 100 mV and 0.15, -0.47 and 0.53% at 400 mV. The
+   spread doubled instead of falling.
+
+The seventh attempt shows why more area did not help. Over the same nine samples at tt
+(schematic), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the nfet copies
+and flips alone 0.55%, and the whole circuit 2.01% with the 8x target against 1.51% with the old
+target, every sample about 1.3 times larger, since the common DC that a sense ratio error
+multiplies is larger. The attribution above scaled each device's mismatch as for four times its
+area at the same bias. A mirror's current error is its threshold mismatch times gm/I, and at a
+fixed current and L the threshold mismatch falls with the square root of W while gm/I rises
+toward its weak-inversion limit. The old 2/20 units ran near strong inversion, where the product
+depends on L alone, so wider units gain nothing there, and 4/10 units at sixteen times the W/L
+run in moderate inversion with a higher gm/I. Headroom at 400 mV asks for a large W/L on the pfet
+diodes, and matching at 100 mV asks for a long L at a small W/L, so this mirror cannot meet both
+with L at most 20 um. What would close the row is a sense diode whose gate sits below its drain
+(a level-shifted diode from a follower), so that `fpa` and `fpb` keep their headroom with long,
+narrow units, or source degeneration of the pfet sense mirrors, together with a common-mode target
+back near 60 nA once the diode nodes are small enough for the loops.
 
 ## peakdet
 
@@ -461,6 +552,12 @@ schematic.
   0.77% (mean and three sigma) against -1.35 to 0.99%. The sigmas (0.30 and 0.39%) differ by
   about twice the sampling error of 30 samples. The mismatch of a merged device scales with its
   whole gate area, as it does for the averaged fingers.
+- At four times the area the C_z sense devices are drawn as follows. Each pfet sense unit is two
+  stacked 4/10 instances of two fingers, in the same four-row grid with its point-symmetric pairs
+  and dummies. Each half of M21 and M22 is a stack of four 1/20 instances on either side of the copy
+  band's channel, in the mirrored order of the other copies. M45 and M46 are two 4/20 halves each,
+  ABBA between their own dummies, and the senc flips and M54 moved above the flip band's channel. The
+  common-mode target stack is W = 8 um. The core is 320.6 um by 303.3 um, 12 um taller than before.
 
 ## Model
 
