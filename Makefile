@@ -62,7 +62,7 @@ noisecheck: netlist
 # exits 1 while the free run misses its row, and the figure then checks every run it reads
 tailcheck: netlist extracted
 	-signoff run signoff/extra/tailcheck.toml -j 2
-	$(PYTHON) -m ronask.tailfigure
+	$(PYTHON) -m ronask.tailfigure --out build/tailcheck_tt.png
 
 # Datasheet figures in doc/. Each run is repeated only when the design or its bench is newer.
 NOISE_RUN := build/signoff/ronask.sim.noise/spec/noise/tt

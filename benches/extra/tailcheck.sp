@@ -3,7 +3,7 @@ ronask tailcheck: the chain with the S2D loop nodes and the sense diodes saved, 
 .include spice/ronask.spice
 .include build/stim/envelope.inc
 
-.param pattern=0 hold=0 vcm_hold=0.6015
+.param pattern=0 hold=0 vcm_hold=0.6930
 .param ahi={amp_mv*1e-3} alo={amp_mv*1e-3*(1-index_pct*1e-2)}
 
 * supply ramp

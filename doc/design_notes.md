@@ -277,7 +277,9 @@ cause is in the rectifier's sense path. At each carrier peak the sense diode nod
 in triode there and `senc` understates the diode current by an amount that grows with the
 amplitude. The common-mode loop then moves the S2D's common DC with every dip. With `vcm` held,
 `fpa` and `fpb` settle within a microsecond of each edge, so the slow part is the loop, not the
-sense nodes. The figure below shows the three runs.
+sense nodes. The figure below shows the three runs, from `make tailcheck` on the design of
+commit b510629, before the rectifier change of attempt 3. The target now writes its figure under
+`build/` and holds `vcm` at 693 mV, its settled 400 mV level with that change.
 
 ![env tail and the S2D loop nodes, tt](env_tail_tt.png)
 
@@ -290,16 +292,17 @@ sense nodes. The figure below shows the three runs.
    starts. Undone.
 3. The rectifier with its C_z sense copies at four times their area and every sense device kept
    in saturation up to 400 mV (the rectifier of commit c381531, whose design 521627e keeps), with
-   the S2D unchanged: 2.61% and 0.57% at tt (100 and 400 mV), 2.00% and
-   1.22% at ss_cold, 1.39% and 0.30% at ff_hot. `fpa` now stays above 0.61 V at 400 mV and `vcm`
-   moves by 3.8 mV. What is left at 100 mV is a bump of about 0.05 mV within 5 us of each return
-   edge, where `vx` and `vcm` are kicked by the edge and recover. At 200 mV the tail is 1.08,
-   0.83 and 0.90%, the ones-first pattern at 100 mV gives 2.40, 1.98 and 1.60%, and the 1% chain
-   at tt 6.42%, which no row asks for. Every one of these chains decodes with 0 errors. The
-   larger sense devices lower the margins: pm_cz 58.7, 61.9 and 55.4 degrees and pm_cm 57.6,
-   61.6 and 54.3 degrees at tt, ss_cold and ff_hot, against 69.2, 70.5 and 68.6 and 63.3, 64.8
-   and 62.9 degrees before. The loopstep overshoots stay at 10.82, 12.09 and 9.60% for the replica, 0.00%
-   for C_z and 0.05, 0.02 and 0.16% for the common mode.
+   the S2D unchanged: 2.61% and 0.57% at tt (100 and 400 mV), 2.00% and 1.22% at ss_cold, 1.39%
+   and 0.30% at ff_hot. `fpa` now stays above 0.61 V at 400 mV and `vcm` moves by 3.8 mV. What is
+   left at 100 mV is a bump of about 0.05 mV within 5 us of each return edge, where `vx` and
+   `vcm` are kicked by the edge and recover. At 200 mV the tail is 1.08, 0.83 and 0.90%, the
+   ones-first pattern at 100 mV gives 2.40, 1.98 and 1.60%, and the 1% chain at tt 6.42%, which
+   no row asks for. Every one of these chains decodes with 0 errors. The larger sense devices
+   lower the margins: pm_cz 58.7, 61.9 and 55.4 degrees and pm_cm 57.6, 61.6 and 54.3 degrees at
+   tt, ss_cold and ff_hot, against 69.2, 70.5 and 68.6 degrees (pm_cz) and 63.3, 64.8 and 62.9
+   degrees (pm_cm) before. At the five crossings of `make crossings` (loops bench only) pm_cz is
+   54.0 to 62.5 and pm_cm 53.4 to 60.7 degrees. The loopstep overshoots stay at 10.82, 12.09 and
+   9.60% for the replica, 0.00% for C_z and 0.05, 0.02 and 0.16% for the common mode.
 
 Each attempt is the chain bench at 5% (`signoff sim signoff/ronask.toml chain --corner tt
 --samples 0 --at amp_mv=400 --at index_pct=5 --at pattern=0`) and the loops bench at every corner
@@ -689,9 +692,10 @@ of equal bits, where the noise at `bp` crosses a trip level, as the bp_noise row
 
 The bench also prints `env_overshoot_pct`, the overshoot of `env` at the return step of the 200 mV
 detector run (40 us), averaged over one carrier period and taken over the step. It is printed
-only, with no row. It reads 0.056% at tt, 0.107% at ss_cold and 0.004% at ff_hot (`signoff sim
-signoff/ronask.toml model --corner C --samples 0`, design of 49330b7, extracted core), so the
-detector's hold loop settles without a ring at every corner.
+only, with no row. It reads 0.69% at tt, 0.39% at ss_cold and 0.11% at ff_hot (`signoff sim
+signoff/ronask.toml model --corner tt,ss_cold,ff_hot -j 2 --samples 0`, commit bd3e12a, extracted
+core), against 0.056, 0.107 and 0.004% before the rectifier's sense change, so the detector's
+hold loop settles without a ring at every corner.
 
 - The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
   ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
