@@ -181,15 +181,15 @@ def test_loops_post_reports_each_margin(tmp_path, capsys):
 STEP_NAMES = ["v(xs2da.rd)", "v(xs2db.vx)", "v(xs2dd.vcm)", "v(xs2dr.rd)", "v(xs2dr.vx)", "v(xs2dr.vcm)"]
 
 
-def loopstep_folder(tmp_path, zetas=(0.5, 0.7, 0.9), down_scale=1.0, end=100e-6):
+def loopstep_folder(tmp_path, zetas=(0.5, 0.7, 0.9), down_scale=1.0, end=100e-6, down_zetas=None):
     """Stepped copies with second-order responses of known damping, on a carrier ripple that the reference shares."""
     from test_measure import second_order
     time = np.arange(0, end + 1e-9, 5e-9)
     ripple = 2e-4 * np.sin(2 * np.pi * stimulus.CARRIER_HZ * time) ** 2
     levels = (1.42, 1.37, 0.70)
     stepped = []
-    for level, zeta in zip(levels, zetas):
-        response = second_order(time, 40e-6, zeta, 120e3) - down_scale * second_order(time, 70e-6, zeta, 120e3)
+    for level, zeta, back in zip(levels, zetas, down_zetas or zetas):
+        response = second_order(time, 40e-6, zeta, 120e3) - down_scale * second_order(time, 70e-6, back, 120e3)
         stepped.append(level + ripple + 1e-3 * response)
     reference = [level + ripple for level in levels]
     write(tmp_path / "step.txt", ["time"] + STEP_NAMES, [time] + stepped + reference)
@@ -203,6 +203,14 @@ def test_loopstep_overshoots_of_known_responses(tmp_path, capsys):
     for loop, zeta in zip(("replica", "cz", "cm"), (0.5, 0.7, 0.9)):
         expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
         assert got[f"overshoot_{loop}_pct"] == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("up, down", [(0.5, 0.8), (0.8, 0.5)])
+def test_loopstep_takes_the_worse_edge(tmp_path, capsys, up, down):
+    print(f"loop steps with damping {up} up and {down} down")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, zetas=(up,) * 3, down_zetas=(down,) * 3))]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["overshoot_cz_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.3)
 
 
 def test_loopstep_fails_when_up_and_down_differ(tmp_path):
