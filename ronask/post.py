@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import bits, measure, stimulus, waveform
+from . import bits, measure, stimulus, tail, waveform
 
 CHAIN_END = 160e-6
 FINAL_WINDOW = (150e-6, 160e-6)
@@ -18,7 +18,7 @@ def report(name, value):
 
 def chain(folder):
     path = os.path.join(folder, "wave.txt")
-    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"])
+    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"])
     waveform.require_span(time, CHAIN_END, path)
     key = int(round(c["v(patid)"][-1]))
     if key not in stimulus.PATTERNS:
@@ -37,6 +37,13 @@ def chain(folder):
     report("first_good_us", result.first_good_us)
     report("bias_settle_us", settle * 1e6)
     report("idd_ua", idd * 1e6)
+
+    # read the env tail last, so the other figures stand if it fails
+    worst_tail, readings = tail.worst(time, c["v(xdut.env)"], sequence, len(stimulus.PREAMBLE))
+    for r in readings:
+        print(f"  env tail after the {r.kind} edge at {r.edge * 1e6:.1f} us, {r.start * 1e6:.1f} to {r.stop * 1e6:.1f} us: "
+              f"{r.movement * 1e3:.4f} mV of a {r.step * 1e3:+.4f} mV step, {r.share_pct:.2f}%")
+    report("env_tail_pct", worst_tail)
 
 
 # The chain's front end is read once the C_z loop has settled from the carrier's start, while the
@@ -58,6 +65,43 @@ def imbalance(folder, window=IMBALANCE_WINDOW):
     report("standing_ua", floor * 1e6)
     report("standing_pct", 100 * floor / ((gain_a + gain_b) / 2))
     report("imbalance_pct", measure.gain_imbalance_pct(gain_a, gain_b))
+
+
+# Sense copies of the rectifier with a saturation probe in the imbalance bench, and the core nets
+# the probes are held at. A net that reads 0 V throughout was not found in the core.
+SENSE_PROBES = {"m21": "nfet", "m22": "nfet", "m46": "nfet", "m51": "nfet", "m63": "nfet",
+                "m28": "pfet", "m29": "pfet", "m31": "pfet", "m44": "pfet", "m61": "pfet"}
+SENSE_NETS = ("fpa", "fpb", "fzb", "zn", "nbc", "fsc", "sum")
+
+
+def probe_vector(device, quantity):
+    return f"@m.xsat_{device}.msky130_fd_pr__{SENSE_PROBES[device]}_01v8[{quantity}]"
+
+
+def sense_margin(folder, window=IMBALANCE_WINDOW):
+    """Smallest V_DS - V_DSsat of the sense copies, each from a kit replica at its own terminal voltages."""
+    path = os.path.join(folder, "sense.txt")
+    nets = [f"v(v_{net})" for net in SENSE_NETS]
+    vectors = [probe_vector(device, quantity) for device in SENSE_PROBES for quantity in ("vds", "vdsat")]
+    time, c = waveform.read(path, nets + vectors)
+    waveform.require_span(time, window[1], path)
+    for net, name in zip(SENSE_NETS, nets):
+        if np.max(np.abs(c[name])) < 1e-3:
+            raise measure.MeasureError(f"sense net {net} reads 0 V, so the probes did not find it in the core")
+    margins = {}
+    for device in SENSE_PROBES:
+        margins[device] = measure.saturation_margin(time, c[probe_vector(device, "vds")],
+                                                    c[probe_vector(device, "vdsat")], *window)
+    for device, (margin, at) in margins.items():
+        print(f"  {device}: {margin * 1e3:8.1f} mV at {at * 1e6:.3f} us")
+    worst = min(margins, key=lambda device: margins[device][0])
+    print(f"smallest sense margin in {worst}")
+    report("sense_margin_mv", margins[worst][0] * 1e3)
+
+
+def imbalance_with_margin(folder):
+    imbalance(folder)
+    sense_margin(folder)
 
 
 SLICER_DIP = 70e-6
@@ -98,11 +142,42 @@ def loops(folder):
         report(f"pm_{loop}_deg", margin)
 
 
+# Loop steps of benches/loopstep.sp: each loop's integrating node in its own copy, and a copy
+# never stepped. The edges and the end must match the deck's tstep, tback and tran.
+LOOP_NODES = {"replica": ("a", "rd"), "cz": ("b", "vx"), "cm": ("d", "vcm")}
+STEP_EDGES = (40e-6, 70e-6, 100e-6)
+SETTLED = 5e-6
+
+
+def loopstep(folder):
+    path = os.path.join(folder, "step.txt")
+    names = {}
+    for loop, (copy, node) in LOOP_NODES.items():
+        names[loop] = (f"v(xs2d{copy}.{node})", f"v(xs2dr.{node})")
+    time, c = waveform.read(path, [name for pair in names.values() for name in pair])
+    waveform.require_span(time, STEP_EDGES[-1], path)
+    for loop, (stepped, reference) in names.items():
+        # average off the ripple that the step leaves in the difference
+        grid, response = measure.sliding_mean(time, c[stepped] - c[reference], 1 / stimulus.CARRIER_HZ)
+        # The mean reaches half a period ahead, so each window closes a period before its edge
+        guard = 1 / stimulus.CARRIER_HZ
+        up = measure.step_overshoot(grid, response, STEP_EDGES[0] - guard, STEP_EDGES[1] - guard, SETTLED)
+        down = measure.step_overshoot(grid, response, STEP_EDGES[1] - guard, STEP_EDGES[2] - guard, SETTLED)
+        print(f"{loop}: {up.size * 1e3:+.4f} mV up, overshoot {up.overshoot_pct:.2f}%, "
+              f"{down.size * 1e3:+.4f} mV down, overshoot {down.overshoot_pct:.2f}%")
+
+        # both edges must give the same size, or the step is too large to be linear
+        if not -down.size > 0 or abs(up.size + down.size) > 0.05 * abs(up.size):
+            raise measure.MeasureError(f"{loop} loop moved by {up.size:g} V up and {down.size:g} V down")
+        report(f"overshoot_{loop}_pct", max(up.overshoot_pct, down.overshoot_pct))
+
+
 def core_imbalance(folder):
     imbalance(folder, CORE_IMBALANCE_WINDOW)
 
 
-BENCHES = {"chain": chain, "imbalance": imbalance, "core_imbalance": core_imbalance, "slicer": slicer, "loops": loops}
+BENCHES = {"chain": chain, "imbalance": imbalance_with_margin, "core_imbalance": core_imbalance, "slicer": slicer,
+           "loops": loops, "loopstep": loopstep}
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import pytest
 from ronask import post, stimulus
 from waves import comparator, data_wave, triangle, two_pole, write
 
-NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)"]
+NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"]
 
 
 def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
@@ -15,7 +15,9 @@ def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
     vdd = np.full_like(time, 1.8)
     vr = 0.1 * (1 - np.exp(-time / 2e-6))
     idd = np.full_like(time, -300e-6)
-    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key)])
+    level = np.array(bits)[np.clip((time // stimulus.BIT_S).astype(int), 0, len(bits) - 1)]
+    env = 1.0 + 1.7e-3 * level
+    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key), env])
     return tmp_path
 
 
@@ -32,6 +34,7 @@ def test_chain_figures_of_a_clean_run(tmp_path, capsys, key):
     assert got["first_good_us"] == 0
     assert got["idd_ua"] == pytest.approx(300)
     assert got["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+    assert got["env_tail_pct"] == pytest.approx(0, abs=0.01)
 
 
 def test_chain_inverted_polarity_counts_every_bit(tmp_path, capsys):
@@ -63,6 +66,8 @@ def imbalance_case(tmp_path, bench, end, delay=0.0):
     wave = np.sin(2 * np.pi * 2e6 * (time - delay))
     current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
     write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
+    if bench == "imbalance":
+        sense_case(tmp_path, {})
     return post.main([bench, str(tmp_path)])
 
 
@@ -83,6 +88,57 @@ def test_imbalance_post_follows_the_notches(tmp_path, capsys):
     print("monitor lagging the carrier by a quarter period")
     assert imbalance_case(tmp_path, "imbalance", 24.01e-6, delay=125e-9) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, abs=0.2)
+
+
+def sense_case(tmp_path, margins, end=24.01e-6, dead=None, drop=None):
+    """sense.txt with steady probes, each device 0.3 V above saturation unless margins says otherwise."""
+    time = np.arange(0, end, 2e-9)
+    names, columns = ["time"], [time]
+    for net in post.SENSE_NETS:
+        names.append(f"v(v_{net})")
+        columns.append(np.zeros_like(time) if net == dead else np.full_like(time, 0.7))
+    for device, kind in post.SENSE_PROBES.items():
+        sign = -1.0 if kind == "pfet" else 1.0
+        for quantity, value in (("vds", 0.5 + margins.get(device, 0.3)), ("vdsat", 0.5)):
+            name = post.probe_vector(device, quantity)
+            if name != drop:
+                names.append(name)
+                columns.append(np.full_like(time, sign * value))
+    write(tmp_path / "sense.txt", names, columns)
+    return post.sense_margin(str(tmp_path))
+
+
+def test_sense_margin_is_the_smallest_of_any_device(tmp_path, capsys):
+    for margins in ({"m21": -0.02, "m61": 0.05}, {"m61": -0.02, "m21": 0.05}, {"m44": -0.02}):
+        print(f"sense margins {margins}")
+        sense_case(tmp_path, margins)
+        assert figures(capsys.readouterr().out)["sense_margin_mv"] == pytest.approx(-20, abs=1e-6)
+
+
+def test_sense_margin_of_a_pfet_uses_magnitudes(tmp_path, capsys):
+    sense_case(tmp_path, {"m28": 0.12, "m21": 0.2})
+    assert figures(capsys.readouterr().out)["sense_margin_mv"] == pytest.approx(120, abs=1e-6)
+
+
+def test_sense_margin_refuses_a_net_missing_from_the_core(tmp_path):
+    with pytest.raises(post.measure.MeasureError):
+        sense_case(tmp_path, {}, dead="fzb")
+
+
+def test_sense_margin_fails_without_its_probes(tmp_path):
+    with pytest.raises(post.waveform.WaveformError):
+        sense_case(tmp_path, {}, drop=post.probe_vector("m46", "vdsat"))
+    with pytest.raises(post.waveform.WaveformError):
+        sense_case(tmp_path, {}, end=20e-6)
+    (tmp_path / "sense.txt").unlink()
+    with pytest.raises(post.waveform.WaveformError):
+        post.sense_margin(str(tmp_path))
+
+
+def test_imbalance_bench_fails_without_its_sense_probes(tmp_path):
+    time = np.arange(0, 24.01e-6, 2e-9)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, np.sin(2 * np.pi * 2e6 * time)])
+    assert post.main(["imbalance", str(tmp_path)]) != 0
 
 
 def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
@@ -138,3 +194,49 @@ def test_loops_post_fails_on_a_swapped_input(tmp_path):
     gains["cz"] = -gains["cz"]
     print("C_z loop with its input swapped")
     assert loops_case(tmp_path, f, gains) != 0
+
+
+STEP_NAMES = ["v(xs2da.rd)", "v(xs2db.vx)", "v(xs2dd.vcm)", "v(xs2dr.rd)", "v(xs2dr.vx)", "v(xs2dr.vcm)"]
+
+
+def loopstep_folder(tmp_path, zetas=(0.5, 0.7, 0.9), down_scale=1.0, end=100e-6, down_zetas=None):
+    """Stepped copies with second-order responses of known damping, on a carrier ripple that the reference shares."""
+    from test_measure import second_order
+    time = np.arange(0, end + 1e-9, 5e-9)
+    ripple = 2e-4 * np.sin(2 * np.pi * stimulus.CARRIER_HZ * time) ** 2
+    levels = (1.42, 1.37, 0.70)
+    stepped = []
+    for level, zeta, back in zip(levels, zetas, down_zetas or zetas):
+        response = second_order(time, 40e-6, zeta, 120e3) - down_scale * second_order(time, 70e-6, back, 120e3)
+        stepped.append(level + ripple + 1e-3 * response)
+    reference = [level + ripple for level in levels]
+    write(tmp_path / "step.txt", ["time"] + STEP_NAMES, [time] + stepped + reference)
+    return tmp_path
+
+
+def test_loopstep_overshoots_of_known_responses(tmp_path, capsys):
+    print("loop steps with damping 0.5, 0.7 and 0.9")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path))]) == 0
+    got = figures(capsys.readouterr().out)
+    for loop, zeta in zip(("replica", "cz", "cm"), (0.5, 0.7, 0.9)):
+        expected = 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+        assert got[f"overshoot_{loop}_pct"] == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("up, down", [(0.5, 0.8), (0.8, 0.5)])
+def test_loopstep_takes_the_worse_edge(tmp_path, capsys, up, down):
+    print(f"loop steps with damping {up} up and {down} down")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, zetas=(up,) * 3, down_zetas=(down,) * 3))]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["overshoot_cz_pct"] == pytest.approx(100 * np.exp(-np.pi * 0.5 / np.sqrt(0.75)), abs=0.3)
+
+
+def test_loopstep_fails_when_up_and_down_differ(tmp_path):
+    print("loop steps whose return is 20% smaller")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, down_scale=0.8))]) != 0
+
+
+def test_loopstep_fails_on_a_truncated_run(tmp_path):
+    print("loop steps cut at 90 us")
+    assert post.main(["loopstep", str(loopstep_folder(tmp_path, end=90e-6))]) != 0
+    assert post.main(["loopstep", str(tmp_path / "missing")]) != 0

@@ -246,6 +246,104 @@ voltages, so it does not see this path. With the mismatch of the eight sense dev
 as for four times their area, the sigma at tt falls to 0.83% (pfet units alone 0.99%, nfet copies
 and flips alone 0.99%), and at sixteen times to 0.76%.
 
+### env_tail attempts
+
+The own row env_tail asks that `env` moves by at most 5% of the step after the data edges, at 5%
+index, at 100 and 400 mV and every corner (chain bench, extracted core). The chain's post script
+reads `env` averaged over whole carrier periods, so the ripple cancels. In each window the
+movement is the largest deviation of those period means from the first one, so a tail that
+turns back still counts at its peak, and the step is that first period less `env` averaged over
+the microsecond before the edge. A window opens 3 us after a return edge, or 8 us after the dip
+edge of a run of two or more zeros, and closes at the next edge of the stimulus. The row shares
+the runs of chain_5pct, because signoff keeps one run folder for each corner and parameter
+combination (`tt_amp_mv_400_index_pct_5`), so it adds no run to CI.
+
+| env_tail_pct (design of 49330b7) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 100 mV | 0.19 | 1.04 | 0.85 |
+| 400 mV | 85.70 | 8.77 | 48.22 |
+
+These are from `signoff sim signoff/ronask.toml chain --corner C --samples 0 --at amp_mv=100,400
+--at index_pct=5 --at pattern=0 -j 2` (extracted core). Every one of these runs decodes with 0
+errors. At 200 mV, which the row does not cover, the tail is 0.31, 2.37 and 0.91%.
+
+At 400 mV the common-mode loop follows the data. `vcm` swings from 582 to 620 mV with the pattern
+and `env` follows it with a time constant of about 15 us, while at 100 mV `vcm` stays within
+0.7 mV. With `vcm` held at its settled 400 mV level by a source (`make tailcheck`, outside CI)
+the tail falls to 0.42%, and with a second source holding `vx` as well to 0.40%, so the C_z loop
+plays no part. The
+cause is in the rectifier's sense path. At each carrier peak the sense diode nodes `fpa` and
+`fpb` fall to 0.166 and 0.170 V at 400 mV, against 0.50 V at 100 mV, so the nfet sense copies are
+in triode there and `senc` understates the diode current by an amount that grows with the
+amplitude. The common-mode loop then moves the S2D's common DC with every dip. With `vcm` held,
+`fpa` and `fpb` settle within a microsecond of each edge, so the slow part is the loop, not the
+sense nodes. The figure below shows the three runs, from `make tailcheck` on the design of
+commit b510629, before the rectifier change of attempt 3. The target now writes its figure under
+`build/` and holds `vcm` at 693 mV, its settled 400 mV level with that change.
+
+![env tail and the S2D loop nodes, tt](env_tail_tt.png)
+
+1. C10 halved to 17 pF, for a common-mode loop that settles sooner: 84.65% at 400 mV and tt,
+   pm_cm 44.5, 46.7 and 43.8 degrees at tt, ss_cold and ff_hot. The loop is faster but still far
+   from settled within the window, and the margin is lost. Undone.
+2. C10 doubled to 68 pF (184 um square), for a loop that follows the data less: 64.27% at
+   400 mV and tt, pm_cm 75.6, 76.5 and 75.3 degrees. A loop slow enough to keep the tail under
+   5% would need many times the 34 pF and would not settle from `ready` before the pattern
+   starts. Undone.
+3. The rectifier with its C_z sense copies at four times their area and every sense device kept
+   in saturation up to 400 mV (the rectifier of commit c381531, whose design 521627e keeps), with
+   the S2D unchanged: 2.61% and 0.57% at tt (100 and 400 mV), 2.00% and 1.22% at ss_cold, 1.39%
+   and 0.30% at ff_hot. `fpa` now stays above 0.61 V at 400 mV and `vcm` moves by 3.8 mV. What is
+   left at 100 mV is a bump of about 0.05 mV within 5 us of each return edge, where `vx` and
+   `vcm` are kicked by the edge and recover. At 200 mV the tail is 1.08, 0.83 and 0.90%, the
+   ones-first pattern at 100 mV gives 2.40, 1.98 and 1.60%, and the 1% chain at tt 6.42%, which
+   no row asks for. Every one of these chains decodes with 0 errors. The larger sense devices
+   lower the margins: pm_cz 58.7, 61.9 and 55.4 degrees and pm_cm 57.6, 61.6 and 54.3 degrees at
+   tt, ss_cold and ff_hot, against 69.2, 70.5 and 68.6 degrees (pm_cz) and 63.3, 64.8 and 62.9
+   degrees (pm_cm) before. At the five crossings of `make crossings` (loops bench only) pm_cz is
+   54.0 to 62.5 and pm_cm 53.4 to 60.7 degrees. The loopstep overshoots stay at 10.82, 12.09 and
+   9.60% for the replica, 0.00% for C_z and 0.05, 0.02 and 0.16% for the common mode.
+
+Each attempt is the chain bench at 5% (`signoff sim signoff/ronask.toml chain --corner tt
+--samples 0 --at amp_mv=400 --at index_pct=5 --at pattern=0`) and the loops bench at every corner
+(`signoff sim signoff/ronask.toml loops --corner tt,ss_cold,ff_hot --samples 0`), extracted core.
+With the rectifier of attempt 3 merged, the row is met at every corner and amplitude.
+
+### Loops with the carrier
+
+The loops bench takes the margins without a carrier, where the loops run at about 60 nA a side.
+The loopstep bench (`benches/loopstep.sp`) steps each S2D loop with a steady 100 mV carrier,
+40 us after the operating point, by a current into its integrating node: 50 nA into `rd` for the
+replica tail, 20 nA into `vx` and 20 nA into `vcm`. The step returns to zero at 70 us, and the
+run ends at 100 us. Each loop has its own copy of the bias, S2D and core, and a fourth copy is
+never stepped, so each response is the stepped node less the same node of that copy. The carrier
+ripple then cancels except for the small part that the step itself changes, which a mean over
+one carrier period removes. The overshoot is the peak of the response over its settled size.
+
+A step small enough to stay linear gives the same size both ways, and the post script refuses a
+difference over 5%. Up and down differ by under 0.1% in every run below. It also refuses a
+window whose last two 5 us means differ by 2% of the size. The 20 nA steps are 0.4% of the 5 uA
+carrier peak, and the C_z step moves `vx` by 3.36 mV at tt.
+
+| overshoot (%) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| replica tail, step at `rd` | 10.82 | 12.09 | 9.60 |
+| C_z, step at `vx` | 0.00 | 0.03 | 0.00 |
+| common mode, step at `vcm` | 0.01 | 0.01 | 0.04 |
+
+These are from `signoff sim signoff/ronask.toml loopstep --corner tt,ss_cold,ff_hot --samples 0
+-j 2` on the design of 49330b7 (extracted core). The replica's figure is not a ring. `rd` rises
+within 0.1 us to 112% of its final level and then settles with a time constant of about 2 us.
+The C_z loop reaches 98% of its step in 7.7 to 13.7 us and the common-mode loop in 3.2 to 5.6 us
+(ff_hot to ss_cold), neither with overshoot, which points to more margin with the carrier than
+the loops bench finds without it.
+
+The rows step_replica, step_cz and step_cm allow 34%. The figure is the voltage of the node that
+takes the step, and for a current into the integrating node that voltage carries the loop's
+second pole as a zero. A loop of one integrator and one further pole at 50 degrees of margin
+overshoots by 34% there, where its closed-loop gain overshoots by 18% (55 degrees gives 23%, 60
+degrees 14.5%).
+
 ## rect
 
 - Input diodes of L = 20 um in eight 0.5 um fingers swung the input node from 0.45 to 1.0 V, and its
@@ -295,6 +393,74 @@ and flips alone 0.99%), and at sixteen times to 0.76%.
   about 580 kOhm, so the floor is 0.3 uA again. `imon` is a clean rectified sine, 4.2 uA of gain
   per half above a 0.43 uA notch at tt, and the 100 mV chain decodes the 5%, 1% and ones-first
   patterns with 0 errors at tt (chain bench, no mismatch).
+- At a 400 mV carrier the sense diode nodes `fpa` and `fpb` fell to 0.124 V at ss_cold (0.163 to
+  0.175 V at tt) at each carrier peak, so the nfet copies M21 and M22 ran in triode and the
+  common-mode loop node `vcm` swung by 24 mV with the data. Without mismatch the imbalance read
+  6.40, 2.47 and 13.15% at tt, ss_cold and ff_hot, and the standing current 4.4 to 5.6 uA
+  (schematic, `signoff sim signoff/ronask.toml imbalance --schematic --samples 0 --at amp_mv=100,400`).
+  The copy's V_DSsat is the input diode's overdrive, about 0.46 V at the 400 mV peak at ss_cold,
+  whatever the copy's size, so only the pfet diode's W/L can give it room. The pfet sense units
+  are now four 4/10 fingers (W = 16, nf = 4), 16 times the old W/L at four times the old area.
+- Pfet sense units of W = 8 um or wider (8/20, 16/10, 16/20) moved the imbalance without mismatch
+  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 2 to 6% more than one at
+  1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
+  4/20 and 4/10 fingers differ by 0.2 to 0.4% over the same drain voltages at tt, ss and ff. This
+  also explains why the fourth imbalance attempt moved the mean by +2%.
+- A copy of M4 stacked from four of its own devices (two in series, two in parallel) tracked M4
+  from +6.6% at 0.05 uA to -6.4% at 1 uA. M21 and M22 are W = 8, nf = 8, L = 20, which keeps the
+  1 um fingers and W/L of M4 at four times its area and tracks it within +0.5 to +3.7% from 0.05
+  to 20 uA. Both halves use the same device, so the C_z null does not see that ratio.
+- With four times the gate area on `fpa` and `fpb`, the sense diodes' pole at the 60 nA a side
+  that the common-mode loop holds without a carrier fell onto the loop crossovers, and pm_cz and
+  pm_cm read 46.6 and 38.1 degrees at tt (extracted). The common-mode target stack M37 to M41 is
+  W = 8 um in place of 1 um, which raises the current that each half stands at about eightfold, so
+  the pole clears the loops. On the schematic a 4x target gave 49 to 52 degrees (pm_cz) and 42 to
+  45 degrees (pm_cm), 6x gave 48.5 degrees for pm_cm at ff_hot, and 10x gave 60 to 68 degrees with
+  0.87 uA of standing current at tt. At 8x the loops give 55.4 to 61.9 degrees (pm_cz) and 54.3 to
+  61.6 degrees (pm_cm) at tt, ss_cold and ff_hot (extracted, `signoff sim signoff/ronask.toml loops
+  --corner tt,ss_cold,ff_hot -j 3`). The price is the standing current at `imon`, which rises from
+  15 to 19% of the half-cycle gain at 100 mV to 22 to 32%, since the common DC of both halves
+  stands in `sum` at each zero crossing.
+
+### Sense headroom
+
+The imbalance bench prints `sense_margin_mv`, the smallest V_DS - V_DSsat over the read window of
+ten sense copies: M21, M22, M46, M51 and M63 (nfet) and M28, M29, M31, M44 and M61 (pfet). The
+diodes need no check. The extracted core renumbers its devices, so the bench holds a kit replica
+of each copy at the copy's own terminal voltages, taken from the core's nets through
+voltage-controlled sources, and reads the replica's vds and vdsat. M29b and M31b share the
+terminals of M29 and M31. The target stack M37 to M41 is not probed.
+
+The probes were checked once against the devices' own vds and vdsat in the schematic core, in one
+run of the imbalance bench at ss_cold and 400 mV (commit c381531, `signoff sim
+signoff/ronask.toml imbalance --schematic --corner ss_cold --samples 0 --at amp_mv=400`, rerun
+with the devices' operating points saved). Each figure is the smallest V_DS - V_DSsat from 20 to
+24 us.
+
+| copy | device (mV) | probe (mV) |
+|---|---|---|
+| M21 | 22.4 | 22.5 |
+| M22 | 26.9 | 27.0 |
+| M46 | 520.8 | 520.8 |
+| M51 | 580.2 | 580.2 |
+| M63 | 274.8 | 274.9 |
+| M28 | 244.4 | 244.5 |
+| M29 | 853.7 | 853.8 |
+| M31 | 854.8 | 854.8 |
+| M44 | 892.8 | 892.9 |
+| M61 | 467.5 | 468.0 |
+
+On the extracted core the same bench gives 86.6, 39.3 and 87.6 mV at tt, ss_cold and ff_hot at
+400 mV, the smallest in M21 at each carrier peak, and 323 to 346 mV at 100 mV (commit c381531,
+`signoff sim signoff/ronask.toml imbalance --corner tt,ss_cold,ff_hot --samples 0 --at
+amp_mv=100,400 -j 3`). At ss_cold the extracted core leaves more margin than the schematic (39.3
+against 22.5 mV). At 400 mV the imbalance without mismatch is
+0.15, -0.47 and 0.53% and the standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15%
+and 4.4 to 5.6 uA with the copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
+signoff/ronask.toml chain --corner tt --at amp_mv=400 --at index_pct=5`, both patterns) there are
+0 errors, and `env`, averaged over each carrier period, moves by at most 0.014 mV (0.7% of its
+2.07 mV step) from 3 us after each return edge to the next edge, and by at most 0.006 mV from 8 us
+after a dip edge.
 
 ### rect_imbalance attempts
 
@@ -326,6 +492,29 @@ schematic.
    -4.64 to 3.83% at tt (mean -0.41, sigma 1.41), -5.16 to 3.92% at ss_cold (mean -0.62, sigma
    1.51), -4.19 to 3.99% at ff_hot (mean -0.10, sigma 1.36). Without mismatch it reads 0.03,
    -0.19 and 0.34%. The row stays missed until the sense devices in the core are larger.
+7. The eight C_z sense devices at four times their area, the pfet units as four 4/10 fingers for
+   headroom at 400 mV, and the common-mode target at eight times its current for the loops (commit
+   c381531, extracted core, `signoff sim signoff/ronask.toml imbalance --corner X --samples 30 -j 3`,
+   one corner at a time): -9.19 to 8.96% at tt (mean -0.11, sigma 3.02), -10.61 to 9.90% at
+   ss_cold (mean -0.35, sigma 3.42), -8.20 to 8.69% at ff_hot (mean +0.25, sigma 2.82). Without
+   mismatch it reads 0.79, 0.70 and 1.09% at 100 mV and 0.15, -0.47 and 0.53% at 400 mV. The
+   spread doubled instead of falling.
+
+The seventh attempt shows why more area did not help. Over the same nine samples at tt
+(schematic), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the nfet copies
+and flips alone 0.55%, and the whole circuit 2.01% with the 8x target against 1.51% with the old
+target, every sample about 1.3 times larger, since the common DC that a sense ratio error
+multiplies is larger. The attribution above scaled each device's mismatch as for four times its
+area at the same bias. A mirror's current error is its threshold mismatch times gm/I, and at a
+fixed current and L the threshold mismatch falls with the square root of W while gm/I rises
+toward its weak-inversion limit. The old 2/20 units ran near strong inversion, where the product
+depends on L alone, so wider units gain nothing there, and 4/10 units at sixteen times the W/L
+run in moderate inversion with a higher gm/I. Headroom at 400 mV asks for a large W/L on the pfet
+diodes, and matching at 100 mV asks for a long L at a small W/L, so this mirror cannot meet both
+with L at most 20 um. What would close the row is a sense diode whose gate sits below its drain
+(a level-shifted diode from a follower), so that `fpa` and `fpb` keep their headroom with long,
+narrow units, or source degeneration of the pfet sense mirrors, together with a common-mode target
+back near 60 nA once the diode nodes are small enough for the loops.
 
 ## peakdet
 
@@ -461,6 +650,12 @@ schematic.
   0.77% (mean and three sigma) against -1.35 to 0.99%. The sigmas (0.30 and 0.39%) differ by
   about twice the sampling error of 30 samples. The mismatch of a merged device scales with its
   whole gate area, as it does for the averaged fingers.
+- At four times the area the C_z sense devices are drawn as follows. Each pfet sense unit is two
+  stacked 4/10 instances of two fingers, in the same four-row grid with its point-symmetric pairs
+  and dummies. Each half of M21 and M22 is a stack of four 1/20 instances on either side of the copy
+  band's channel, in the mirrored order of the other copies. M45 and M46 are two 4/20 halves each,
+  ABBA between their own dummies, and the senc flips and M54 moved above the flip band's channel. The
+  common-mode target stack is W = 8 um. The core is 320.6 um by 303.3 um, 12 um taller than before.
 
 ## Model
 
@@ -494,6 +689,13 @@ These come from `signoff sim signoff/ronask.toml model -j 1 --samples 0` on the 
 commit 5e4bff9 (model against schematic). With the reference swap planted, the same command at
 tt gives step_error_pct -13.3%. Each PRBS error starts with a spurious toggle of `data` in a run
 of equal bits, where the noise at `bp` crosses a trip level, as the bp_noise row predicts.
+
+The bench also prints `env_overshoot_pct`, the overshoot of `env` at the return step of the 200 mV
+detector run (40 us), averaged over one carrier period and taken over the step. It is printed
+only, with no row. It reads 0.69% at tt, 0.39% at ss_cold and 0.11% at ff_hot (`signoff sim
+signoff/ronask.toml model --corner tt,ss_cold,ff_hot -j 2 --samples 0`, commit bd3e12a, extracted
+core), against 0.056, 0.107 and 0.004% before the rectifier's sense change, so the detector's
+hold loop settles without a ring at every corner.
 
 - The band-pass with its small-signal poles (210, 36 kHz high-pass, 352 kHz low-pass, 300 kHz
   ripple pole at tt) gave a `bp` step 33% above the chain after a 5% dip at 200 mV and 94% above
