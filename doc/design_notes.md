@@ -356,9 +356,9 @@ On the extracted core the same bench gives 86.6, 39.3 and 87.6 mV at tt, ss_cold
 400 mV, the smallest in M21 at each carrier peak, and 323 to 346 mV at 100 mV (commit c381531,
 `signoff sim signoff/ronask.toml imbalance --corner tt,ss_cold,ff_hot --samples 0 --at
 amp_mv=100,400 -j 3`). At ss_cold the extracted core leaves more margin than the schematic (39.3
-against 22.5 mV). At 400 mV the imbalance without mismatch is
-0.15, -0.47 and 0.53% and the standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15%
-and 4.4 to 5.6 uA with the copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
+against 22.5 mV). At 400 mV the imbalance without mismatch is 0.15, -0.47 and 0.53% and the
+standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15% and 4.4 to 5.6 uA with the
+copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
 signoff/ronask.toml chain --corner tt --at amp_mv=400 --at index_pct=5`, both patterns) there are
 0 errors, and `env`, averaged over each carrier period, moves by at most 0.014 mV (0.7% of its
 2.07 mV step) from 3 us after each return edge to the next edge, and by at most 0.006 mV from 8 us
@@ -403,10 +403,11 @@ schematic.
    spread doubled instead of falling.
 
 The seventh attempt shows why more area did not help. Over the same nine samples at tt
-(schematic), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the nfet copies
-and flips alone 0.55%, and the whole circuit 2.01% with the 8x target against 1.51% with the old
-target, every sample about 1.3 times larger, since the common DC that a sense ratio error
-multiplies is larger. The attribution above scaled each device's mismatch as for four times its
+(schematic, 8x target), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the
+nfet copies and flips alone 0.55%. The whole circuit gives 2.01% with the 8x target against 1.51%
+with the old target, every sample about 1.3 times larger, since the common DC that a sense ratio
+error multiplies is larger. Without that factor the pfet units alone give about 0.85%, about as
+much as the whole old side b of the C_z sense path (0.81%). The attribution above scaled each device's mismatch as for four times its
 area at the same bias. A mirror's current error is its threshold mismatch times gm/I, and at a
 fixed current and L the threshold mismatch falls with the square root of W while gm/I rises
 toward its weak-inversion limit. The old 2/20 units ran near strong inversion, where the product
