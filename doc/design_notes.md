@@ -304,13 +304,13 @@ and flips alone 0.99%), and at sixteen times to 0.76%.
   whatever the copy's size, so only the pfet diode's W/L can give it room. The pfet sense units
   are now four 4/10 fingers (W = 16, nf = 4), 16 times the old W/L at four times the old area.
 - Pfet sense units of W = 8 um or wider (8/20, 16/10, 16/20) moved the imbalance without mismatch
-  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 2 to 6% more than one at
-  1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
-  4/20 and 4/10 fingers differ by 0.2 to 0.4% over the same drain voltages at tt, ss and ff. This
+  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 1.5 to 6% more than one
+  at 1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
+  4/20 and 4/10 fingers differ by 0.2 to 0.7% over the same drain voltages at tt, ss and ff. This
   also explains why the fourth imbalance attempt moved the mean by +2%.
 - A copy of M4 stacked from four of its own devices (two in series, two in parallel) tracked M4
   from +6.6% at 0.05 uA to -6.4% at 1 uA. M21 and M22 are W = 8, nf = 8, L = 20, which keeps the
-  1 um fingers and W/L of M4 at four times its area and tracks it within +0.5 to +3.7% from 0.05
+  1 um fingers and W/L of M4 at four times its area and tracks it within +0.3 to +3.7% from 0.05
   to 20 uA. Both halves use the same device, so the C_z null does not see that ratio.
 - With four times the gate area on `fpa` and `fpb`, the sense diodes' pole at the 60 nA a side
   that the common-mode loop holds without a carrier fell onto the loop crossovers, and pm_cz and
