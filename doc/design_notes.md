@@ -559,8 +559,8 @@ back near 60 nA once the diode nodes are small enough for the loops.
   band's channel, in the mirrored order of the other copies. M45 and M46 are two 4/20 halves each,
   ABBA between their own dummies, and the senc flips and M54 moved above the flip band's channel. The
   common-mode target stack is W = 8 um. The core is 320.6 um by 303.3 um, 12 um taller than before.
-  `signoff run signoff/core.toml -j 3` on commit 8197e26 passes Magic and KLayout DRC, LVS and the
-  planted strap fault, with core_imbalance at -1.86 to 2.35% at tt, -1.70 to 2.08% at ss_cold and
+  `signoff run signoff/core.toml -j 3` on the design files of commit c381531 passes Magic and
+  KLayout DRC, LVS and the planted strap fault, with core_imbalance at -1.86 to 2.35% at tt, -1.70 to 2.08% at ss_cold and
   -1.62 to 2.18% at ff_hot (mean and three sigma, 30 samples, extracted), against -1.35 to 0.99%,
   -1.34 to 0.77% and -1.26 to 0.97% before. The bench holds `senz` and `senc` at fixed voltages, so
   the sense path itself does not reach it, but M21 and M22 now load `inp` and `inn` with four times
