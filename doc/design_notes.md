@@ -402,13 +402,13 @@ degrees 14.5%).
   whatever the copy's size, so only the pfet diode's W/L can give it room. The pfet sense units
   are now four 4/10 fingers (W = 16, nf = 4), 16 times the old W/L at four times the old area.
 - Pfet sense units of W = 8 um or wider (8/20, 16/10, 16/20) moved the imbalance without mismatch
-  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 2 to 6% more than one at
-  1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
-  4/20 and 4/10 fingers differ by 0.2 to 0.4% over the same drain voltages at tt, ss and ff. This
+  from -0.04% to +2.5 to +3.9% at tt and 100 mV. A copy at 0.65 V conducts 1.5 to 6% more than one
+  at 1.3 V in those bins, and M44 into `fzb` sits about 0.65 V lower than M28 into `senz`. The 2/20,
+  4/20 and 4/10 fingers differ by 0.2 to 0.7% over the same drain voltages at tt, ss and ff. This
   also explains why the fourth imbalance attempt moved the mean by +2%.
 - A copy of M4 stacked from four of its own devices (two in series, two in parallel) tracked M4
   from +6.6% at 0.05 uA to -6.4% at 1 uA. M21 and M22 are W = 8, nf = 8, L = 20, which keeps the
-  1 um fingers and W/L of M4 at four times its area and tracks it within +0.5 to +3.7% from 0.05
+  1 um fingers and W/L of M4 at four times its area and tracks it within +0.3 to +3.7% from 0.05
   to 20 uA. Both halves use the same device, so the C_z null does not see that ratio.
 - With four times the gate area on `fpa` and `fpb`, the sense diodes' pole at the 60 nA a side
   that the common-mode loop holds without a carrier fell onto the loop crossovers, and pm_cz and
@@ -454,9 +454,9 @@ On the extracted core the same bench gives 86.6, 39.3 and 87.6 mV at tt, ss_cold
 400 mV, the smallest in M21 at each carrier peak, and 323 to 346 mV at 100 mV (commit c381531,
 `signoff sim signoff/ronask.toml imbalance --corner tt,ss_cold,ff_hot --samples 0 --at
 amp_mv=100,400 -j 3`). At ss_cold the extracted core leaves more margin than the schematic (39.3
-against 22.5 mV). At 400 mV the imbalance without mismatch is
-0.15, -0.47 and 0.53% and the standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15%
-and 4.4 to 5.6 uA with the copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
+against 22.5 mV). At 400 mV the imbalance without mismatch is 0.15, -0.47 and 0.53% and the
+standing current 1.2, 0.9 and 1.7 uA, against 6.40, 2.47 and 13.15% and 4.4 to 5.6 uA with the
+copies in triode. In the 5% chain at 400 mV and tt (`signoff sim
 signoff/ronask.toml chain --corner tt --at amp_mv=400 --at index_pct=5`, both patterns) there are
 0 errors, and `env`, averaged over each carrier period, moves by at most 0.014 mV (0.7% of its
 2.07 mV step) from 3 us after each return edge to the next edge, and by at most 0.006 mV from 8 us
@@ -501,10 +501,11 @@ schematic.
    spread doubled instead of falling.
 
 The seventh attempt shows why more area did not help. Over the same nine samples at tt
-(schematic), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the nfet copies
-and flips alone 0.55%, and the whole circuit 2.01% with the 8x target against 1.51% with the old
-target, every sample about 1.3 times larger, since the common DC that a sense ratio error
-multiplies is larger. The attribution above scaled each device's mismatch as for four times its
+(schematic, 8x target), mismatch on the pfet sense units alone gives a sigma of 1.11% and on the
+nfet copies and flips alone 0.55%. The whole circuit gives 2.01% with the 8x target against 1.51%
+with the old target, every sample about 1.3 times larger, since the common DC that a sense ratio
+error multiplies is larger. Without that factor the pfet units alone give about 0.85%, about as
+much as the whole old side b of the C_z sense path (0.81%). The attribution above scaled each device's mismatch as for four times its
 area at the same bias. A mirror's current error is its threshold mismatch times gm/I, and at a
 fixed current and L the threshold mismatch falls with the square root of W while gm/I rises
 toward its weak-inversion limit. The old 2/20 units ran near strong inversion, where the product
@@ -656,6 +657,12 @@ back near 60 nA once the diode nodes are small enough for the loops.
   band's channel, in the mirrored order of the other copies. M45 and M46 are two 4/20 halves each,
   ABBA between their own dummies, and the senc flips and M54 moved above the flip band's channel. The
   common-mode target stack is W = 8 um. The core is 320.6 um by 303.3 um, 12 um taller than before.
+  `signoff run signoff/core.toml -j 3` on the design files of commit c381531 passes Magic and
+  KLayout DRC, LVS and the planted strap fault, with core_imbalance at -1.86 to 2.35% at tt, -1.70 to 2.08% at ss_cold and
+  -1.62 to 2.18% at ff_hot (mean and three sigma, 30 samples, extracted), against -1.35 to 0.99%,
+  -1.34 to 0.77% and -1.26 to 0.97% before. The bench holds `senz` and `senc` at fixed voltages, so
+  the sense path itself does not reach it, but M21 and M22 now load `inp` and `inn` with four times
+  their gate area, and every device after them in the netlist draws new samples.
 
 ## Model
 
