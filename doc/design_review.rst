@@ -232,3 +232,166 @@ Review of the changes
      - medium
      - ``imon`` is a copy of the rectifier's output mirror into a port held at 0.5 V.
      - ``rect_imbalance``, ``core_imbalance``.
+
+Review of the built receiver
+----------------------------
+
+The whole receiver with the drawn core was read as netlists, run folders and plots: one
+clean-clone CI run, the leaf netlists, the measurement code and its tests, and three extra chain
+runs at tt (a 2 mV supply step in the run of ones, and the 400 mV chain with the sense and loop
+nodes saved). The plan was changed for every case below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Y1
+     - The comparator kicks its own input. At each rising ``data`` edge of the 1% chain at tt,
+       ``bp`` jumps from the lower trip (869.6 mV) to 905.3 mV within 0.1 us, 11 mV short of
+       the upper trip, because it reaches the comparator through the 0.9 MOhm ripple resistor.
+       With noise, a runt pulse can follow the edge.
+     - high
+     - Isolate the latch from the input devices, or drive ``bp`` from a low impedance. A
+       ``data`` edge may move ``bp`` by at most 4 mV against the new state, measured against a
+       run with a capacitor in the comparator's place.
+     - Own row ``kick``, not built yet (``kick`` in ``signoff/pending``).
+   * - Y2
+     - A 2 mV supply step in the run of ones of the 1% chain at tt moves ``env`` by -0.17 mV and
+       ``bp`` by +17.2 mV, because the ``env`` follower's current is set by a resistor to vdd
+       and the comparator's threshold is a divider of vdd.
+     - high
+     - A follower current that does not follow vdd, a cascoded rectifier output mirror where
+       its Early effect matters, and the comparator's threshold from the band-pass reference
+       node. At most 2 mV at ``bp`` against ``ref`` for a 2 mV step.
+     - Own row ``supply_step``, not built yet (``supply_step`` in ``signoff/pending``).
+   * - Y3
+     - The nearer trip sits 15 to 20 mV from the quiescent ``bp`` in a run of equal bits, while
+       the noise at ``bp`` is 4.3 to 5.0 mV by estimate and 5.5 to 7.9 mV by the seeded
+       transient. At 2 to 4 sigma ``data`` toggles falsely at any index, and the model's PRBS at
+       2% already counts errors.
+     - high
+     - Both hold margins at least 5 sigma of the true noise at every corner. The true noise is
+       a chain transient with every significant device's noise at its own terminals, and the
+       low-pass, attack, hysteresis and currents are chosen on the model by the fewest errors.
+     - Own rows ``hold_sigma``, ``model_prbs_1pct`` and ``chain_1pct_noise``, not built yet
+       (listed in ``signoff/pending``), with ``bp_noise`` and ``noise_method`` pending.
+   * - Y4
+     - At 400 mV the rectifier's sense diode nodes ``fpa`` and ``fpb`` fall to 0.16 to 0.18 V at
+       each carrier peak (0.12 V at ss_cold), so the nfet copies M21 and M22 run in triode, the
+       common-mode loop node ``vcm`` follows the data and ``env`` carries a slow tail of about a
+       quarter of the 5% step.
+     - medium
+     - The pfet sense units are four 4/10 fingers (sixteen times their old W/L), so every sense
+       copy stays in saturation at 400 mV at every corner. The ``env`` tail is read after each
+       return edge from 3 us and in runs of zeros from 8 us after the dip edge.
+     - Own rows ``env_tail`` (5%, 100 and 400 mV, every corner), ``rect_imbalance_400`` and
+       ``sense_headroom_400`` (the smallest V_DS - V_DSsat of ten sense copies).
+   * - Y5
+     - The C_z sense copies set the imbalance spread, and the four-times area that the
+       attribution asked for was never drawn.
+     - high
+     - Drawn at four times their area, common-centroid with dummies. The spread doubled,
+       because the W/L that headroom at 400 mV needs raises the units' gm/I as fast as the area
+       lowers their threshold mismatch. The design notes give the analysis and the next
+       attempts.
+     - ``rect_imbalance`` (missed, pending) and ``core_imbalance`` (met).
+   * - Y6
+     - A negated two-pole loop of 51.9 degrees read 231.9 degrees, so a swapped loop input
+       passed the 50 degree rows, and the imbalance reading used windows fixed to the carrier
+       phase, so a true 4% imbalance read 0% with ``imon`` 125 ns late.
+     - high
+     - ``phase_margin`` refuses a loop gain without a positive real part at the lowest frequency
+       and a phase that leads at a crossing, and keeps the worst of every downward crossing.
+       The half-cycle windows run between the notches of ``imon``, and a maximum on a window's
+       edge fails.
+     - pytest: ``tests/test_measure.py`` (negated and conjugated loops, two crossings in both
+       orders, a 4% imbalance delayed by 0, 60, 125 and 190 ns) and ``tests/test_post.py``.
+   * - Y7
+     - The loop margins are taken without a carrier, where the loops run at about 60 nA a side,
+       and the detector's hold loop is shown stable at tt only.
+     - medium
+     - A transient step of each S2D loop at its integrating node with the 100 mV carrier, and
+       the ``env`` overshoot of the detector's return step, at every corner.
+     - Own rows ``step_replica``, ``step_cz`` and ``step_cm`` (bench ``loopstep``), and
+       ``env_overshoot_pct`` printed by the model bench.
+   * - Y8
+     - The attack is slower than the datasheet said: the fitted time constant is 0.35 to 0.53 us
+       against 0.11 us, because the follower's transconductance is that of one input device.
+     - medium
+     - The datasheet gives the fitted figure. The attack is to be chosen with the noise (Y3).
+     - The model bench's printed fit, and the datasheet's model table.
+   * - Y9
+     - ``.ci/run`` installed its packages into whatever ``python3`` it found, which fails on a
+       system Python that refuses pip (PEP 668).
+     - medium
+     - ``.ci/run`` installs into ``build/venv``, and the Makefile puts it first on PATH.
+     - ``.ci/run``, also run against a copy of Python marked as externally managed (design
+       notes, Measurements).
+   * - Y10
+     - ``bp_noise`` was labelled extracted, the README gave the imbalance bench as 10 us (it
+       runs 24 us) and did not say that the merged extraction's 30-sample sigma differs from the
+       finger-by-finger one, and the missed stretch row ``model_prbs`` was not on the pending
+       list.
+     - low
+     - Labels and text corrected, and every unmet figure listed.
+     - The README and ``signoff/pending``.
+
+Review of the changes to the plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Z1
+     - The first hold rule took the threshold error, ripple, supply and kick from both margins
+       in fixed millivolts, and the run margin went negative before any noise
+       (14 - 6 - 1.5 - 4 - 4 = -1.5 mV).
+     - high
+     - One inequality, 0.86 S >= 2 (E + R/2 + P) + 2 k sigma, with each term a share of the 1%
+       step S, and the kick given an edge margin of its own.
+     - Own row ``hold_sigma``, not built yet (pending).
+   * - Z2
+     - Six sigma of the true noise needs about 1 mV rms, a five- to sevenfold cut that the
+       310 uA left by the supply row cannot buy.
+     - high
+     - Five sigma (noise under 0.042 S, 1.9 mV at the smallest step), with the model's PRBS at
+       1% and the true noise as a second measure.
+     - Own rows ``hold_sigma`` and ``model_prbs_1pct``, not built yet (pending).
+   * - Z3
+     - A tail limit from 3 us after a dip edge conflicts with the release: a 5% step is still
+       13 to 38% short of its level at 3 us.
+     - high
+     - The tail is read from 3 us after each return edge, which the attack drives, and in runs
+       of zeros from 8 us after the dip edge.
+     - Own row ``env_tail``, and the known-answer tests in ``tests/test_tail.py``.
+   * - Z4
+     - A noise estimate corrected by tone runs at the same injection points agrees with the
+       seeded transient by construction, and injecting the attack, hold and follower noise at
+       the log input overstates it.
+     - medium
+     - Every significant device's noise at its own terminals, the uncorrected estimate compared
+       share by share, and the hold margin held against the transient.
+     - ``noise_method`` and the own row ``chain_1pct_noise`` (pending).
+   * - Z5
+     - A kick read from the chain is masked by the band-pass's own slew, and a 16 mV/us triangle
+       moves the trip centre by 1 mV for every 60 ns of delay difference.
+     - medium
+     - The kick is the difference from a run with a capacitor in the comparator's place, and
+       the trip levels come from a ramp of 1 mV/us or slower, centred on ``bp`` in a long run
+       of equal bits.
+     - Own row ``kick`` and the trip centre of the slicer bench, not built yet (pending).
+
+The same review found that the rectifier's uncascoded output mirror moves ``env`` by 9 to 17 uV
+for a 2 mV supply step through its Early effect, so the supply budget gives it a share. It is
+covered with ``supply_step``.
