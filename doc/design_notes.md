@@ -517,6 +517,45 @@ with L at most 20 um. What would close the row is a sense diode whose gate sits 
 narrow units, or source degeneration of the pfet sense mirrors, together with a common-mode target
 back near 60 nA once the diode nodes are small enough for the loops.
 
+8. Level-shifted pfet sense diodes, on the schematic only. The layout was not drawn, so
+   `layout/core.tcl` and the extracted core still hold the seventh attempt. The pfet sense units
+   are back at 2/20, and each diode's gates (`gpa`, `gpb`) are driven from its drain by an nfet
+   follower (M67, M68, W/L 4/1, body on its source) on about 4 uA from the `ibias` mirror (M69,
+   M70), so the gates sit about 0.6 V below the drains. A 10 pF MIM capacitor from each drain to
+   its gate line (CLA, CLB) carries the carrier-rate swing, and the common-mode target is back at
+   W = 1 um. The imbalance bench also probes the diodes M27 and M30. Over 30 samples at tt
+   (`signoff sim signoff/ronask.toml imbalance --schematic --corner tt --samples 30 -j 2`) it
+   gives -4.94 to 3.84% (mean -0.55, sigma 1.46), against -6.30 to 5.36% (mean -0.47, sigma 1.94)
+   for the seventh attempt on the schematic with the same command. Without mismatch
+   (`--corner tt,ss_cold,ff_hot --samples 0 --at amp_mv=100,400`) it reads -0.18, -0.23 and
+   -1.21% at 100 mV and 3.57, 1.87 and 7.14% at 400 mV (tt, ss_cold, ff_hot). The standing
+   current at 100 mV falls to 0.45 uA at tt (12.7%, against 23.2%). `sense_margin_mv` is 168.9
+   and 172.5 mV at 100 mV at tt and ss_cold, but -46.4 mV at ff_hot, where the diodes leave
+   saturation at low current because the shift is close to their V_SG there. At 400 mV it is
+   -192.3, -130.4 and -305.9 mV, every time in M28, the copy into `senz`. In the loops bench
+   (`signoff sim signoff/ronask.toml loops --schematic --corner tt,ss_cold,ff_hot -j 2`) pm_cz
+   is 70.2 to 70.9 degrees, but pm_cm is -62.9, 81.1 and -92.7 degrees. The common-mode loop
+   gain now reaches unity at 610 kHz at tt and 802 kHz at ff_hot, against 100 kHz with 1 pF,
+   so the diode with its follower peaks near those frequencies.
+
+   With 1 pF in place of 10 pF the follower alone has to slew the 2.5 pF gate line by about
+   0.5 V in every half-cycle. It pulls the gates up quickly but down only with its 4 uA, so
+   `fpa` rose above the supply in each off half-cycle, and nothing discharges it while M21 is
+   off. The diodes left saturation at 100 mV (-38.6 to -65.4 mV) and M21 at 400 mV (-453 to
+   -801 mV), and the 30 samples at tt gave -7.54 to 5.62% (sigma 2.19). The loops were sound
+   with that capacitor (pm_cz 70.7 to 71.5, pm_cm 82.5 to 82.7 degrees). Without the capacitor,
+   even with 16 uA in each follower, the diode loop oscillated from rail to rail.
+
+The long units lower the spread by about a quarter, but sigma stays above the 1.33% that the
+row allows even with a centred mean. The 400 mV peak also asks about 20 uA of each sense diode
+(twice the half-cycle gain at `imon`), 2.5 uA a unit, while a 2/20 unit with its gate at ground
+carries 1.98 uA at tt and 1.42 uA at ss_cold (kit model, operating point). Eight 2/20 units
+therefore cannot carry the peak whatever the shift, and the copies into `senz` leave saturation
+first. A level-shifted diode that does would need about three times the W/L in each unit or
+more units, hence more gate capacitance for the follower, a damped common-mode loop, and a
+layout with a deep n-well for the followers' own p-wells and about 10,000 um2 of MIM
+capacitor.
+
 ## peakdet
 
 - The band-pass output noise was 15.7 mV rms at tt (`.noise` estimate), almost all from the 300 nA
