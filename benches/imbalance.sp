@@ -29,7 +29,6 @@ cw_env env 0 20f
 * sense-path saturation probes
 * Each probe is a kit replica of one rectifier sense copy, held at that copy's own terminal
 * voltages, so its vds less its vdsat is the copy's V_DS - V_DSsat (sense_margin_mv, the smallest).
-* The pfet sense diodes M27 and M30 are probed too, since their gates sit below their drains.
 * 1 TOhm holds a net that the core lacks at 0 V, which the post script refuses.
 .subckt senseview out net
 rhold net 0 1e12
@@ -37,8 +36,6 @@ eview out 0 net 0 1
 .ends
 xview_fpa v_fpa xcore.xrect.fpa senseview
 xview_fpb v_fpb xcore.xrect.fpb senseview
-xview_gpa v_gpa xcore.xrect.gpa senseview
-xview_gpb v_gpb xcore.xrect.gpb senseview
 xview_fzb v_fzb xcore.xrect.fzb senseview
 xview_zn v_zn xcore.xrect.zn senseview
 xview_nbc v_nbc xcore.xrect.nbc senseview
@@ -53,22 +50,20 @@ xsat_m22 v_fpb g_outn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 nf=8
 xsat_m46 v_zn v_fzb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2
 xsat_m51 d_senz v_nbc v_zn 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 xsat_m63 d_senc v_fsc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1
-xsat_m27 v_fpa v_gpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
-xsat_m30 v_fpb v_gpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
-xsat_m28 d_senz v_gpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
-xsat_m29 d_senc v_gpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
-xsat_m31 d_senc v_gpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
-xsat_m44 v_fzb v_gpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 nf=1
+xsat_m28 d_senz v_fpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
+xsat_m29 d_senc v_fpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
+xsat_m31 d_senc v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
+xsat_m44 v_fzb v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m61 v_fsc v_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vimon) v(env) v(v_fpa) v(v_fpb) v(v_gpa) v(v_gpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
-save @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m27.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m27.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m30.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m30.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
+save i(vimon) v(env) v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
+save @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 24u 0 2n
 wrdata wave.txt i(vimon) v(env)
-wrdata sense.txt v(v_fpa) v(v_fpb) v(v_gpa) v(v_gpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum) @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m27.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m27.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m30.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m30.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata sense.txt v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum) @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

@@ -116,183 +116,183 @@ C {lab_pin.sym} 1020 550 0 1 {name=l91 lab=inn}
 C {lab_pin.sym} 1020 520 0 1 {name=l92 lab=vss}
 T {L min follower, drains into cl} 960 570 0 0 0.2 0.2 {}
 T {DC sense} -400 650 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 780 0 0 {name=M27a L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 780 0 0 {name=M27a L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 750 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} -320 780 0 0 {name=l126 lab=gpa}
+C {lab_pin.sym} -320 780 0 0 {name=l126 lab=fpa}
 C {lab_pin.sym} -280 810 0 1 {name=l127 lab=fpa}
 C {lab_pin.sym} -280 780 0 1 {name=l128 lab=vdd}
-T {flips the copy of half a, 8 units of 2/20 in strong inversion for match, gate shifted below the drain by M67 for headroom} -340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -40 780 0 0 {name=M27b L=20 W=2 nf=1 mult=1
+T {flips the copy of half a, 8 units of four 4/10 fingers, 4x area, short for headroom at 400 mV, 4 um fingers hold the ratio over V_SD} -340 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -40 780 0 0 {name=M27b L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 750 0 1 {name=l129 lab=vdd}
-C {lab_pin.sym} -60 780 0 0 {name=l130 lab=gpa}
+C {lab_pin.sym} -60 780 0 0 {name=l130 lab=fpa}
 C {lab_pin.sym} -20 810 0 1 {name=l131 lab=fpa}
 C {lab_pin.sym} -20 780 0 1 {name=l132 lab=vdd}
 T {unit} -80 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 780 0 0 {name=M27c L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 220 780 0 0 {name=M27c L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 750 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 200 780 0 0 {name=l134 lab=gpa}
+C {lab_pin.sym} 200 780 0 0 {name=l134 lab=fpa}
 C {lab_pin.sym} 240 810 0 1 {name=l135 lab=fpa}
 C {lab_pin.sym} 240 780 0 1 {name=l136 lab=vdd}
 T {unit} 180 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 780 0 0 {name=M27d L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 480 780 0 0 {name=M27d L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 750 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 460 780 0 0 {name=l138 lab=gpa}
+C {lab_pin.sym} 460 780 0 0 {name=l138 lab=fpa}
 C {lab_pin.sym} 500 810 0 1 {name=l139 lab=fpa}
 C {lab_pin.sym} 500 780 0 1 {name=l140 lab=vdd}
 T {unit} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 780 0 0 {name=M27e L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 740 780 0 0 {name=M27e L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 750 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 720 780 0 0 {name=l142 lab=gpa}
+C {lab_pin.sym} 720 780 0 0 {name=l142 lab=fpa}
 C {lab_pin.sym} 760 810 0 1 {name=l143 lab=fpa}
 C {lab_pin.sym} 760 780 0 1 {name=l144 lab=vdd}
 T {unit} 700 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 780 0 0 {name=M27f L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 780 0 0 {name=M27f L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 750 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 980 780 0 0 {name=l146 lab=gpa}
+C {lab_pin.sym} 980 780 0 0 {name=l146 lab=fpa}
 C {lab_pin.sym} 1020 810 0 1 {name=l147 lab=fpa}
 C {lab_pin.sym} 1020 780 0 1 {name=l148 lab=vdd}
 T {unit} 960 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=M27g L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=M27g L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 1240 780 0 0 {name=l150 lab=gpa}
+C {lab_pin.sym} 1240 780 0 0 {name=l150 lab=fpa}
 C {lab_pin.sym} 1280 810 0 1 {name=l151 lab=fpa}
 C {lab_pin.sym} 1280 780 0 1 {name=l152 lab=vdd}
 T {unit} 1220 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=M27h L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=M27h L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1540 750 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 1500 780 0 0 {name=l154 lab=gpa}
+C {lab_pin.sym} 1500 780 0 0 {name=l154 lab=fpa}
 C {lab_pin.sym} 1540 810 0 1 {name=l155 lab=fpa}
 C {lab_pin.sym} 1540 780 0 1 {name=l156 lab=vdd}
 T {unit} 1480 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 780 0 0 {name=M28 L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1780 780 0 0 {name=M28 L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1800 750 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 1760 780 0 0 {name=l158 lab=gpa}
+C {lab_pin.sym} 1760 780 0 0 {name=l158 lab=fpa}
 C {lab_pin.sym} 1800 810 0 1 {name=l159 lab=senz}
 C {lab_pin.sym} 1800 780 0 1 {name=l160 lab=vdd}
-T {one unit of M27 into senz} 1740 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 780 0 0 {name=M29 L=20 W=2 nf=1 mult=1
+T {one unit of M27 into senz, 4x area for match} 1740 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 780 0 0 {name=M29 L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 750 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 2020 780 0 0 {name=l162 lab=gpa}
+C {lab_pin.sym} 2020 780 0 0 {name=l162 lab=fpa}
 C {lab_pin.sym} 2060 810 0 1 {name=l163 lab=senc}
 C {lab_pin.sym} 2060 780 0 1 {name=l164 lab=vdd}
 T {one unit of M27 into senc} 2000 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 780 0 0 {name=M30a L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2300 780 0 0 {name=M30a L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 750 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 2280 780 0 0 {name=l166 lab=gpb}
+C {lab_pin.sym} 2280 780 0 0 {name=l166 lab=fpb}
 C {lab_pin.sym} 2320 810 0 1 {name=l167 lab=fpb}
 C {lab_pin.sym} 2320 780 0 1 {name=l168 lab=vdd}
-T {flips the copy of half b, 8 units of 2/20 in strong inversion for match, gate shifted below the drain by M68 for headroom} 2260 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 780 0 0 {name=M30b L=20 W=2 nf=1 mult=1
+T {flips the copy of half b, 8 units of four 4/10 fingers, 4x area, short for headroom at 400 mV, 4 um fingers hold the ratio over V_SD} 2260 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 780 0 0 {name=M30b L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 750 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 2540 780 0 0 {name=l170 lab=gpb}
+C {lab_pin.sym} 2540 780 0 0 {name=l170 lab=fpb}
 C {lab_pin.sym} 2580 810 0 1 {name=l171 lab=fpb}
 C {lab_pin.sym} 2580 780 0 1 {name=l172 lab=vdd}
 T {unit} 2520 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 780 0 0 {name=M30c L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2820 780 0 0 {name=M30c L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 750 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 2800 780 0 0 {name=l174 lab=gpb}
+C {lab_pin.sym} 2800 780 0 0 {name=l174 lab=fpb}
 C {lab_pin.sym} 2840 810 0 1 {name=l175 lab=fpb}
 C {lab_pin.sym} 2840 780 0 1 {name=l176 lab=vdd}
 T {unit} 2780 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 780 0 0 {name=M30d L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3080 780 0 0 {name=M30d L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3100 750 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 3060 780 0 0 {name=l178 lab=gpb}
+C {lab_pin.sym} 3060 780 0 0 {name=l178 lab=fpb}
 C {lab_pin.sym} 3100 810 0 1 {name=l179 lab=fpb}
 C {lab_pin.sym} 3100 780 0 1 {name=l180 lab=vdd}
 T {unit} 3040 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3340 780 0 0 {name=M30e L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3340 780 0 0 {name=M30e L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3360 750 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 3320 780 0 0 {name=l182 lab=gpb}
+C {lab_pin.sym} 3320 780 0 0 {name=l182 lab=fpb}
 C {lab_pin.sym} 3360 810 0 1 {name=l183 lab=fpb}
 C {lab_pin.sym} 3360 780 0 1 {name=l184 lab=vdd}
 T {unit} 3300 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 780 0 0 {name=M30f L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 780 0 0 {name=M30f L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 750 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 3580 780 0 0 {name=l186 lab=gpb}
+C {lab_pin.sym} 3580 780 0 0 {name=l186 lab=fpb}
 C {lab_pin.sym} 3620 810 0 1 {name=l187 lab=fpb}
 C {lab_pin.sym} 3620 780 0 1 {name=l188 lab=vdd}
 T {unit} 3560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3860 780 0 0 {name=M30g L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3860 780 0 0 {name=M30g L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3880 750 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 3840 780 0 0 {name=l190 lab=gpb}
+C {lab_pin.sym} 3840 780 0 0 {name=l190 lab=fpb}
 C {lab_pin.sym} 3880 810 0 1 {name=l191 lab=fpb}
 C {lab_pin.sym} 3880 780 0 1 {name=l192 lab=vdd}
 T {unit} 3820 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4120 780 0 0 {name=M30h L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4120 780 0 0 {name=M30h L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4140 750 0 1 {name=l193 lab=vdd}
-C {lab_pin.sym} 4100 780 0 0 {name=l194 lab=gpb}
+C {lab_pin.sym} 4100 780 0 0 {name=l194 lab=fpb}
 C {lab_pin.sym} 4140 810 0 1 {name=l195 lab=fpb}
 C {lab_pin.sym} 4140 780 0 1 {name=l196 lab=vdd}
 T {unit} 4080 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4380 780 0 0 {name=M31 L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4380 780 0 0 {name=M31 L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4400 750 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 4360 780 0 0 {name=l198 lab=gpb}
+C {lab_pin.sym} 4360 780 0 0 {name=l198 lab=fpb}
 C {lab_pin.sym} 4400 810 0 1 {name=l199 lab=senc}
 C {lab_pin.sym} 4400 780 0 1 {name=l200 lab=vdd}
 T {one unit of M30 into senc} 4340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4640 780 0 0 {name=M44 L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4640 780 0 0 {name=M44 L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4660 750 0 1 {name=l201 lab=vdd}
-C {lab_pin.sym} 4620 780 0 0 {name=l202 lab=gpb}
+C {lab_pin.sym} 4620 780 0 0 {name=l202 lab=fpb}
 C {lab_pin.sym} 4660 810 0 1 {name=l203 lab=fzb}
 C {lab_pin.sym} 4660 780 0 1 {name=l204 lab=vdd}
 T {one unit of M30 into the second flip} 4600 830 0 0 0.2 0.2 {}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 4100 1040 0 0 {name=l274 lab=nb1}
 C {lab_pin.sym} 4140 1070 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 4140 1040 0 1 {name=l276 lab=vss}
 T {matches the flip diodes} 4080 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 1040 0 0 {name=M37 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 4380 1040 0 0 {name=M37 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -358,8 +358,8 @@ C {lab_pin.sym} 4400 1010 0 1 {name=l277 lab=senc}
 C {lab_pin.sym} 4360 1040 0 0 {name=l278 lab=ibias}
 C {lab_pin.sym} 4400 1070 0 1 {name=l279 lab=tt1}
 C {lab_pin.sym} 4400 1040 0 1 {name=l280 lab=vss}
-T {common-mode target, back at 60 nA a side} 4340 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4640 1040 0 0 {name=M38 L=20 W=1 nf=1 mult=1
+T {common-mode target, 8x the first 60 nA a side, so the 4x sense diodes stay fast without a carrier} 4340 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 1040 0 0 {name=M38 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -368,7 +368,7 @@ C {lab_pin.sym} 4620 1040 0 0 {name=l282 lab=ibias}
 C {lab_pin.sym} 4660 1070 0 1 {name=l283 lab=tt2}
 C {lab_pin.sym} 4660 1040 0 1 {name=l284 lab=vss}
 T {target stack} 4600 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=M39 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -300 1300 0 0 {name=M39 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -377,7 +377,7 @@ C {lab_pin.sym} -320 1300 0 0 {name=l286 lab=ibias}
 C {lab_pin.sym} -280 1330 0 1 {name=l287 lab=tt3}
 C {lab_pin.sym} -280 1300 0 1 {name=l288 lab=vss}
 T {target stack} -340 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 1300 0 0 {name=M40 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -40 1300 0 0 {name=M40 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -386,7 +386,7 @@ C {lab_pin.sym} -60 1300 0 0 {name=l290 lab=ibias}
 C {lab_pin.sym} -20 1330 0 1 {name=l291 lab=tt4}
 C {lab_pin.sym} -20 1300 0 1 {name=l292 lab=vss}
 T {target stack} -80 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 1300 0 0 {name=M41 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 220 1300 0 0 {name=M41 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -396,21 +396,21 @@ C {lab_pin.sym} 240 1330 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 240 1300 0 1 {name=l296 lab=vss}
 T {target stack} 180 1350 0 0 0.2 0.2 {}
 T {output mirror} -400 1430 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1300 0 0 {name=M29b L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 480 1300 0 0 {name=M29b L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1270 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 460 1300 0 0 {name=l310 lab=gpa}
+C {lab_pin.sym} 460 1300 0 0 {name=l310 lab=fpa}
 C {lab_pin.sym} 500 1330 0 1 {name=l311 lab=senc}
 C {lab_pin.sym} 500 1300 0 1 {name=l312 lab=vdd}
 T {second unit of M27 into senc} 440 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 740 1300 0 0 {name=M31b L=20 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 740 1300 0 0 {name=M31b L=10 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 1270 0 1 {name=l313 lab=vdd}
-C {lab_pin.sym} 720 1300 0 0 {name=l314 lab=gpb}
+C {lab_pin.sym} 720 1300 0 0 {name=l314 lab=fpb}
 C {lab_pin.sym} 760 1330 0 1 {name=l315 lab=senc}
 C {lab_pin.sym} 760 1300 0 1 {name=l316 lab=vdd}
 T {second unit of M30 into senc} 700 1350 0 0 0.2 0.2 {}
@@ -618,48 +618,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2130 0 0 {name=CGC model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 480 2100 0 1 {name=l405 lab=gc}
 C {lab_pin.sym} 480 2160 0 1 {name=l406 lab=vss}
 T {1 pF, holds gc against the followers' gate kick} 440 2180 0 0 0.2 0.2 {}
-T {sense diode level shift} -400 2260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 2390 0 0 {name=M67 L=1 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 2360 0 1 {name=l408 lab=vdd}
-C {lab_pin.sym} -320 2390 0 0 {name=l409 lab=fpa}
-C {lab_pin.sym} -280 2420 0 1 {name=l410 lab=gpa}
-C {lab_pin.sym} -280 2390 0 1 {name=l411 lab=gpa}
-T {follower, gpa one V_GS below fpa, body on its source in its own p-well so the shift stays near 0.6 V at any gpa} -340 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 2390 0 0 {name=M68 L=1 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 2360 0 1 {name=l412 lab=vdd}
-C {lab_pin.sym} -60 2390 0 0 {name=l413 lab=fpb}
-C {lab_pin.sym} -20 2420 0 1 {name=l414 lab=gpb}
-C {lab_pin.sym} -20 2390 0 1 {name=l415 lab=gpb}
-T {follower, gpb one V_GS below fpb, own p-well} -80 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 2390 0 0 {name=M69 L=2 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 240 2360 0 1 {name=l416 lab=gpa}
-C {lab_pin.sym} 200 2390 0 0 {name=l417 lab=ibias}
-C {lab_pin.sym} 240 2420 0 1 {name=l418 lab=vss}
-C {lab_pin.sym} 240 2390 0 1 {name=l419 lab=vss}
-T {follower bias, 4/5 of M1, about 4 uA} 180 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 2390 0 0 {name=M70 L=2 W=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 2360 0 1 {name=l420 lab=gpb}
-C {lab_pin.sym} 460 2390 0 0 {name=l421 lab=ibias}
-C {lab_pin.sym} 500 2420 0 1 {name=l422 lab=vss}
-C {lab_pin.sym} 500 2390 0 1 {name=l423 lab=vss}
-T {follower bias} 440 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 2390 0 0 {name=CLA model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 2360 0 1 {name=l424 lab=fpa}
-C {lab_pin.sym} 740 2420 0 1 {name=l425 lab=gpa}
-T {10 pF, carries the carrier-rate swing onto gpa, which M67 alone cannot slew, so M67 sets only the DC shift} 700 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2390 0 0 {name=CLB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 2360 0 1 {name=l426 lab=fpb}
-C {lab_pin.sym} 1000 2420 0 1 {name=l427 lab=gpb}
-T {10 pF, carrier path around M68} 960 2440 0 0 0.2 0.2 {}

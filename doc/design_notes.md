@@ -546,7 +546,8 @@ back near 60 nA once the diode nodes are small enough for the loops.
    with that capacitor (pm_cz 70.7 to 71.5, pm_cm 82.5 to 82.7 degrees). Without the capacitor,
    even with 16 uA in each follower, the diode loop oscillated from rail to rail.
 
-The long units lower the spread by about a quarter, but sigma stays above the 1.33% that the
+The eighth attempt was not kept, and the schematic, the imbalance bench and its probes are back
+at the seventh. The long units lower the spread by about a quarter, but sigma stays above the 1.33% that the
 row allows even with a centred mean. The 400 mV peak also asks about 20 uA of each sense diode
 (twice the half-cycle gain at `imon`), 2.5 uA a unit, while a 2/20 unit with its gate at ground
 carries 1.98 uA at tt and 1.42 uA at ss_cold (kit model, operating point). Eight 2/20 units
