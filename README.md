@@ -56,45 +56,60 @@ the core is drawn. Every chain row is of that kind.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -5.16 to 3.92% | ss_cold, 30 samples (tt -4.64 to 3.83%, ff_hot -4.19 to 3.99%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.89 to 3.00% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.61 to 9.90% | ss_cold, 30 samples (tt -9.19 to 8.96%, ff_hot -8.20 to 8.69%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -16.82 to 8.17% | ss_cold, 30 samples | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
-| pm_cz: C_z loop | at least 50 deg | 68.6 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
-| supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.58% | ff_hot (tt -1.06%, ss_cold -3.00%) | model against extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.28% | ff_hot (tt -0.82%, ss_cold -4.19%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.77%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.86 to 2.35% | tt, 30 samples (ss_cold -1.70 to 2.08%, ff_hot -1.62 to 2.18%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.9 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ff_hot, 30 samples | extracted | A | met |
-| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.34% | ff_hot | extracted | A | met |
-| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 43.8 mV | ff_hot, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
+| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.15%, ss_cold -0.47%) | extracted | A | met |
+| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.3 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
+| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
+| step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml` and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` on a clean clone of commit 60e6807 with an empty HOME, on 8 cores, at tt
+run once by `.ci/run` on a clean clone of commit 54c2b55 with an empty HOME, on 8 cores, at tt
 (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). Run A
 ended SIGNOFF OPEN, with rect_imbalance and bp_noise missed and listed in `signoff/pending`, and
 run B ended SIGNOFF PASS. Both planted faults of run A are caught: the finger dropped from the
 rectifier's copy mirror M5 (schematic and layout alike) moves `rect_imbalance_nominal` to
--14.2% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
-to -22.0% at ff_hot. Run B's strap left off one unit of the output mirror fails LVS.
+-18.2% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
+to -22.4% at ff_hot. Run B's strap left off one unit of the output mirror fails LVS. The noise
+bench holds the detector, band-pass and comparator as schematic and loads the S2D with the drawn
+core, so `bp_noise` is labelled by its back end.
 
 The imbalance bench reads `imon` from 20 to 24 us after the carrier starts, once the C_z loop has
-settled. Mismatch of one group of devices at a time puts 1.06% of its 1.16% sigma (tt) in the
-rectifier's C_z sense copies and flips in the drawn core, which `core_imbalance` does not see
-because it holds `senz` and `senc` at fixed voltages. The design notes record six attempts.
+settled. The rectifier's C_z sense copies set its spread, which `core_imbalance` does not see
+because it holds `senz` and `senc` at fixed voltages. They are drawn at four times their former
+area, and the pfet sense units have sixteen times their former W/L, so that every sense copy stays
+in saturation at a 400 mV carrier at ss_cold. That raises the units' gm/I as fast as the area
+lowers their threshold mismatch, and the spread doubled against the sixth attempt (-5.16 to
+3.92% at ss_cold, the best figure, on the design files of commit 60e6807). The design notes
+record nine attempts, the last two on the schematic only, and what would close the row.
 
 The chain simulates the core from signoff's extraction with each device's parallel fingers merged
-(`make extracted`, `ronask/fingers.py`). Magic writes one transistor for each of the core's 797
-fingers, which made a chain run about five times slower. The merged netlist has 69 devices and
-every parasitic capacitor, signoff matches it against the schematic before each run, and on
-core_imbalance at tt it gives the same half-cycle gains as the finger-by-finger netlist to within
-0.01%.
+(`make extracted`, `ronask/fingers.py`). Magic writes one transistor for each of the core's 905
+fingers, which made a chain run about five times slower. The merged netlist has 70 devices and
+every parasitic capacitor, and signoff matches it against the schematic before each run. On
+core_imbalance at tt (core of commit 60e6807) the merged netlist gave the same half-cycle gains as
+the finger-by-finger netlist to within 0.01% without mismatch. Over 30 samples its three-sigma
+range was -1.06 to 0.77% against -1.35 to 0.99% finger by finger (sigma 0.30% against 0.39%),
+because a merged device draws one mismatch sample for its whole gate area. That is about twice
+the sampling error of 30 samples, so the rows that the chain runs with mismatch may read somewhat
+narrower than on the finger-by-finger netlist. The core's own rows (run B) use the finger-by-finger
+netlist.
 
 ## Core layout
 
@@ -106,7 +121,7 @@ with their copies into `sum` and into the sense mirrors, the output mirror with 
 (nineteen 2/0.5 units) and the sense mirrors are common-centroid with dummies at both ends, the
 detector's log device sits between two dummies, and the attack capacitor is a column of four MIM
 units on the right. The core has its own substrate taps and one ground, and every port is labelled
-on metal 4. It is 320.6 um by 291.6 um (93,493 um2) with 99 devices.
+on metal 4. It is 320.6 um by 303.3 um (97,257 um2) with 99 devices.
 
 `signoff/core.toml` signs the core off alone: Magic and KLayout DRC, LVS against the schematics
 of rect and peakdet, and the bench `core_imbalance` on signoff's own extraction, finger by
@@ -137,16 +152,17 @@ transfer from the detector input to `bp`. The rectifier's own mirrors are not in
 
 | share at `bp` (mV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector | 3.09 | 2.96 | 3.31 |
+| detector | 3.09 | 2.95 | 3.31 |
 | band-pass | 1.82 | 1.67 | 2.09 |
 | bias | 0.16 | 0.12 | 0.53 |
 | comparator | 0.04 | 0.04 | 0.04 |
-| S2D near the carrier | 2.27 | 1.70 | 2.89 |
-| S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
-| S2D common part | 0.15 | 0.12 | 0.20 |
-| total (bp_noise) | 4.32 | 3.85 | 4.99 |
+| S2D near the carrier | 2.45 | 1.83 | 3.14 |
+| S2D near 6 MHz | 0.78 | 0.58 | 1.01 |
+| S2D common part | 0.18 | 0.13 | 0.24 |
+| total (bp_noise) | 4.42 | 3.90 | 5.16 |
 
-The shares are from the noise bench of run A (extracted core in the front end, estimate).
+The shares are from the noise bench of run A (an estimate, with the detector, band-pass and
+comparator as schematic and the drawn core, extracted, loading the S2D).
 
 `make noisecheck` checks the method once, outside CI, against a chain transient with seeded noise
 sources of the same densities at the S2D outputs and the detector input (design files of commit
@@ -231,13 +247,14 @@ the environment first:
 
 | bench | circuit | prints |
 |---|---|---|
-| chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us | errors, first_good_us, bias_settle_us, idd_ua |
-| imbalance | bias, s2d and core at 100 mV from the operating point, 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
-| slicer | a chain to a 1% dip at 70 us, and bias, bpf and comp swept by a 100 kHz triangle | error_pct, step_mv, hysteresis_mv |
-| loops | four loop-break copies, two ac runs (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
-| noise | the back end and the S2D by `.noise`, brought to `bp` (see Noise) | bp_noise_mv and each share |
-| core_imbalance | the drawn core alone, driven by two complementary currents, 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
-| model | command bench: detector, band-pass, comparator and noise block runs, their fits, one chain run at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors |
+| chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us | errors, first_good_us, bias_settle_us, idd_ua, env_tail_pct |
+| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up, 24 us, read from 20 to 24 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
+| slicer | a chain from the supply ramp to a 1% dip at 70 us, and bias, bpf and comp swept by a 100 kHz triangle from 60 us, 90 us | error_pct, step_mv, hysteresis_mv |
+| loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
+| loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
+| noise | the back end and the S2D by `.noise` from 1 kHz to 10 MHz, brought to `bp` (see Noise) | bp_noise_mv and each share |
+| core_imbalance | the drawn core alone, driven by two complementary currents, 10 us, read from 6 to 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
+| model | command bench: detector and band-pass block runs of 55 us at 100 and 200 mV, a comparator run of 32 us, the noise bench, their fits, one chain run of 110 us at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors, env_overshoot_pct |
 
 A loop's phase margin is the worst over every downward unity crossing of its loop gain. In the
 convention of Tian's method that the loops bench uses, negative feedback has a loop gain with a
@@ -251,8 +268,31 @@ drives. The notches alone repeat every half period, so they are assumed to lag t
 crossings by -50 to 200 ns, and the bench prints the delay it finds (42 to 49 ns in the imbalance
 bench and 51 to 54 ns in core_imbalance at tt). The standing current is the mean of the notch minima.
 
-`.ci/run` on commit 60e6807 took 30.5 minutes on 8 cores (211 minutes of CPU), with 104 pytest
-cases, both configurations and their three planted faults.
+`sense_margin_mv` is the smallest V_DS - V_DSsat over the read window of ten sense copies of the
+rectifier (M21, M22, M46, M51 and M63, nfet, and M28, M29, M31, M44 and M61, pfet). The extracted
+core renumbers its devices, so the imbalance bench holds a kit replica of each copy at that copy's
+own terminal voltages, buffered from the core's nets, and reads the replica's operating point. The
+diodes need no check, M29b and M31b share the terminals of M29 and M31, and the common-mode target
+stack M37 to M41 (five series devices that act as one long device) is not probed. On the schematic
+core at ss_cold and 400 mV the replicas agree with the devices' own V_DS - V_DSsat within 0.5 mV.
+
+`env_tail_pct` is read on `env` averaged over whole carrier periods. After each return edge the
+window runs from 3 us after the edge to the next edge, and in each run of two or more zeros from
+8 us after the dip edge to the next edge, so the release plays no part. The movement is the
+largest deviation within the window from its first period, and the step is that first period
+less the mean over the microsecond before the edge. The edge times come from the stimulus.
+
+The loopstep bench steps each S2D loop with a current into its integrating node (50 nA into `rd`,
+20 nA into `vx` and `vcm`) and takes the difference from a copy that is never stepped, so the
+carrier ripple cancels. The figure is the larger overshoot of the two edges, and a run whose two
+edges differ by more than 5% in size gives no figure. At the node that takes the current, the
+loop's second pole acts as a zero, so a two-pole loop of 50 degrees overshoots by 34% there, which
+is the limit of the three step rows. With the carrier present the C_z and common-mode loops settle
+without overshoot (their sense diodes are then far faster than without a carrier).
+
+`.ci/run` on commit 54c2b55 took 37 minutes on 8 cores, with 162 pytest cases, both
+configurations and their three planted faults. Two further simulations of one thread each ran
+on the same machine during part of that run. The CPU time was not recorded.
 
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision

@@ -90,31 +90,44 @@ corners and samples named, from run A or B below.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -5.16 to 3.92% | ss_cold, 30 samples (tt -4.64 to 3.83%, ff_hot -4.19 to 3.99%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -13.89 to 3.00% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.61 to 9.90% | ss_cold, 30 samples (tt -9.19 to 8.96%, ff_hot -8.20 to 8.69%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -16.82 to 8.17% | ss_cold, 30 samples | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
-| pm_cz: C_z loop | at least 50 deg | 68.6 deg | ff_hot | extracted | A | met |
+| pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
-| supply_current: mean over the pattern at 250 mV | at most 700 uA | 388 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.58% | ff_hot (tt -1.06%, ss_cold -3.00%) | model against extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.28% | ff_hot (tt -0.82%, ss_cold -4.19%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 11 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.35 to 0.99% | tt, 30 samples (ss_cold -1.34 to 0.77%, ff_hot -1.26 to 0.97%) | extracted | B | met |
+| model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.86 to 2.35% | tt, 30 samples (ss_cold -1.70 to 2.08%, ff_hot -1.62 to 2.18%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
-| pm_cm (own): S2D output common-mode loop | at least 50 deg | 62.9 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 44.3 mV | ff_hot, 30 samples | extracted | A | met |
-| rect_imbalance_nominal (own): imbalance without mismatch | -4 to 4% | 0.34% | ff_hot | extracted | A | met |
-| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 4.99 mV | ff_hot (tt 4.32, ss_cold 3.85 mV) | extracted, estimate | A | missed |
+| pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 43.8 mV | ff_hot, 30 samples | extracted | A | met |
+| rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
+| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.15%, ss_cold -0.47%) | extracted | A | met |
+| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.3 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
+| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
+| step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` (`make check`) on a clean clone of commit 60e6807 with an empty HOME, on
+run once by `.ci/run` (`make check`) on a clean clone of commit 54c2b55 with an empty HOME, on
 8 cores, at tt (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R
 and C), with 30 fixed-seed mismatch samples where a row asks for them. Run A ended SIGNOFF OPEN
 (rect_imbalance and bp_noise missed, both on the pending list) and run B SIGNOFF PASS. The design
-files of that commit are the ones described here.
+files of that commit are the ones described here. The noise bench holds the detector, band-pass
+and comparator as schematic, so `bp_noise` is labelled by that back end.
+
+The rectifier's C_z sense copies are four times their former area, with pfet units of sixteen
+times their former W/L, so that every sense copy stays in saturation at a 400 mV carrier at
+ss_cold (`sense_headroom_400`) and the S2D's common-mode loop no longer follows the data
+(`env_tail`). The larger W/L raises the units' gm/I as fast as the area lowers their threshold
+mismatch, so `rect_imbalance` reads about twice as wide as on the design files of commit 60e6807
+(-5.16 to 3.92% at ss_cold), which is its best figure. The design notes give the attempts and
+what would close the row.
 
 ## Curves
 
@@ -163,27 +176,28 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rectifier gain at 200 mV | uA/V | 43.6 | 37.5 | 49.7 |
-| rectifier standing current at 200 mV | uA | 0.66 | 0.53 | 0.92 |
-| detector log slope at 200 mV | mV | 43.5 | 39.3 | 47.5 |
-| detector log slope at 100 mV | mV | 43.5 | 40.3 | 46.7 |
-| attack time constant at 200 mV | us | 0.35 | 0.43 | 0.53 |
-| release time constant at 200 mV | us | 64.9 | 74.2 | 71.5 |
-| detector delay at 200 mV | us | 0.49 | 0.56 | 0.38 |
-| env at 200 mV | V | 1.338 | 1.430 | 1.205 |
+| rectifier gain at 200 mV | uA/V | 37.5 | 32.5 | 42.6 |
+| rectifier standing current at 200 mV | uA | 0.95 | 0.70 | 1.34 |
+| detector log slope at 200 mV | mV | 47.4 | 43.2 | 51.4 |
+| detector log slope at 100 mV | mV | 49.8 | 46.6 | 52.9 |
+| attack time constant at 200 mV | us | 0.33 | 0.43 | 0.51 |
+| release time constant at 200 mV | us | 69.9 | 81.2 | 76.2 |
+| detector delay at 200 mV | us | 0.50 | 0.55 | 0.40 |
+| env at 200 mV | V | 1.331 | 1.424 | 1.200 |
 | band-pass gain, small signal | V/V | 210 | 206 | 214 |
 | band-pass high-pass, small signal | kHz | 36.1 | 29.4 | 48.0 |
 | band-pass low-pass | kHz | 352 | 280 | 449 |
 | ripple pole | kHz | 300 | 263 | 348 |
-| band-pass gain, rising and falling excursion at 200 mV | V/V | 264 and 221 | 259 and 218 | 260 and 207 |
-| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 111 and 206 | 98 and 150 | 102 and 196 |
+| band-pass gain, rising and falling excursion at 200 mV | V/V | 251 and 220 | 231 and 211 | 254 and 205 |
+| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 106 and 215 | 87 and 156 | 100 and 199 |
 | comparator trip levels about the quiescent bp | mV | -23.0 and 15.6 | -22.6 and 15.6 | -23.6 and 15.6 |
 | comparator hysteresis at bp | mV | 38.6 | 38.1 | 39.2 |
-| noise at bp, estimate | mV rms | 4.32 | 3.85 | 4.99 |
-| chain step at bp, 5% at 200 mV | mV | 198.5 | 179.0 | 187.7 |
-| model step at bp | mV | 196.4 | 173.7 | 198.2 |
-| step_error_pct (model_agreement, -10 to 10) | % | -1.06 | -3.00 | +5.58 |
-| prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 11 |
+| noise at bp, estimate | mV rms | 4.42 | 3.90 | 5.16 |
+| chain step at bp, 5% at 200 mV | mV | 199.5 | 180.8 | 187.0 |
+| model step at bp | mV | 197.8 | 173.3 | 198.8 |
+| step_error_pct (model_agreement, -10 to 10) | % | -0.82 | -4.19 | +6.28 |
+| prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 22 |
+| `env` overshoot of the detector's return step at 200 mV (printed only) | % | 0.69 | 0.39 | 0.11 |
 
 These are from the model bench of run A.
 
@@ -206,16 +220,17 @@ transfer from the detector input.
 
 | share at `bp` (mV rms) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector | 3.09 | 2.96 | 3.31 |
+| detector | 3.09 | 2.95 | 3.31 |
 | band-pass | 1.82 | 1.67 | 2.09 |
 | bias | 0.16 | 0.12 | 0.53 |
 | comparator | 0.04 | 0.04 | 0.04 |
-| S2D near the carrier | 2.27 | 1.70 | 2.89 |
-| S2D near 6 MHz | 0.75 | 0.56 | 0.96 |
-| S2D common part | 0.15 | 0.12 | 0.20 |
-| total (bp_noise) | 4.32 | 3.85 | 4.99 |
+| S2D near the carrier | 2.45 | 1.83 | 3.14 |
+| S2D near 6 MHz | 0.78 | 0.58 | 1.01 |
+| S2D common part | 0.18 | 0.13 | 0.24 |
+| total (bp_noise) | 4.42 | 3.90 | 5.16 |
 
-The shares are from the noise bench of run A (extracted core in the front end, estimate).
+The shares are from the noise bench of run A (an estimate, with the detector, band-pass and
+comparator as schematic and the drawn core, extracted, loading the S2D).
 
 The estimate misses the row by about three times at every corner. The detector's share alone is
 about 23 nV/sqrt(Hz) at `env`, and bringing it under 1 mV would take about fifteen times its
@@ -273,7 +288,7 @@ this run checks the slicer's hold rule for offset and hysteresis under mismatch,
 
 ![Core layout](core_layout.png)
 
-The core (rect and peakdet) is 320.6 um by 291.6 um (93,493 um2) with 99 devices, drawn in
+The core (rect and peakdet) is 320.6 um by 303.3 um (97,257 um2) with 99 devices, drawn in
 Magic from the kit's device generators. The input diodes with their copies, the output mirror with
 the `imon` copy and the sense mirrors are common-centroid with dummies at both ends, the
 detector's log device sits between two dummies, and the attack capacitor is a column of four MIM
@@ -286,7 +301,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 |---|---|
 | SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um | the open kit of this IP |
 | 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by about 0.5 mV/us, so it follows a 5% dip within about 4 us of the 10 us bit, and the held peak barely droops between carrier peaks |
-| attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, with the same time constant of about 0.11 us | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
+| attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, the same ratio of current to capacitor. The fitted attack time constant is 0.33 to 0.51 us at 200 mV (model bench of run A), not the 0.11 us of that ratio, because the follower's transconductance is that of one input device | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
 | hold comparator that charges `crel` only while the attack node is above it, through a 1:8 charge mirror of long units | exponential charging without a dead zone held the log average rather than the peak, a 1:50 mirror rang on each step, and short units leaked the release current at ff_hot and 70 C |
 | pfet follower with its own reference drives `env` from `crel` | a resistor of about 30 kOhm in the `env` path gave about 2 mV rms at `bp` on its own, and the band-pass input would otherwise load `crel` |
 | rectifier clamps are class-AB followers biased from one replica, and the output sums each half's diode current with the other half's clamp current | the original's clamp amplifiers are local loops that rang at the crossings, and the sum takes the difference of the two S2D outputs, so their common DC and noise cancel to 1.3% |
