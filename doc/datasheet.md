@@ -257,27 +257,33 @@ at ff_hot in the check's runs on commit e5476d5, against a budget of 3 mV.
 `make crossings` runs each block's shortest bench once, without mismatch, at the crossings of
 the ranges: slow and cold with the passives low, fast and hot at 1.7 V with the passives low and
 high, and typical with the passives high and low. The table is from one run of `signoff run
-signoff/extra/crossings.toml` on the design files of commit 60e6807 (drawn core extracted,
-other blocks schematic). The chain runs at 100 mV and 5%, the step and the slicer error at 100 mV
-and 1%.
+signoff/extra/crossings.toml -j 3` on the design files of commit 54c2b55 (drawn core extracted,
+other blocks schematic, the design of run A). The chain runs at 100 mV and 5%, the step and
+the slicer error at 100 mV and 1%.
 
 | row | limit | ss, 0 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC low | ff, 70 C, 1.7 V, RC high | tt, RC high | tt, RC low |
 |---|---|---|---|---|---|---|
-| chain errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| chain errors | 0 | 1 | 0 | 0 | 0 | 0 |
 | bias settled (us) | at most 20 | 9.43 | 9.31 | 9.26 | 9.31 | 9.36 |
-| first good bit (us) | at most 60 | 20 | 30 | 50 | 50 | 30 |
-| imbalance, nominal (%) | -4 to 4 | 0.24 | 2.28 | 0.72 | -0.11 | 0.26 |
-| minimum of `imon` (% of gain) | at most 5 (budget) | 9.9 | 13.6 | 14.8 | 12.8 | 11.8 |
-| slicer error (%) | -30 to 30 | -3.2 | -6.0 | -7.6 | -4.7 | -2.9 |
-| 1% step (mV) | at least 40 | 55.3 | 59.6 | 53.5 | 49.4 | 57.9 |
+| first good bit (us) | at most 60 | 160 | 30 | 50 | 50 | 30 |
+| imbalance, nominal (%) | -4 to 4 | 0.81 | 1.30 | 1.35 | 0.84 | 0.88 |
+| minimum of `imon` (% of gain) | at most 5 (budget) | 20.6 | 28.4 | 31.7 | 26.7 | 24.6 |
+| slicer error (%) | -30 to 30 | -3.1 | -6.1 | -7.7 | -4.2 | -2.8 |
+| 1% step (mV) | at least 40 | 57.0 | 59.1 | 52.7 | 55.1 | 60.6 |
 | pm_replica (deg) | at least 50 | 86.8 | 86.5 | 87.0 | 86.7 | 86.1 |
-| pm_cz (deg) | at least 50 | 64.1 | 66.8 | 72.7 | 71.9 | 65.8 |
-| pm_cm (deg) | at least 50 | 58.7 | 61.1 | 66.4 | 65.9 | 60.3 |
-| pm_bandpass (deg) | at least 50 | 102.1 | 106.7 | 103.7 | 100.3 | 102.1 |
-| bp_noise (mV rms, estimate) | at most 1.4 | 4.70 | 5.30 | 4.25 | 3.94 | 4.83 |
+| pm_cz (deg) | at least 50 | 54.0 | 54.6 | 62.5 | 62.3 | 54.4 |
+| pm_cm (deg) | at least 50 | 54.7 | 53.4 | 59.8 | 60.7 | 54.2 |
+| pm_bandpass (deg) | at least 50 | 102.1 | 101.6 | 100.0 | 100.3 | 102.1 |
+| bp_noise (mV rms, estimate) | at most 1.4 | 4.84 | 5.48 | 4.35 | 4.01 | 4.98 |
 
-No block stops working at a crossing. The minimum of `imon` and the noise estimate miss at every
-crossing, as they do at the three corners.
+At slow and cold with the passives low the chain loses the last bit of the pattern. After the
+isolated 0 from 140 to 150 us, `bp` recovers from its negative swing to 15.5 mV above its
+quiescent level at 155 us, over the comparator's upper trip (15.6 mV above it), and `data` falls
+at 157 us. On the design files of commit 60e6807, with the former sense devices, the same run
+peaks at 10.6 mV and decodes every bit. The larger sense devices add a bump of about 0.13 mV to
+`env` at each return edge, which the band-pass adds to its own recovery. The case is on the
+pending list (`crossing_ss_cold_rc_low`) and points to the hold margin of the slicer. The
+minimum of `imon` and the noise estimate miss at every crossing, as they do at the three corners.
 
 `make montecarlo` runs the chain at 1% and 100 mV over 30 mismatch samples at tt. One run of
 `signoff run signoff/extra/montecarlo.toml` on the design files of commit 60e6807 (drawn core

@@ -15,6 +15,19 @@ are from schematic simulations of the block named.
   the common part gives 18 mV rms at `bp`. About half of it comes from the three 200 kOhm
   gate-filter resistors of the S2D (R9, R10, R11) and 14% from M22, in the band from 30 to 300 kHz.
 
+- At the crossing ss, 0 C, 1.7 V with the passives low, the 5% chain at 100 mV lost its last
+  bit with the four-times sense devices (`signoff run signoff/extra/crossings.toml -j 3`, design
+  files of commit 54c2b55, extracted core). After the isolated 0 from 140 to 150 us, `bp`
+  recovers from its negative swing to 15.5 mV above its quiescent level at 155 us, over the
+  comparator's upper trip at 15.6 mV, and `data` falls at 157 us. With the former sense devices
+  (design files of commit 60e6807, `signoff sim signoff/extra/crossings.toml chain --corner
+  ss_cold_rc_low`) `bp` peaks at 10.6 mV there and every bit is
+  decoded. The larger sense devices add a bump of about 0.13 mV to `env` at each return edge,
+  where the S2D's loops are kicked by the edge, against about 0.06 mV before, and the band-pass
+  adds it to the overshoot of its own recovery. This is not fixed. It is listed as
+  `crossing_ss_cold_rc_low`, and it belongs to the slicer's hold margin, whose kick, supply and
+  noise terms are the next work.
+
 ### bp_noise attempts
 
 The own row asks for at most 1.4 mV rms at `bp` (noise bench, a `.noise` estimate). Each attempt
