@@ -244,7 +244,11 @@ at ss_cold and 23% at ff_hot, against the 30% that the check allows. With the ca
 current at the detector input moves `bp` by 1.5 to 2.7 times what the estimate's steady 5 uA
 transfer gives, and the rectifier passes the S2D's difference current at about 0.6 of the weight
 used. With the band-pass, bias and comparator shares added, the transient gives 7.88 mV at tt
-(against 4.28 mV estimated). Treat the estimate as low by up to a factor of two. The estimate has
+(against 4.28 mV estimated). With the present four-times sense devices the check at tt (design
+files of commit 54c2b55, schematic) gives 9.36 mV against 4.01 mV (+133%), and 9.53 mV with the
+other shares added, mostly because the S2D's common part now reaches `bp` far more strongly than
+the measured common-mode transfer of the estimate allows. Treat the estimate as low by up to a
+factor of two or more. The estimate has
 not been corrected. The detector part of the transient is an upper bound, because the attack,
 hold and follower devices act after the logarithm but were injected at its input.
 

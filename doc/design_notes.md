@@ -113,6 +113,15 @@ fails at tt and ss_cold. The whole run took 23 minutes on two cores.
   each part to `bp` through the transfer with the carrier present, for example by the tone ratios
   of the same corner. With the band-pass, bias and comparator shares added at their estimates,
   the transient gives 7.88 mV at tt against the 4.28 mV of bp_noise (see the next note).
+- With the four-times sense devices the check was run again at tt only, by `make figures`
+  (`signoff sim signoff/extra/noisecheck.toml noisecheck --corner tt`, design files of commit
+  54c2b55, schematic). The transient gives 9.36 mV against an estimate of 4.01 mV of the same
+  shares (+133%), with 226 independent samples. The S2D parts read 6.27 mV against 2.55 mV and
+  the detector 7.62 mV against 3.09 mV. The common tone now passes at 24.6 times the 1.3%
+  common-mode transfer that the estimate uses, where it passed at 0.03 times before. The two
+  designs differ in the sense devices and in the eightfold common-mode target, and which of them
+  lets the common part through was not isolated. With the band-pass, bias and comparator shares
+  added the transient gives 9.53 mV at tt. This is not corrected either.
 - The detector's own noise is referred to its input at the 5 uA operating point. That holds for
   the log device, whose noise is a current at the input, but the attack and hold pairs and the
   follower act after the logarithm, so for them the transient overstates by up to the detector
