@@ -75,8 +75,9 @@ NOISE_RUN := build/signoff/ronask.sim.noise/spec/noise/tt
 CHECK_RUN := build/signoff/noisecheck.sim.noisecheck/spec/noisecheck/tt
 DESIGN := $(NETLISTS) spice/core.spice spice/ronask.spice benches/wires.inc
 
-# signoff sim exits 1 while a row of the run misses (bp_noise, noise_method, model_prbs), so a
-# run counts for a figure when its output is whole; each figure checks its span
+# signoff sim exits 1 while a row of the run misses (bp_noise, noise_method, model_prbs, and
+# env_tail judged at the 1% chain of the figure), so a run counts for a figure when its output is
+# whole; each figure checks its span
 $(NOISE_RUN)/back_density.txt: $(DESIGN) build/merged/core.spice benches/noise.sp
 	signoff sim signoff/ronask.toml noise --corner tt || test -s $@
 
@@ -88,7 +89,7 @@ AMPLITUDE_RUN := build/signoff/figures.chain5/spec/chain
 MODEL_RUN := build/signoff/figures.model/spec/model/tt
 
 $(CHAIN_RUN)/wave.txt: $(DESIGN) build/merged/core.spice benches/chain.sp
-	signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100 --at index_pct=1 -j 2 --out build/signoff/figures.chain1
+	signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100 --at index_pct=1 -j 2 --out build/signoff/figures.chain1 || test -s $@
 
 $(AMPLITUDE_RUN)/tt_amp_mv_400.0_index_pct_5.0/wave.txt: $(DESIGN) build/merged/core.spice benches/chain.sp
 	signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100,200,300,400 --at index_pct=5 -j 4 --out build/signoff/figures.chain5

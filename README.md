@@ -168,8 +168,10 @@ comparator as schematic and the drawn core, extracted, loading the S2D).
 sources of the same densities at the S2D outputs and the detector input (design files of commit
 e5476d5, schematic). The transient gives 98% more noise than the estimate of the same shares at
 tt, 131% at ss_cold and 23% at ff_hot, against the 30% that the check allows, so the estimate is
-low by up to a factor of two. The design notes give the method, the tone runs that locate the
-difference, and the caveats. The estimate has not been corrected, and the row is missed either
+low by up to a factor of two. With the present four-times sense devices the check at tt (design
+files of commit 54c2b55) gives 133% more (9.36 against 4.01 mV), because the S2D's common part
+now reaches `bp` far more strongly. The design notes give the method, the tone runs that locate
+the difference, and the caveats. The estimate has not been corrected, and the row is missed either
 way.
 
 ## Crossings and Monte Carlo

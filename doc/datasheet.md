@@ -131,7 +131,7 @@ what would close the row.
 
 ## Curves
 
-The curves are from `make figures` on commit 60e6807 at tt. Each names its bench below the plot.
+The curves are from `make figures` on commit 603179f at tt (the design files of run A). Each names its bench below the plot.
 Those that simulate the chain use the drawn core's extracted netlist, and the ripple comes from the
 noise check's run, which simulates the schematic core.
 
@@ -150,13 +150,15 @@ loop are stable in the large signal as well.
 
 ![env step against carrier amplitude](env_step_tt.png)
 
-The `env` step for a 5% dip is 2.1 to 2.4 mV from 100 to 300 mV, against 1.3 mV for n UT
+The `env` step for a 5% dip is 2.10 to 2.27 mV from 100 to 400 mV, against 1.3 mV for n UT
 ln(1/(1 - m)) with n = 1 at 27 C. The log devices sit near moderate inversion, and the model fits
-the slope at each amplitude (43.5 mV per neper at tt). `env` falls at the release slope, about
+the slope at each amplitude (47.4 mV per neper at 200 mV at tt). `env` falls at the release slope, about
 0.5 mV/us, and rises at the attack within a microsecond, without overshoot, so the detector's hold
-loop is stable. At 400 mV the fall slows after about 1.6 mV and `env` returns to its level over
-more than 10 us after the dip. The 400 mV chain still decodes every bit at every corner, but the
-source of that slow part has not been isolated.
+loop is stable. At every amplitude `env` holds its level within the bit once the release has
+finished and returns without a slow tail (own row `env_tail`, at most 2.61% of the step at 5%
+in run A). With the former sense devices the 400 mV step slowed after about 1.6 mV and returned
+over more than 10 us, because the rectifier's sense copies left saturation at each carrier peak
+and the S2D's common-mode loop followed the data (design notes, env_tail attempts).
 
 ![Noise density at bp](noise_bp_tt.png)
 
