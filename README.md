@@ -178,10 +178,12 @@ way.
 
 `make crossings` runs each block's shortest bench once, without mismatch, at five crossings of
 the ranges, and `make montecarlo` runs the chain at 1% and 100 mV over 30 samples at tt. Both ran
-on the design files of commit 60e6807 (drawn core extracted). No block stops working at a
-crossing, and only the minimum of `imon` and the noise estimate miss there, as at the three
-corners. The Monte Carlo chain decoded the pattern with 0 errors in every sample. The datasheet
-has the table.
+on the design files of commit 54c2b55 (drawn core extracted). No block stops working at a
+crossing. At slow and cold with the passives low the 5% chain at 100 mV loses its last bit,
+because `bp` recovers from an isolated 0 to just over the comparator's upper trip. That case is
+on the pending list, with the minimum of `imon` and the noise estimate, which miss at every
+crossing as at the three corners. The Monte Carlo chain decoded the pattern with 0 errors in
+every sample. The datasheet has the table.
 
 ## Use
 

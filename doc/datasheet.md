@@ -292,8 +292,8 @@ pending list (`crossing_ss_cold_rc_low`) and points to the hold margin of the sl
 minimum of `imon` and the noise estimate miss at every crossing, as they do at the three corners.
 
 `make montecarlo` runs the chain at 1% and 100 mV over 30 mismatch samples at tt. One run of
-`signoff run signoff/extra/montecarlo.toml` on the design files of commit 60e6807 (drawn core
-extracted) decoded the pattern with 0 errors in every sample. Transient devices are silent, so
+`signoff run signoff/extra/montecarlo.toml -j 3` on the design files of commit 54c2b55 (drawn
+core extracted) decoded the pattern with 0 errors in every sample. Transient devices are silent, so
 this run checks the slicer's hold rule for offset and hysteresis under mismatch, not for noise.
 
 ## Layout
