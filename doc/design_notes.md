@@ -557,6 +557,64 @@ more units, hence more gate capacitance for the follower, a damped common-mode l
 layout with a deep n-well for the followers' own p-wells and about 10,000 um2 of MIM
 capacitor.
 
+9. One pfet mirror out of the `senz` difference, on the schematic only. The layout was not
+   drawn, so `layout/core.tcl` and the extracted core still hold the seventh attempt. Half a
+   reaches `senz` as before, through M21, the pfet diode on `fpa` and its copy M28. Half b no
+   longer passes through the diode on `fpb`. M46 is now an nfet copy of the input diode M10 at
+   1/8 of its W/L (W/L 1/20, one finger of M22) and sinks from `senz` through the cascode M51,
+   so `senz` is the pfet copy of half a less the nfet copy of half b, both at 1/8. M44 and M45
+   are gone, and the diode on `fpb` serves only `senc`. The opposite assignment (the nfet copy
+   on half a, the pfet copy on half b) inverts `senz` and would need the S2D's sense of `vx`
+   reversed, so the sides were left as they were and the C_z loop keeps its sign. The imbalance
+   bench probes M46 with its gate on `outn` and no longer probes M44 or `fzb`.
+
+   Without a capacitor on `zn`, M46 drew its channel charge from `zn` each time half b turned
+   on, while M51 carried only the floor current of about 40 nA and could not hold the node.
+   `zn` rose to 1.87 V, above `senz`, so M51 conducted backwards, and `sense_margin_mv` read
+   -46.8 and -42.7 mV in M51 at tt (100 and 400 mV). A 0.5 pF MIM capacitor from `zn` to ground
+   (CZN, 16 by 16 um) holds the node, and M51 keeps 537 mV of margin or more. The figures
+   below are with CZN.
+
+   | without mismatch | tt | ss_cold | ff_hot |
+   |---|---|---|---|
+   | imbalance at 100 mV (%) | -1.85 | -5.19 | 0.63 |
+   | imbalance at 400 mV (%) | -0.35 | -0.73 | -1.11 |
+   | sense_margin_mv at 100 mV | 341.2 | 317.3 | 297.6 |
+   | sense_margin_mv at 400 mV | 16.5 (M46) | 20.1 (M22) | -119.0 (M46) |
+
+   These are from `signoff sim signoff/ronask.toml imbalance --schematic --corner
+   tt,ss_cold,ff_hot --samples 0 --at amp_mv=100,400 -j 2`. The seventh attempt reads 0.06 and
+   0.08% at tt with the same command. Over 30 samples at tt (`signoff sim signoff/ronask.toml
+   imbalance --schematic --corner tt --samples 30 -j 2`) the ninth attempt gives -9.27 to 3.98%
+   (mean -2.64, sigma 2.21), against -6.30 to 5.36% (mean -0.47, sigma 1.94) for the seventh
+   with the same command. Removing M44 and M45 gives every later device new draws, which moves a
+   30-sample sigma by about 0.2%, so the spread did not fall. The loops hold, with
+   pm_cz 75.0, 76.5 and 73.4 degrees and pm_cm 60.1, 64.3 and 56.4 degrees at tt, ss_cold and
+   ff_hot (`signoff sim signoff/ronask.toml loops --schematic --corner tt,ss_cold,ff_hot -j 2`).
+
+   Three things went wrong. The two halves now reach `senz` through different mirrors, so the
+   ratio errors that the symmetric path cancelled remain, and they change with the corner (-5.19%
+   at ss_cold against +0.63% at ff_hot). At ff_hot and 400 mV M46 leaves saturation at the
+   carrier peak, because M51 at its peak current holds `zn` below `fpb`. Over the first ten samples of the 30 (sigma 2.54%), taking devices out of the draw as
+   in the attribution above (a `mult` of 1e6 in the netlist, tt, `--samples 10`) gives 2.36% with
+   M46 out, 2.36% with M21 and M46 out, and 2.07% with the side-a diode and M28 out. The
+   signal path alone (input diodes, their copies into `sum`, clamps, clamp replica and output
+   mirror) gives 0.89%, and with the whole rectifier out of the draw 0.19% is left. The
+   standing current spreads more than before (sigma 0.163 against 0.097 uA), so the likely cause
+   is that the common-mode sense and target now move the common DC on which the unequal paths'
+   ratio error of about 3% acts. This was not confirmed by a separate run.
+
+The ninth attempt was not kept, and the schematic, the imbalance bench and its probes are back
+at the seventh. Attempts 7 to 9 changed the C_z sense mirrors in three ways (more area, long
+level-shifted units, one mirror fewer), and each left a tt sigma between 1.46 and 2.21% on the
+schematic against the 1.33% that the row allows with a centred mean. The mirrors are not the
+whole spread. In the ninth attempt the signal path alone gives about 0.9%, and any ratio error between the halves is multiplied by the
+common DC that the 8x target sets (23% of the half-cycle gain at 100 mV and tt). Only a
+symmetric sense path keeps the null centred over the corners. The row would need the common DC
+back near the first 60 nA a side, with sense diodes small enough for the loops to stay fast
+there, and then a sense path whose two halves are alike and whose pfet units are long and
+narrow, as in the eighth attempt, with a diode that carries the 400 mV peak.
+
 ## peakdet
 
 - The band-pass output noise was 15.7 mV rms at tt (`.noise` estimate), almost all from the 300 nA
