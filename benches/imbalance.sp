@@ -36,6 +36,7 @@ eview out 0 net 0 1
 .ends
 xview_fpa v_fpa xcore.xrect.fpa senseview
 xview_fpb v_fpb xcore.xrect.fpb senseview
+xview_fzb v_fzb xcore.xrect.fzb senseview
 xview_zn v_zn xcore.xrect.zn senseview
 xview_nbc v_nbc xcore.xrect.nbc senseview
 xview_fsc v_fsc xcore.xrect.fsc senseview
@@ -46,22 +47,23 @@ esat_outp g_outp 0 outp 0 1
 esat_outn g_outn 0 outn 0 1
 xsat_m21 v_fpa g_outp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 nf=8
 xsat_m22 v_fpb g_outn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 nf=8
-xsat_m46 v_zn g_outn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1
+xsat_m46 v_zn v_fzb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=20 nf=2
 xsat_m51 d_senz v_nbc v_zn 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 xsat_m63 d_senc v_fsc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 nf=1
 xsat_m28 d_senz v_fpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m29 d_senc v_fpa vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m31 d_senc v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
+xsat_m44 v_fzb v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m61 v_fsc v_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vimon) v(env) v(v_fpa) v(v_fpb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
-save @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
+save i(vimon) v(env) v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
+save @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
 tran 2n 24u 0 2n
 wrdata wave.txt i(vimon) v(env)
-wrdata sense.txt v(v_fpa) v(v_fpb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum) @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
+wrdata sense.txt v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum) @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

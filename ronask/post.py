@@ -70,8 +70,8 @@ def imbalance(folder, window=IMBALANCE_WINDOW):
 # Sense copies of the rectifier with a saturation probe in the imbalance bench, and the core nets
 # the probes are held at. A net that reads 0 V throughout was not found in the core.
 SENSE_PROBES = {"m21": "nfet", "m22": "nfet", "m46": "nfet", "m51": "nfet", "m63": "nfet",
-                "m28": "pfet", "m29": "pfet", "m31": "pfet", "m61": "pfet"}
-SENSE_NETS = ("fpa", "fpb", "zn", "nbc", "fsc", "sum")
+                "m28": "pfet", "m29": "pfet", "m31": "pfet", "m44": "pfet", "m61": "pfet"}
+SENSE_NETS = ("fpa", "fpb", "fzb", "zn", "nbc", "fsc", "sum")
 
 
 def probe_vector(device, quantity):

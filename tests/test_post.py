@@ -109,7 +109,7 @@ def sense_case(tmp_path, margins, end=24.01e-6, dead=None, drop=None):
 
 
 def test_sense_margin_is_the_smallest_of_any_device(tmp_path, capsys):
-    for margins in ({"m21": -0.02, "m61": 0.05}, {"m61": -0.02, "m21": 0.05}, {"m31": -0.02}):
+    for margins in ({"m21": -0.02, "m61": 0.05}, {"m61": -0.02, "m21": 0.05}, {"m44": -0.02}):
         print(f"sense margins {margins}")
         sense_case(tmp_path, margins)
         assert figures(capsys.readouterr().out)["sense_margin_mv"] == pytest.approx(-20, abs=1e-6)
@@ -122,7 +122,7 @@ def test_sense_margin_of_a_pfet_uses_magnitudes(tmp_path, capsys):
 
 def test_sense_margin_refuses_a_net_missing_from_the_core(tmp_path):
     with pytest.raises(post.measure.MeasureError):
-        sense_case(tmp_path, {}, dead="zn")
+        sense_case(tmp_path, {}, dead="fzb")
 
 
 def test_sense_margin_fails_without_its_probes(tmp_path):

@@ -287,15 +287,33 @@ C {lab_pin.sym} 4360 780 0 0 {name=l198 lab=fpb}
 C {lab_pin.sym} 4400 810 0 1 {name=l199 lab=senc}
 C {lab_pin.sym} 4400 780 0 1 {name=l200 lab=vdd}
 T {one unit of M30 into senc} 4340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=M46 L=20 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4640 780 0 0 {name=M44 L=10 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4660 750 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 4620 780 0 0 {name=l202 lab=fpb}
+C {lab_pin.sym} 4660 810 0 1 {name=l203 lab=fzb}
+C {lab_pin.sym} 4660 780 0 1 {name=l204 lab=vdd}
+T {one unit of M30 into the second flip} 4600 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1040 0 0 {name=M45 L=20 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 1010 0 1 {name=l237 lab=fzb}
+C {lab_pin.sym} 1760 1040 0 0 {name=l238 lab=fzb}
+C {lab_pin.sym} 1800 1070 0 1 {name=l239 lab=vss}
+C {lab_pin.sym} 1800 1040 0 1 {name=l240 lab=vss}
+T {flips the copy of half b back, 4x area for match, 2 fingers for the common centroid} 1740 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 1040 0 0 {name=M46 L=20 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2060 1010 0 1 {name=l241 lab=zn}
-C {lab_pin.sym} 2020 1040 0 0 {name=l242 lab=inn}
+C {lab_pin.sym} 2020 1040 0 0 {name=l242 lab=fzb}
 C {lab_pin.sym} 2060 1070 0 1 {name=l243 lab=vss}
 C {lab_pin.sym} 2060 1040 0 1 {name=l244 lab=vss}
-T {copy of M10 at 1/8 of its W/L, out of senz through M51, so half b reaches senz through no pfet mirror} 2000 1090 0 0 0.2 0.2 {}
+T {1:1 of M45 out of senz, same device} 2000 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 1040 0 0 {name=M51 L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -600,7 +618,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 2130 0 0 {name=CGC model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 480 2100 0 1 {name=l405 lab=gc}
 C {lab_pin.sym} 480 2160 0 1 {name=l406 lab=vss}
 T {1 pF, holds gc against the followers' gate kick} 440 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 1240 0 0 {name=CZN model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2060 1210 0 1 {name=l407 lab=zn}
-C {lab_pin.sym} 2060 1270 0 1 {name=l408 lab=vss}
-T {0.5 pF, takes the channel charge of M46 so that zn never rises past senz while M51 carries little} 2020 1290 0 0 0.2 0.2 {}
