@@ -296,7 +296,9 @@ without overshoot (their sense diodes are then far faster than without a carrier
 
 `.ci/run` on commit 54c2b55 took 37 minutes on 8 cores, with 162 pytest cases, both
 configurations and their three planted faults. Two further simulations of one thread each ran
-on the same machine during part of that run. The CPU time was not recorded.
+on the same machine during part of that run. A second run on commit 4a8125c, with the same
+design files and nothing else running, took 33 minutes and gave the same figures. The CPU time
+was not recorded.
 
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision
