@@ -74,6 +74,11 @@ def half_cycle_peaks(time, value, period, start, stop):
     Half a is driven by the positive carrier half, when start is the zero crossing that begins it.
     """
     times, _, _ = notches(time, value, period, start, stop)
+    return peaks_between(time, value, times)
+
+
+def peaks_between(time, value, times):
+    """Peaks of value between consecutive notch times: (halves a, halves b), from notches()."""
     if len(times) < 5:
         raise MeasureError("fewer than two half cycles of each kind between notches")
     peaks = []
@@ -96,8 +101,14 @@ def standing(time, value, period, start, stop):
 
 def half_cycle_gains(time, value, period, start, stop):
     """Mean peak of each half above the standing current: (gain a, gain b, standing)."""
-    first, second = half_cycle_peaks(time, value, period, start, stop)
-    floor = standing(time, value, period, start, stop)
+    times, minima, _ = notches(time, value, period, start, stop)
+    return notch_gains(time, value, times, minima)
+
+
+def notch_gains(time, value, times, minima):
+    """Mean peak of each half above the mean notch minimum, from the output of notches()."""
+    first, second = peaks_between(time, value, times)
+    floor = float(np.mean(minima))
     return float(np.mean(first)) - floor, float(np.mean(second)) - floor, floor
 
 

@@ -58,8 +58,8 @@ def imbalance(folder, window=IMBALANCE_WINDOW):
     period = 1 / stimulus.CARRIER_HZ
     start, stop = window
     waveform.require_span(time, stop, path)
-    gain_a, gain_b, floor = measure.half_cycle_gains(time, c["i(vimon)"], period, start, stop)
-    _, _, delay = measure.notches(time, c["i(vimon)"], period, start, stop)
+    times, minima, delay = measure.notches(time, c["i(vimon)"], period, start, stop)
+    gain_a, gain_b, floor = measure.notch_gains(time, c["i(vimon)"], times, minima)
     print(f"half-cycle gains {gain_a * 1e6:.4f} uA and {gain_b * 1e6:.4f} uA above {floor * 1e6:.4f} uA standing, "
           f"notches {delay * 1e9:.1f} ns after the carrier's zero crossings")
     report("standing_ua", floor * 1e6)
