@@ -17,7 +17,10 @@ vsenz senz 0 1.364
 vsenc senc 0 0.684
 
 * S2D outputs as two complementary currents, 5 uA peak each at a 100 mV carrier, on the
-* 0.079 uA that each output delivers in the same chain run (0.091 and 0.068 uA, mean into the core)
+* 0.079 uA that each output delivers in the same chain run (0.091 and 0.068 uA, mean into the core).
+* They start at a zero crossing, so the operating point leaves the 100 pF returns below at the
+* input voltage of the standing current. A cosine start charges them to the input voltages at the
+* peak, which offsets the inputs by 0.3 to 0.5 uA for tens of microseconds.
 iinp 0 inp dc 0.079u sin(0.079u 5u 2meg)
 iinn 0 inn dc 0.079u sin(0.079u -5u 2meg)
 
@@ -50,10 +53,16 @@ cw_env env 0 20f
 
 .control
 set num_threads=1
+* KLU solves this flat netlist faster than Sparse and gives the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
-save i(vimon) v(env)
-tran 2n 10u 0 2n
-wrdata wave.txt i(vimon) v(env)
+save i(vimon)
+
+* The rectifier's sense nodes fpa and fpb take about 2 us to fall from the operating point to
+* their mean, and imon moves with them. The post script reads from 1.5 us, and its first half
+* cycle starts at the notch after 2 us.
+tran 4n 3.25u 0 4n
+wrdata wave.txt i(vimon)
 .endc
 .end

@@ -49,7 +49,7 @@ def chain(folder):
 # The chain's front end is read once the C_z loop has settled from the carrier's start, while the
 # core alone has no loop and is read early
 IMBALANCE_WINDOW = (20e-6, 24e-6)
-CORE_IMBALANCE_WINDOW = (6e-6, 10e-6)
+CORE_IMBALANCE_WINDOW = (1.5e-6, 3.25e-6)
 
 
 def imbalance(folder, window=IMBALANCE_WINDOW):

@@ -79,9 +79,12 @@ def test_imbalance_post_reads_the_monitor_current(tmp_path, capsys):
 
 
 def test_core_imbalance_post_reads_early(tmp_path, capsys):
-    assert imbalance_case(tmp_path, "core_imbalance", 10e-6) != 0
-    assert imbalance_case(tmp_path, "core_imbalance", 10.01e-6) == 0
+    assert imbalance_case(tmp_path, "core_imbalance", 3.25e-6) != 0
+    assert imbalance_case(tmp_path, "core_imbalance", 3.26e-6) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
+    print("core window with the notches 80 ns late, as the drawn core gives them")
+    assert imbalance_case(tmp_path, "core_imbalance", 3.26e-6, delay=80e-9) == 0
+    assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, abs=0.2)
 
 
 def test_imbalance_post_follows_the_notches(tmp_path, capsys):

@@ -127,7 +127,10 @@ on metal 4. It is 320.6 um by 303.3 um (97,257 um2) with 99 devices.
 of rect and peakdet, and the bench `core_imbalance` on signoff's own extraction, finger by
 finger. That bench drives the core with two complementary 2 MHz currents of 5 uA peak, each
 through the S2D's output impedance at 2 MHz (521 kOhm and 28 fF) with the S2D's standing current
-of 0.079 uA, and loads `env` with the band-pass. The picture is from `make layout-picture`.
+of 0.079 uA, and loads `env` with the band-pass. The carrier starts at a zero crossing from the
+operating point, and the run is 3.25 us long. The rectifier's sense nodes take about 2 us to settle
+from the operating point, so the bench reads two pairs of half cycles after 2 us. The picture is
+from `make layout-picture`.
 
 ## Model
 
@@ -257,7 +260,7 @@ the environment first:
 | loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
 | noise | the back end and the S2D by `.noise` from 1 kHz to 10 MHz, brought to `bp` (see Noise) | bp_noise_mv and each share |
-| core_imbalance | the drawn core alone, driven by two complementary currents, 10 us, read from 6 to 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
+| core_imbalance | the drawn core alone, driven by two complementary currents, 3.25 us, read from 1.5 to 3.25 us | imbalance_pct, standing_ua and standing_pct at `imon` |
 | model | command bench: detector and band-pass block runs of 55 us at 100 and 200 mV, a comparator run of 32 us, the noise bench, their fits, one chain run of 110 us at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors, env_overshoot_pct |
 
 A loop's phase margin is the worst over every downward unity crossing of its loop gain. In the
@@ -270,7 +273,7 @@ The imbalance benches take each half cycle between two notches of `imon` itself,
 whose maximum lies on its edge gives no figure. Half a is the half that the positive carrier half
 drives. The notches alone repeat every half period, so they are assumed to lag the carrier's zero
 crossings by -50 to 200 ns, and the bench prints the delay it finds (42 to 49 ns in the imbalance
-bench and 51 to 54 ns in core_imbalance at tt). The standing current is the mean of the notch minima.
+bench and 75 to 81 ns in core_imbalance at tt). The standing current is the mean of the notch minima.
 
 `sense_margin_mv` is the smallest V_DS - V_DSsat over the read window of ten sense copies of the
 rectifier (M21, M22, M46, M51 and M63, nfet, and M28, M29, M31, M44 and M61, pfet). The extracted

@@ -783,6 +783,52 @@ narrow, as in the eighth attempt, with a diode that carries the 400 mV peak.
   -1.34 to 0.77% and -1.26 to 0.97% before. The bench holds `senz` and `senc` at fixed voltages, so
   the sense path itself does not reach it, but M21 and M22 now load `inp` and `inn` with four times
   their gate area, and every device after them in the netlist draws new samples.
+- A core_imbalance run took about 75 s of CPU (10 us at a 2 ns maximum step, read from 6 to
+  10 us). The half-cycle peaks at `imon` follow the rectifier's sense nodes `fpa` and `fpb`, which
+  start about 0.1 V above their mean at the operating point and take about 2 us to fall to it
+  (sample 1 at tt, extracted). With both nodes started at their mean, the peaks settled within about 1 us.
+  Starting `crel` and the attack node at their settled levels changed the imbalance by less than
+  0.01%, and `ready`, `acquire` and `run` are already high at the operating point. The 100 pF
+  returns of the S2D impedance hold the input voltage of the operating point and move with a 52 us
+  time constant, which shifts the imbalance by about -0.001% per microsecond in either form of the
+  bench. A cosine start charged them to the input voltages at the peak and read 26.9% on the same
+  sample. With the returns held at their sine-start voltages it still settled more slowly, because
+  `fpb` and `crel` then start far from their mean. The bench therefore keeps the sine start, runs
+  3.25 us and reads from 1.5 us, where the first notch after 2 us opens two pairs of half cycles.
+  It saves `i(vimon)` alone and uses KLU, which gave the same figures as Sparse to five digits.
+- The maximum step was chosen on samples 1 to 5 at tt and ss_cold. Against the 10 us bench the
+  largest imbalance difference was 0.009 and 0.019% at 2 ns, 0.026 and 0.028% at 3 ns, and 0.032
+  and 0.021% at 4 ns. The step is 4 ns. At that step the peaks of one half fall about 1.5 ns off
+  the time grid and read 1 nA low, so the imbalance at tt reads about 0.02% low on average. The
+  operating point takes 810 (tt) to 1350 (ss_cold) Newton iterations of dynamic gmin stepping, a
+  fifth to a quarter of the run, because direct iteration fails on the band-pass and comparator.
+  Preset to their own solution those two converge in 72 iterations, but the solution depends on
+  corner and sample, and fixed gmin steps and source stepping reach another operating point at
+  ss_cold (`bp` at 0 V), so the default stays.
+- The two forms were run on the same 10 samples (`signoff sim signoff/core.toml core_imbalance
+  --corner tt --samples 10 -j 2 --out build/compare_old_tt` on the deck of commit d6dfa2d, the
+  same with `--out build/compare_new_tt` on the new deck, and both again with `--corner ss_cold`,
+  extracted finger by finger). The imbalance in % reads:
+
+  | sample | tt, 10 us | tt, 3.25 us | difference | ss_cold, 10 us | ss_cold, 3.25 us | difference |
+  |---|---|---|---|---|---|---|
+  | 1 | 0.563 | 0.531 | -0.032 | 0.392 | 0.411 | +0.019 |
+  | 2 | -1.036 | -1.061 | -0.026 | -0.972 | -0.951 | +0.021 |
+  | 3 | 1.539 | 1.514 | -0.025 | 1.335 | 1.353 | +0.017 |
+  | 4 | 1.623 | 1.649 | +0.026 | 1.335 | 1.350 | +0.015 |
+  | 5 | 1.489 | 1.463 | -0.027 | 1.392 | 1.398 | +0.005 |
+  | 6 | -0.338 | -0.382 | -0.045 | -0.254 | -0.247 | +0.006 |
+  | 7 | -0.050 | -0.059 | -0.009 | -0.126 | -0.147 | -0.021 |
+  | 8 | -0.260 | -0.273 | -0.013 | -0.274 | -0.255 | +0.018 |
+  | 9 | 0.006 | -0.044 | -0.050 | 0.075 | 0.092 | +0.016 |
+  | 10 | -0.888 | -0.897 | -0.009 | -0.778 | -0.757 | +0.020 |
+
+  `standing_pct` differs by up to 0.18 points at tt and 0.13 at ss_cold, because five notches
+  weigh those of one half three to two and the returns have drifted less. On 30 samples at tt
+  (`--samples 30`) the row reads -1.886 to 2.332% against -1.865 to 2.350%, with a largest
+  difference of 0.061%. A run costs 15.9 s of CPU at tt and 18.1 s at ss_cold against 78.3 and
+  74.6 s before (user and sys time of the 10-sample runs less 8.4 s of extraction and LVS, on a
+  machine shared with other simulations).
 
 ## Model
 
