@@ -3,7 +3,11 @@ ronask imbalance: half-cycle peaks at imon, 100 mV carrier, supply up
 .param amp={amp_mv*1e-3}
 
 vsupply vdd 0 {vdd}
-vcarrier src 0 sin(0 {amp} 2meg)
+
+* carrier in cosine phase from the first step
+* A V source would take its value at t = 0, the carrier peak, into the operating point and leave
+* it on the S2D's input coupling, so a B source starts the cosine after the operating point.
+bcarrier src 0 v = time > 0 ? {amp} * cos(2 * pi * 2e6 * time) : 0
 rsource src rf_in 1k
 
 xbias vdd 0 ib_s2d ib_rect ib_att ib_rel ib_bpf ib_comp ready acquire run bias
@@ -56,14 +60,17 @@ xsat_m31 d_senc v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m44 v_fzb v_fpb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=10 nf=4
 xsat_m61 v_fsc v_sum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 
+* The run ends with the read window of the post script. A 3 ns step walks through three phases
+* of the carrier every 1.5 us, so over the three half-cycle pairs read both halves are sampled at
+* the same phases.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vimon) v(env) v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
+save i(vimon) v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum)
 save @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
-tran 2n 24u 0 2n
-wrdata wave.txt i(vimon) v(env)
+tran 3n 19.625u 0 3n
+wrdata wave.txt i(vimon)
 wrdata sense.txt v(v_fpa) v(v_fpb) v(v_fzb) v(v_zn) v(v_nbc) v(v_fsc) v(v_sum) @m.xsat_m21.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m21.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m22.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m46.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m51.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vds] @m.xsat_m63.msky130_fd_pr__nfet_01v8[vdsat] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m28.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m29.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m31.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m44.msky130_fd_pr__pfet_01v8[vdsat] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vds] @m.xsat_m61.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

@@ -16,10 +16,12 @@ DECKS = os.path.join("benches", "model")
 NOISE_DECK = os.path.join("benches", "noise.sp")
 CARRIER_PERIOD = 1 / stimulus.CARRIER_HZ
 
-# Detector and band-pass runs: carrier from t = 0, dip from 25 us to 40 us (benches/model/detector.sp)
-BLOCK_DIP, BLOCK_BACK, BLOCK_END = 25e-6, 40e-6, 55e-6
-# The band-pass sees env held at its 10 us level before then, so it starts settled
+# Detector and band-pass runs: carrier from t = 0, dip from 15 us to 30 us (benches/model/detector.sp)
+BLOCK_DIP, BLOCK_BACK, BLOCK_END = 15e-6, 30e-6, 45e-6
+# env of the detector run has settled by BLOCK_HOLD at every corner
 BLOCK_HOLD = 10e-6
+# A block run's levels are read over BLOCK_LEVEL: ahead of the dip, and at the ends of the dip and of the run
+BLOCK_LEVEL = 7e-6
 # Chain run: supply ramp, dip from 70 us to 90 us (benches/model/chain.sp)
 CHAIN_DIP, CHAIN_BACK, CHAIN_END = 70e-6, 90e-6, 110e-6
 
@@ -141,13 +143,13 @@ def fit_detector(folder, case, release_rate=None):
 
     # rectifier at the full amplitude
     gain_a, gain_b, standing = measure.half_cycle_gains(time, columns["i(vimon)"], CARRIER_PERIOD,
-                                                        BLOCK_DIP - 10e-6, BLOCK_DIP)
+                                                        BLOCK_DIP - BLOCK_LEVEL, BLOCK_DIP)
     rectifier = model.Rectifier((gain_a + gain_b) / 2 / amplitude, standing)
 
     # log slope from the settled env on either side of the dip
-    high = measure.mean(time, columns["v(env)"], BLOCK_DIP - 10e-6, BLOCK_DIP)
-    low = measure.mean(time, columns["v(env)"], BLOCK_BACK - 7e-6, BLOCK_BACK)
-    after = measure.mean(time, columns["v(env)"], BLOCK_END - 7e-6, BLOCK_END)
+    high = measure.mean(time, columns["v(env)"], BLOCK_DIP - BLOCK_LEVEL, BLOCK_DIP)
+    low = measure.mean(time, columns["v(env)"], BLOCK_BACK - BLOCK_LEVEL, BLOCK_BACK)
+    after = measure.mean(time, columns["v(env)"], BLOCK_END - BLOCK_LEVEL, BLOCK_END)
     ratio = rectifier.peak(amplitude) / rectifier.peak(amplitude * (1 - index))
     if not high > low:
         raise FitError(f"env did not fall in the dip ({high:.6f} V before, {low:.6f} V in it)")
@@ -187,8 +189,8 @@ def fit_detector(folder, case, release_rate=None):
 
 def env_overshoot_pct(time, env):
     """Overshoot of env at the return step of a detector run, over the step, ripple averaged out."""
-    low = measure.mean(time, env, BLOCK_BACK - 7e-6, BLOCK_BACK)
-    final = measure.mean(time, env, BLOCK_END - 7e-6, BLOCK_END)
+    low = measure.mean(time, env, BLOCK_BACK - BLOCK_LEVEL, BLOCK_BACK)
+    final = measure.mean(time, env, BLOCK_END - BLOCK_LEVEL, BLOCK_END)
     if not final > low:
         raise FitError(f"env did not rise at the return ({low:.6f} V before, {final:.6f} V after)")
     grid = model.uniform_time(BLOCK_END, MODEL_STEP)
@@ -200,10 +202,15 @@ def env_overshoot_pct(time, env):
 # Band-pass
 
 def env_source(time, env):
-    """env of the detector run as a PWL source, held at its BLOCK_HOLD level before then."""
+    """env of the detector run as a PWL source, repeating its carrier period before BLOCK_HOLD until then."""
     grid = np.arange(0, BLOCK_END + 1e-12, 25e-9)
     level = np.interp(grid, time, env)
-    level[grid < BLOCK_HOLD] = np.interp(BLOCK_HOLD, time, env)
+
+    # The band-pass's pseudo-resistor takes over 5 us to settle to the carrier ripple on env, so the
+    # run carries a settled ripple from its start, where env itself has not settled.
+    early = grid < BLOCK_HOLD
+    start = BLOCK_HOLD - CARRIER_PERIOD
+    level[early] = np.interp(start + np.mod(grid[early] - start, CARRIER_PERIOD), time, env)
     points = [f"{t * 1e6:.4f}u {v:.8f}" for t, v in zip(grid, level)]
     rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
     return "vsource src 0 ac 1 pwl(" + "\n+ ".join(rows) + ")\n"
@@ -256,7 +263,8 @@ def fit_bandpass(folder, small):
     waveform.require_span(time, BLOCK_END, path)
     grid = model.uniform_time(BLOCK_END, MODEL_STEP)
     source = np.interp(grid, time, columns["v(src)"])
-    quiescent = measure.mean(time, columns["v(bp)"], BLOCK_HOLD - 2e-6, BLOCK_HOLD)
+    # half times are read about the level ahead of the dip, where bp has settled to the ripple on env
+    quiescent = measure.mean(time, columns["v(bp)"], BLOCK_DIP - BEFORE, BLOCK_DIP)
     bp = np.interp(grid, time, columns["v(bp)"]) - quiescent
     target = excursion_features(grid, bp, (BLOCK_DIP, BLOCK_BACK))
     if not (target[0][0] > 0 and target[1][0] < 0):

@@ -46,9 +46,10 @@ def chain(folder):
     report("env_tail_pct", worst_tail)
 
 
-# The chain's front end is read once the C_z loop has settled from the carrier's start, while the
-# core alone has no loop and is read early
-IMBALANCE_WINDOW = (20e-6, 24e-6)
+# The chain's front end is read over three half-cycle pairs once the C_z loop has settled from the
+# carrier's start. That carrier starts in cosine phase, so a positive half begins 0.375 us into
+# each period. The core alone has no loop and is read early
+IMBALANCE_WINDOW = (17.375e-6, 19.625e-6)
 CORE_IMBALANCE_WINDOW = (6e-6, 10e-6)
 
 

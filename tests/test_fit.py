@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -59,7 +60,7 @@ def test_truncated_detector_run_fails(tmp_path):
     rectifier = model.Rectifier(45e-6, 0.5e-6)
     detector = model.Detector(0.042, 0.4e-6, 60e-6, 0.4e-6, 0.5e-6)
     with pytest.raises(waveform.WaveformError):
-        fit.fit_detector(detector_folder(tmp_path, detector, rectifier, end=45e-6), fit.STEP_CASE)
+        fit.fit_detector(detector_folder(tmp_path, detector, rectifier, end=fit.BLOCK_END - 10e-6), fit.STEP_CASE)
 
 
 def test_detector_run_with_another_envelope_fails(tmp_path):
@@ -79,6 +80,21 @@ def bandpass_folder(tmp_path, bandpass):
     env = 1.3 - 2e-3 * (block_envelope(time) < AMPLITUDE * (1 - INDEX / 2))
     write(tmp_path / "wave.txt", ["time", "v(bp)", "v(src)"], [time, 0.9 + bandpass.run(time, env), env])
     return tmp_path
+
+
+def test_bandpass_source_repeats_the_settled_ripple_before_the_hold():
+    print("band-pass source from a detector env with a start-up transient")
+    time = model.uniform_time(fit.BLOCK_END, STEP)
+    ripple = 20e-6 * np.sin(2 * np.pi * stimulus.CARRIER_HZ * time)
+    env = 1.3 - 5e-3 * np.exp(-time / 1e-6) + ripple
+    pairs = re.findall(r"(-?[0-9.]+)u (-?[0-9.]+)", fit.env_source(time, env))
+    source_time = np.array([float(t) * 1e-6 for t, _ in pairs])
+    source = np.array([float(v) for _, v in pairs])
+    assert source_time[-1] == pytest.approx(fit.BLOCK_END)
+    early = source_time < fit.BLOCK_HOLD
+    settled = 1.3 + 20e-6 * np.sin(2 * np.pi * stimulus.CARRIER_HZ * source_time)
+    assert np.max(np.abs(source[early] - settled[early])) < 1e-6
+    assert np.max(np.abs(source[~early] - np.interp(source_time[~early], time, env))) < 1e-8
 
 
 def test_bandpass_fit_recovers_each_polarity():

@@ -62,8 +62,11 @@ def test_missing_waveform_fails(tmp_path):
 
 
 def imbalance_case(tmp_path, bench, end, delay=0.0):
-    time = np.arange(0, end, 2e-9)
-    wave = np.sin(2 * np.pi * 2e6 * (time - delay))
+    # The imbalance bench starts its carrier in cosine phase, and 1 ns puts every zero crossing of
+    # either phase on a sample.
+    time = np.arange(0, end, 1e-9)
+    phase = np.pi / 2 if bench == "imbalance" else 0.0
+    wave = np.sin(2 * np.pi * 2e6 * (time - delay) + phase)
     current = np.where(wave >= 0, 5.1e-6 * wave, -4.9e-6 * wave)
     write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, current])
     if bench == "imbalance":
@@ -73,8 +76,8 @@ def imbalance_case(tmp_path, bench, end, delay=0.0):
 
 def test_imbalance_post_reads_the_monitor_current(tmp_path, capsys):
     print("imbalance window after the C_z loop settles")
-    assert imbalance_case(tmp_path, "imbalance", 24e-6) != 0
-    assert imbalance_case(tmp_path, "imbalance", 24.01e-6) == 0
+    assert imbalance_case(tmp_path, "imbalance", 19.625e-6) != 0
+    assert imbalance_case(tmp_path, "imbalance", 19.635e-6) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, rel=1e-3)
 
 
@@ -86,11 +89,11 @@ def test_core_imbalance_post_reads_early(tmp_path, capsys):
 
 def test_imbalance_post_follows_the_notches(tmp_path, capsys):
     print("monitor lagging the carrier by a quarter period")
-    assert imbalance_case(tmp_path, "imbalance", 24.01e-6, delay=125e-9) == 0
+    assert imbalance_case(tmp_path, "imbalance", 19.635e-6, delay=125e-9) == 0
     assert figures(capsys.readouterr().out)["imbalance_pct"] == pytest.approx(4.0, abs=0.2)
 
 
-def sense_case(tmp_path, margins, end=24.01e-6, dead=None, drop=None):
+def sense_case(tmp_path, margins, end=19.635e-6, dead=None, drop=None):
     """sense.txt with steady probes, each device 0.3 V above saturation unless margins says otherwise."""
     time = np.arange(0, end, 2e-9)
     names, columns = ["time"], [time]
@@ -129,15 +132,15 @@ def test_sense_margin_fails_without_its_probes(tmp_path):
     with pytest.raises(post.waveform.WaveformError):
         sense_case(tmp_path, {}, drop=post.probe_vector("m46", "vdsat"))
     with pytest.raises(post.waveform.WaveformError):
-        sense_case(tmp_path, {}, end=20e-6)
+        sense_case(tmp_path, {}, end=19.5e-6)
     (tmp_path / "sense.txt").unlink()
     with pytest.raises(post.waveform.WaveformError):
         post.sense_margin(str(tmp_path))
 
 
 def test_imbalance_bench_fails_without_its_sense_probes(tmp_path):
-    time = np.arange(0, 24.01e-6, 2e-9)
-    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, np.sin(2 * np.pi * 2e6 * time)])
+    time = np.arange(0, 19.635e-6, 2e-9)
+    write(tmp_path / "wave.txt", ["time", "i(vimon)"], [time, np.cos(2 * np.pi * 2e6 * time)])
     assert post.main(["imbalance", str(tmp_path)]) != 0
 
 

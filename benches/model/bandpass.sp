@@ -31,7 +31,7 @@ ac dec 40 100 20meg
 let gain = v(bp) / v(src)
 let loop = v(xbpf.oa) / v(src)
 wrdata ac.txt gain loop
-tran 5n 55u 0 5n
+tran 5n 45u 0 5n
 wrdata wave.txt v(bp) v(src)
 .endc
 .end

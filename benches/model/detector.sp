@@ -4,8 +4,8 @@ ronask model fit: S2D and core from the 1 kOhm source, one dip, supply up
 
 vsupply vdd 0 {vdd}
 
-* carrier from t = 0, dip from 25 us to 40 us
-venvelope envelope 0 pwl(0 {ahi} 25u {ahi} 25.5u {alo} 40u {alo} 40.5u {ahi} 55u {ahi})
+* carrier from t = 0, dip from 15 us to 30 us
+venvelope envelope 0 pwl(0 {ahi} 15u {ahi} 15.5u {alo} 30u {alo} 30.5u {ahi} 45u {ahi})
 bcarrier src 0 v=v(envelope) * sin(2*pi*2e6*time)
 rsource src rf_in 1k
 
@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vimon) v(env) v(envelope)
-tran 5n 55u 0 5n
+tran 5n 45u 0 5n
 wrdata wave.txt i(vimon) v(env) v(envelope)
 .endc
 .end

@@ -90,14 +90,15 @@ to -22.4% at ff_hot. Run B's strap left off one unit of the output mirror fails 
 bench holds the detector, band-pass and comparator as schematic and loads the S2D with the drawn
 core, so `bp_noise` is labelled by its back end.
 
-The imbalance bench reads `imon` from 20 to 24 us after the carrier starts, once the C_z loop has
-settled. The rectifier's C_z sense copies set its spread, which `core_imbalance` does not see
-because it holds `senz` and `senc` at fixed voltages. They are drawn at four times their former
-area, and the pfet sense units have sixteen times their former W/L, so that every sense copy stays
-in saturation at a 400 mV carrier at ss_cold. That raises the units' gm/I as fast as the area
-lowers their threshold mismatch, and the spread doubled against the sixth attempt (-5.16 to
-3.92% at ss_cold, the best figure, on the design files of commit 60e6807). The design notes
-record nine attempts, the last two on the schematic only, and what would close the row.
+The imbalance bench starts the carrier in cosine phase and reads `imon` over three half-cycle pairs
+from 17.375 to 19.625 us, once the C_z loop has settled. The rectifier's C_z sense copies set its
+spread, which `core_imbalance` does not see because it holds `senz` and `senc` at fixed voltages.
+They are drawn at four times their former area, and the pfet sense units have sixteen times their
+former W/L, so that every sense copy stays in saturation at a 400 mV carrier at ss_cold. That
+raises the units' gm/I as fast as the area lowers their threshold mismatch, and the spread doubled
+against the sixth attempt (-5.16 to 3.92% at ss_cold, the best figure, on the design files of
+commit 60e6807). The design notes record nine attempts, the last two on the schematic only, and
+what would close the row.
 
 The chain simulates the core from signoff's extraction with each device's parallel fingers merged
 (`make extracted`, `ronask/fingers.py`). Magic writes one transistor for each of the core's 905
@@ -252,13 +253,13 @@ the environment first:
 | bench | circuit | prints |
 |---|---|---|
 | chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us | errors, first_good_us, bias_settle_us, idd_ua, env_tail_pct |
-| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up, 24 us, read from 20 to 24 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
+| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up, carrier in cosine phase, 19.625 us at 3 ns steps, read from 17.375 to 19.625 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
 | slicer | a chain from the supply ramp to a 1% dip at 70 us, and bias, bpf and comp swept by a 100 kHz triangle from 60 us, 90 us | error_pct, step_mv, hysteresis_mv |
 | loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
 | noise | the back end and the S2D by `.noise` from 1 kHz to 10 MHz, brought to `bp` (see Noise) | bp_noise_mv and each share |
 | core_imbalance | the drawn core alone, driven by two complementary currents, 10 us, read from 6 to 10 us | imbalance_pct, standing_ua and standing_pct at `imon` |
-| model | command bench: detector and band-pass block runs of 55 us at 100 and 200 mV, a comparator run of 32 us, the noise bench, their fits, one chain run of 110 us at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors, env_overshoot_pct |
+| model | command bench: detector and band-pass block runs of 45 us at 100 and 200 mV, a comparator run of 32 us, the noise bench, their fits, one chain run of 110 us at 5% and 200 mV, and the model over the PRBS | every fitted parameter, step_error_pct, prbs_errors, env_overshoot_pct |
 
 A loop's phase margin is the worst over every downward unity crossing of its loop gain. In the
 convention of Tian's method that the loops bench uses, negative feedback has a loop gain with a

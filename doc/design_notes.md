@@ -637,6 +637,62 @@ back near the first 60 nA a side, with sense diodes small enough for the loops t
 there, and then a sense path whose two halves are alike and whose pfet units are long and
 narrow, as in the eighth attempt, with a diode that carries the 400 mV peak.
 
+### Imbalance bench span
+
+The imbalance bench starts from the operating point with the supply up, so `ready`, `acquire` and
+`run` are high from the start and only the arrival of the carrier has to settle. A carrier that
+starts in sine phase gives the S2D's input coupling (C2 into R4) a step of about 5 mV at `vg`,
+which decays with a time constant of about 3 us. The common-mode loop settles within 5 us, and
+the detector fills `crel` within 3 us, which does not reach `imon`. The C_z loop takes a kick of
+2 to 4 mV at `vx` and settles with a time constant of about 2.5 us at tt and 3.5 us at ss_cold,
+and the imbalance follows it. With the sine start the figure at tt without mismatch overshoots
+to 1.05% at 8 us and still reads 0.86% at 15 us, against 0.79% over 20 to 24 us.
+
+The carrier now starts in cosine phase. A V source would take its value at t = 0, the carrier peak,
+into the operating point and leave it on the input coupling, so the bench uses a B source that is
+zero in the operating point. The input coupling then takes almost no step, and only the C_z loop's
+own kick remains. Without mismatch the figure comes within 0.01% of the old one from 13.4 us on at
+tt, and within 0.05% from 15.4 us on at ss_cold. The bench reads three half-cycle pairs from 17.375
+to 19.625 us (a positive half begins 0.375 us into each period of a cosine carrier) and ends there.
+The sense margin at 400 mV has settled to within 0.1 mV over the same window.
+
+The time step was chosen side by side on the bench's own deck, with the cosine start, run by hand
+to 24.6 us on the same 22 runs as the comparison below. The S2D's loop nodes (`vx`, `vcm`, `rd` and
+the period means of `outp` and `outn`) agree within 1 uV for every step from 2 to 10 ns, but the
+figure is the largest sample of each half cycle. A step that divides the half period locks the
+samples to the carrier, so the reading drifts as the waveform creeps past them: at ss_cold sample 8
+it read -5.05% at 5 ns and -5.28% at 10 ns, against -4.81% at 2 ns. A 4 ns step samples the two
+halves half a step apart. A 3 ns step walks through three phases of the carrier every 1.5 us, so
+over three pairs both halves are sampled at the same phases. Read from 17.375 us, the largest
+difference from the old bench was 0.06% at tt and 0.06% at ss_cold at 2 ns, 0.04% and 0.07% at
+3 ns, and 0.07% and 0.08% at 4 ns (three pairs each). A 3 ns step costs about 0.7 of the CPU of 2 ns
+for each microsecond. Note that a 2 ns run also moves by up to 0.06% with the phase at which its
+first steps place the time grid against the carrier: the old deck reads 0.790% at tt from 20 to
+24 us when run to 24 us and 0.819% when run to 40 us. The old and new figures cannot agree much more
+closely than that.
+
+The bench changes only its carrier source and the vectors it saves, so every device instance and
+its place in the netlist are unchanged and each sample draws the same mismatch. The operating
+points of the old and new runs agree in every printed digit. The figures below are from `signoff
+sim signoff/ronask.toml imbalance --corner tt,ss_cold --samples 10 --at amp_mv=100 -j 2 --out
+build/DIR` and the same command with `--samples 0 --at amp_mv=400`, each run on the old bench
+(commit d6dfa2d) and on the new one, on the design files of commit d6dfa2d (extracted core).
+CPU is user and system time of one ngspice run of the nominal case, old and new run side by side
+so that both see the same machine load, the mean of two such pairs.
+
+| figure | tt | ss_cold |
+|---|---|---|
+| imbalance_pct, nominal and 10 samples: largest difference, new less old | -0.044% | -0.066% |
+| imbalance_pct, nominal and 10 samples: mean difference | -0.009% | -0.030% |
+| imbalance_pct without mismatch at 100 mV, old and new | 0.790, 0.811% | 0.697, 0.656% |
+| imbalance_pct without mismatch at 400 mV, old and new | 0.153, 0.143% | -0.466, -0.512% |
+| sense_margin_mv at 400 mV, old and new | 86.57, 86.62 mV | 39.26, 39.36 mV |
+| CPU of one run, old and new | 23.2, 13.4 s | 22.3, 13.7 s |
+
+The new figure is lower at ss_cold on average, because the C_z loop there has not quite settled
+in either window. The 22 runs of the mismatch command took 617 s of CPU before and 306 s after,
+signoff's own share included.
+
 ## peakdet
 
 - The band-pass output noise was 15.7 mV rms at tt (`.noise` estimate), almost all from the 300 nA
@@ -848,6 +904,51 @@ hold loop settles without a ring at every corner.
   the chain's step larger, not smaller: 228 mV against 197 mV at tt. The release runs from the
   five times larger band-pass reference, and the starved band-pass has a lower high-pass corner.
   The model keeps 198 mV, so step_error_pct reads -13.3% and the row fails.
+
+### Model bench span
+
+The detector runs dip from 15 to 30 us and end at 45 us, 10 us earlier than before. From the
+operating point with the supply up, env and the rectifier's mean half-cycle gain settle within
+8 us of the carrier's start at every corner, so the rectifier's gains and env's level ahead of
+the dip are read over the 7 us before it, like the levels in the dip and after the return. The
+dip keeps its 15 us, in which the band-pass excursion dies away before the return, and the run
+keeps its 15 us after the return, over whose last 7 us `env_overshoot_pct` takes its final level.
+
+The band-pass runs end at 45 us as well, but their output needs more than the 5 us that is left
+between the settling of env and the dip. When the ripple of env started only 5 us ahead of the dip,
+`bp` peaked 1.2% higher after the dip at tt and 200 mV, and the fitted corners moved by up to 1.2%.
+The band-pass source therefore repeats the detector run's last carrier period before 10 us from the
+start, so the band-pass carries a settled ripple for 15 us ahead of the dip, as it did after the
+old hold. The quiescent `bp` about which the half times are read is now its level over the 4 us
+ahead of the dip. The old level over 8 to 10 us was taken before the ripple started, within 0.11 mV
+of the level ahead of the dip. In a run without that quiet start it lies up to 0.5 mV from it,
+which moved the 200 mV corners by up to 2%.
+
+Three runs keep their spans. The comparator's triangle keeps its three periods, since two moved
+the rising trip level by 0.28 mV. The chain's dip stays at 70 us, because at ss_cold `bp` still
+moves by 0.1 mV in 2 us at 66 us after leaving reset at `run`. The chain could end at 100 us,
+where the return's window closes, but the datasheet's step figure reads it to 110 us. Every run
+keeps its 5 ns step: at 10 ns the fitted parameters moved by up to 2.7% and the chain's return
+step by 0.9%.
+
+The comparison below is from `signoff sim signoff/ronask.toml model --corner tt,ss_cold --samples 0
+-j 2 --out build/DIR`, run on the old bench (commit d6dfa2d) and on the new one, on the design
+files of commit d6dfa2d (model against the extracted core). Every fitted parameter agrees within
+0.66%, except det_settle_200mv_us at ss_cold (0.0002 and 0.0007 us), which is zero in effect in
+both, since the release there runs straight to the new peak. At ff_hot the new bench gives
+step_error_pct 6.33% and 22 PRBS errors. CPU is user and system time of `python3 -m ronask.fit`
+with old and new run side by side on the same machine load. At tt the detector and band-pass runs
+take 55 s of ngspice CPU against 70 s, while the chain (about 36 s) and the noise bench (about
+23 s) keep theirs.
+
+| figure | tt, old | tt, new | ss_cold, old | ss_cold, new |
+|---|---|---|---|---|
+| step_error_pct (limit -10 to 10) | -0.823 | -0.877 | -4.185 | -4.075 |
+| prbs_errors | 1 | 1 | 0 | 0 |
+| largest change of a fitted parameter | | 0.25% (bpf_highpass_up_200mv_khz) | | 0.66% (det_attack_100mv_us) |
+| env_overshoot_pct | 0.692 | 0.698 | 0.388 | 0.388 |
+| return_error_pct | -0.82 | -0.90 | -2.74 | -2.71 |
+| CPU of the bench (s) | 140 | 123 | 147 | 131 |
 
 ## Measurements
 
