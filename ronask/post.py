@@ -104,19 +104,27 @@ def imbalance_with_margin(folder):
     sense_margin(folder)
 
 
-SLICER_DIP = 70e-6
-SLICER_END = 90e-6
+SLICER_DIP = 25e-6
+SLICER_END = 30.5e-6
 TRIANGLE = (60e-6, 90e-6)
 
 
 def slicer(folder):
-    path = os.path.join(folder, "wave.txt")
-    time, c = waveform.read(path, ["v(xdut.bp)", "v(bpt)", "v(datat)", "v(vdd)"])
+    path = os.path.join(folder, "step.txt")
+    time, c = waveform.read(path, ["v(xdut.bp)"])
     waveform.require_span(time, SLICER_END, path)
-    vdd = float(c["v(vdd)"][-1])
-    step, level = measure.step(time, c["v(xdut.bp)"], SLICER_DIP, 4e-6, 10e-6)
+    step, level = measure.step(time, c["v(xdut.bp)"], SLICER_DIP, 4e-6, SLICER_END - SLICER_DIP)
+    _, after = measure.window(time, c["v(xdut.bp)"], SLICER_DIP, SLICER_END)
+    if np.argmax(np.abs(after - level)) == len(after) - 1:
+        raise measure.MeasureError(f"bp is still moving away at {SLICER_END * 1e6:g} us, so the step has no peak")
+
+    path = os.path.join(folder, "trip.txt")
+    time, c = waveform.read(path, ["v(bpt)", "v(datat)", "v(vddt)"])
+    waveform.require_span(time, TRIANGLE[1], path)
+    vdd = float(c["v(vddt)"][-1])
     quiescent = measure.mean(time, c["v(bpt)"], TRIANGLE[0] - 4e-6, TRIANGLE[0])
     at_rising, at_falling, centre = measure.trip_points(time, c["v(bpt)"], c["v(datat)"], vdd, *TRIANGLE)
+
     print(f"step {step * 1e3:.3f} mV from {level:.4f} V, data rises at {at_rising:.5f} V and falls at {at_falling:.5f} V, "
           f"quiescent {quiescent:.5f} V")
     report("step_mv", step * 1e3)

@@ -141,22 +141,41 @@ def test_imbalance_bench_fails_without_its_sense_probes(tmp_path):
     assert post.main(["imbalance", str(tmp_path)]) != 0
 
 
-def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
-    print("slicer post script on a known step and trip centre")
-    time = np.arange(0, 90.005e-6, 10e-9)
+def slicer_folder(tmp_path, rise_us=0.3, fall_us=5.0):
+    time = np.arange(0, 30.505e-6, 10e-9)
     bp = np.full_like(time, 0.9)
-    after = time > 70e-6
-    bp[after] += 0.04 * np.exp(-(time[after] - 70e-6) / 5e-6) * (1 - np.exp(-(time[after] - 70e-6) / 0.3e-6))
+    after = time > 25e-6
+    since = time[after] - 25e-6
+    bp[after] += 0.04 * np.exp(-since / (fall_us * 1e-6)) * (1 - np.exp(-since / (rise_us * 1e-6)))
+    write(tmp_path / "step.txt", ["time", "v(xdut.bp)"], [time, bp])
+    time = np.arange(0, 90.005e-6, 10e-9)
     bpt = np.where(time > 60e-6, triangle(time - 60e-6, 0.902, 0.06, 10e-6, phase=0.25), 0.902)
     datat = 1.8 - comparator(bpt, 0.920, 0.888)
-    write(tmp_path / "wave.txt", ["time", "v(xdut.bp)", "v(bpt)", "v(datat)", "v(vdd)"],
-          [time, bp, bpt, datat, np.full_like(time, 1.8)])
-    assert post.main(["slicer", str(tmp_path)]) == 0
+    write(tmp_path / "trip.txt", ["time", "v(bpt)", "v(datat)", "v(vddt)"], [time, bpt, datat, np.full_like(time, 1.8)])
+    return tmp_path
+
+
+def test_slicer_post_divides_the_centre_error_by_the_step(tmp_path, capsys):
+    print("slicer post script on a known step and trip centre")
+    assert post.main(["slicer", str(slicer_folder(tmp_path))]) == 0
     got = figures(capsys.readouterr().out)
     step = got["step_mv"]
     assert 0.03e3 < step < 0.04e3
     assert got["hysteresis_mv"] == pytest.approx(32, abs=0.2)
     assert got["error_pct"] == pytest.approx(100 * 2 / step, rel=0.02)
+
+
+def test_slicer_step_still_rising_at_the_end_gives_no_figure(tmp_path, capsys):
+    print("slicer post script on a step that has not peaked by the end of the run")
+    assert post.main(["slicer", str(slicer_folder(tmp_path, rise_us=3.0, fall_us=50.0))]) != 0
+    assert "step_mv" not in figures(capsys.readouterr().out)
+
+
+def test_slicer_without_its_trip_run_fails(tmp_path, capsys):
+    print("slicer post script with the step run but no trip run")
+    (slicer_folder(tmp_path) / "trip.txt").unlink()
+    assert post.main(["slicer", str(tmp_path)]) != 0
+    assert figures(capsys.readouterr().out) == {}
 
 
 def loops_case(tmp_path, f, gains):

@@ -253,7 +253,7 @@ the environment first:
 |---|---|---|
 | chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us | errors, first_good_us, bias_settle_us, idd_ua, env_tail_pct |
 | imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up, 24 us, read from 20 to 24 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
-| slicer | a chain from the supply ramp to a 1% dip at 70 us, and bias, bpf and comp swept by a 100 kHz triangle from 60 us, 90 us | error_pct, step_mv, hysteresis_mv |
+| slicer | two runs of one deck: ronask from the operating point with the supply up to a 1% dip at 25 us, 30.5 us at 10 ns steps, then bias, bpf and comp from their own supply ramp swept by a 100 kHz triangle from 60 us, 90 us with the chain unpowered | error_pct, step_mv, hysteresis_mv |
 | loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
 | noise | the back end and the S2D by `.noise` from 1 kHz to 10 MHz, brought to `bp` (see Noise) | bp_noise_mv and each share |

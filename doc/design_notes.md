@@ -732,6 +732,54 @@ narrow, as in the eighth attempt, with a diode that carries the 400 mV peak.
   gate-drain capacitance kicks the input. MIM neutralisation over-compensated (centre 4 to 11 mV)
   and a faster variant moved the centre to 2 mV, so both were dropped.
 
+- The slicer bench ran one 90 us transient at a 5 ns step, with the whole receiver started from
+  the supply ramp, and took about 47 s of CPU a run. It now runs two transients from one deck. The
+  chain starts from the operating point with the supply up and the timer node at 0.37 V, so
+  acquire comes at 0 to 2 us and run at 5 to 9 us. The detector acquires while the band-pass is
+  in reset, and the band-pass has 16 us after run before the dip at 25 us. The step is read up
+  to 30.5 us at a 10 ns maximum step, and a step that has not peaked by then gives no figure.
+  The bias, band-pass and comparator copy then runs alone for 90 us with its own 10 us supply
+  ramp and the same triangle, while the chain is unpowered. Every instance keeps its place in the
+  deck and only sources were added, so each sample draws the same mismatch. The quiescent bp of
+  the copy agrees with the old runs to 0.1 mV and its trip levels to 0.35 mV.
+- The copy keeps its supply ramp because its band-pass freezes the non-inverting input at run
+  while `vgn` is still charging (until about 43 us). Started from the operating point, the copy
+  froze it 1.2 mV higher and error_pct moved by 2 points.
+- At the operating point bp lies inside the slicer's hysteresis, where either state solves, and
+  one trial run at ff_hot held a 0 and read a step 2.2 mV larger, without the flip. A 100 nA
+  source pulls bp low for the first 0.5 us, so the slicer holds a 1 as after a run of full
+  carrier. Every old run at tt and ss_cold flips during the step, and so does every new one.
+- The old step reads 1.3 to 6.2 mV low. At the default reltol=1e-3 the detector's charge at each
+  carrier peak and the slicer's kick on bp are not resolved. The copy's comparator edges also
+  share the chain's time points, and the old baseline sloped by up to 1.4 mV/us before the dip.
+  The new deck sets reltol=1e-4 and KLU. The old deck with only reltol=1e-4 added reads within
+  2 mV of the new bench at its 5 ns step, where it still reads about 1.4 mV above its own 1 ns
+  value, and at a 1 ns step its first samples read 56.88 mV (tt) and 53.17 mV
+  (ss_cold) against 57.51 and 53.01 mV. So step_mv misses the 4 mV agreement with the committed
+  deck on 5 of 20 samples while it agrees with that deck once its solver converges.
+- The maximum step of the chain run was chosen against the same deck at 1 ns, over samples 1 to
+  4 at tt and ss_cold and 1 and 2 at ff_hot. The largest step_mv differences were 1.21 mV at
+  10 ns, 1.98 mV at 12.5 ns and 2.35 mV at 20 ns, for about 10100, 8200 and 6700 Newton
+  iterations in the chain run. At 1 ns, a dip at 40 us after a timer started at 0.30 V reads
+  within 0.45 mV of the dip at 25 us on the first sample of each corner.
+
+  Largest per-sample difference, new minus old, 10 samples at each corner (extracted core):
+
+  | figure | tt | tt, old deck at reltol=1e-4 | ss_cold | ss_cold, old deck at reltol=1e-4 |
+  |---|---|---|---|---|
+  | step_mv | +1.81 to +5.97 | -0.72 to +0.79 | +1.28 to +6.15 | -1.99 to -0.38 |
+  | error_pct | -0.09 to +0.47 | -0.08 to -0.02 | -0.32 to +0.56 | -0.26 to +0.03 |
+  | hysteresis_mv | -0.50 to -0.07 | -0.12 to -0.09 | -0.43 to -0.04 | -0.14 to -0.08 |
+
+  Over these samples step_1pct reads 53.92 mV at tt and 48.77 mV at ss_cold, against 48.94 and
+  47.90 mV, and slicer_error -8.06 to 2.02% and -17.08 to 11.35%, against -8.57 to 2.24% and
+  -17.93 to 11.80%. A run took 50.2 s of CPU before and 18.8 s after at tt, measured one after
+  the other on the shared machine, and 45.3 s before and 16.2 s after at ss_cold (19.6 s at
+  ff_hot). The runs were `signoff sim signoff/ronask.toml slicer --corner tt --samples 10 --at
+  index_pct=1 --at amp_mv=100 -j 2 --out build/new_tt`, the same at ss_cold, and the same on the
+  deck and post script of commit d6dfa2d with `--out build/old_tt` and `build/old_ss_cold`. The
+  reltol=1e-4 runs are those old run decks with the option added, run with `ngspice -b`.
+
 ## core
 
 - LVS found a `res_generic_po` in place of the `res_high_po` of `Renv`, because the GDS had no RPM
