@@ -56,36 +56,36 @@ the core is drawn. Every chain row is of that kind.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.61 to 9.90% | ss_cold, 30 samples (tt -9.19 to 8.96%, ff_hot -8.20 to 8.69%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -16.82 to 8.17% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.65 to 9.88% | ss_cold, 30 samples (tt -9.21 to 8.95%, ff_hot -8.21 to 8.70%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -15.87 to 7.86% | ss_cold, 30 samples (tt -8.61 to 2.66%, ff_hot -11.20 to 1.09%) | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
 | pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
 | supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.28% | ff_hot (tt -0.82%, ss_cold -4.19%) | model against extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.33% | ff_hot (tt -0.88%, ss_cold -4.08%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.86 to 2.35% | tt, 30 samples (ss_cold -1.70 to 2.08%, ff_hot -1.62 to 2.18%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.89 to 2.33% | tt, 30 samples (ss_cold -1.69 to 2.08%, ff_hot -1.66 to 2.16%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 43.8 mV | ff_hot, 30 samples | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 48.9 mV | ss_cold, 30 samples (tt 54.3, ff_hot 49.9 mV) | extracted | A | met |
 | rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
-| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.15%, ss_cold -0.47%) | extracted | A | met |
-| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.3 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
+| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.14%, ss_cold -0.51%) | extracted | A | met |
+| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.4 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
 | env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
 | step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
 | bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml` and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` on a clean clone of commit 54c2b55 with an empty HOME, on 8 cores, at tt
+run once by `.ci/run` on a clean clone of commit f95dd41 with an empty HOME, on 8 cores, at tt
 (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). Run A
 ended SIGNOFF OPEN, with rect_imbalance and bp_noise missed and listed in `signoff/pending`, and
 run B ended SIGNOFF PASS. Both planted faults of run A are caught: the finger dropped from the
 rectifier's copy mirror M5 (schematic and layout alike) moves `rect_imbalance_nominal` to
--18.2% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
+-18.3% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
 to -22.4% at ff_hot. Run B's strap left off one unit of the output mirror fails LVS. The noise
 bench holds the detector, band-pass and comparator as schematic and loads the S2D with the drawn
 core, so `bp_noise` is labelled by its back end.
@@ -191,14 +191,19 @@ every sample. The datasheet has the table.
 
 ## Use
 
-Build the netlists and the core layout, and run everything that CI runs:
-
-    make check
-
-Run the chain once at the typical corner (100 mV, 5%, schematic core), print each decision
-against its bit and write a plot of `env`, `bp` and `data` to `build/demo/`:
+On a fresh clone two commands do everything. Run the chain once at the typical corner (100 mV,
+5%, schematic core), print each decision against its bit and write a plot of `env`, `bp` and
+`data` to `build/demo/`:
 
     make demo
+
+Install what CI needs, build the netlists and the core layout, and run everything that CI runs:
+
+    bash .ci/run
+
+The Makefile makes the Python environment in `build/venv` from `requirements.txt` whenever a
+target needs Python and the environment is missing or older than that file, so `make demo` needs
+no step before it. Once `.ci/run` has installed the tools, `make check` runs the same checks.
 
 While you work on one bench, run it at one corner with
 
@@ -229,14 +234,10 @@ which `.ci/run` prints.
 | make | the build |
 
 `.ci/run` checks that these are present, installs make and python3-venv from apt where they are
-missing, and installs the pinned packages into a virtual environment in `build/venv`, since a
-system Python may refuse pip (PEP 668). The Makefile puts `build/venv/bin` first on PATH, so
-pytest, the build steps and the `python3` commands that signoff starts for the benches all run in
-that environment. signoff itself runs on its own Python. If you use make without `.ci/run`, make
-the environment first:
-
-    python3 -m venv build/venv
-    build/venv/bin/python3 -m pip install -r requirements.txt
+missing, and has the Makefile install the pinned packages into `build/venv`, since a system
+Python may refuse pip (PEP 668). The Makefile puts `build/venv/bin` first on PATH, so pytest, the
+build steps and the `python3` commands that signoff starts for the benches all run in that
+environment. signoff itself runs on its own Python.
 
 ## Files
 
@@ -273,8 +274,8 @@ gives no figure.
 The imbalance benches take each half cycle between two notches of `imon` itself, and a half cycle
 whose maximum lies on its edge gives no figure. Half a is the half that the positive carrier half
 drives. The notches alone repeat every half period, so they are assumed to lag the carrier's zero
-crossings by -50 to 200 ns, and the bench prints the delay it finds (42 to 49 ns in the imbalance
-bench and 75 to 81 ns in core_imbalance at tt). The standing current is the mean of the notch minima.
+crossings by -50 to 200 ns, and the bench prints the delay it finds (46 to 71 ns in the imbalance
+bench and 75 to 81 ns in core_imbalance over the samples at tt of run A and run B). The standing current is the mean of the notch minima.
 
 `sense_margin_mv` is the smallest V_DS - V_DSsat over the read window of ten sense copies of the
 rectifier (M21, M22, M46, M51 and M63, nfet, and M28, M29, M31, M44 and M61, pfet). The extracted
@@ -298,12 +299,6 @@ loop's second pole acts as a zero, so a two-pole loop of 50 degrees overshoots b
 is the limit of the three step rows. With the carrier present the C_z and common-mode loops settle
 without overshoot (their sense diodes are then far faster than without a carrier).
 
-`.ci/run` on commit 54c2b55 took 37 minutes on 8 cores, with 162 pytest cases, both
-configurations and their three planted faults. Two further simulations of one thread each ran
-on the same machine during part of that run. A second run on commit 4a8125c, with the same
-design files and nothing else running, took 33 minutes and gave the same figures. The CPU time
-was not recorded.
-
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision
 is an error. Between two correct decisions, every `data` edge that the pattern does not call for
@@ -323,3 +318,34 @@ The own row `chain_ones_first` has a payload that opens with 1 1, so no edge fol
 preamble edge for 30 us and the slicer must hold the 1 that the 50 us edge set. The own row
 `step_1pct` holds the 1% step at `bp` to 40 mV under mismatch, so that an isolated bit clears the
 far threshold with noise.
+
+## Run time
+
+The whole `.ci/run` must stay within 240 CPU-minutes (user plus system) on a machine where
+`../shared/speed-reference/run`, a fixed kit transient run alone, prints 36 CPU seconds. Scale
+that budget by what the reference prints on your machine. On the machine of the last run it
+printed 27.55 s, which makes the budget 184 CPU-minutes there. `.ci/run` on a clean clone of
+commit f95dd41 with an empty HOME, with nothing else running on 8 cores, took 19.8 minutes and
+125.2 CPU-minutes (7404 s user and 107 s system), about 164 CPU-minutes at the reference speed.
+A 2-core machine of the reference speed would need about 82 minutes of wall time, within CI's
+120.
+
+| bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
+|---|---|---|---|
+| core_imbalance | 90 | 18 s | 27 min |
+| imbalance | 96, and 3 under the rect_finger fault | 17 s | 28 min |
+| slicer | 90 | 19 s | 29 min |
+| chain | 16 | 53 s | 14 min |
+| model | 3, and 3 under the refswap fault | 121 s | 12 min |
+| loopstep | 3 | 141 s | 7 min |
+| noise | 3 | 32 s | 2 min |
+| loops | 3 | 23 s | 1 min |
+
+Each figure of one run is user plus system time of `signoff sim` on that bench at tt, run alone
+on the same machine after the CI run, divided by its number of runs, so it includes signoff's own
+share (for core_imbalance, its extraction and LVS of the core). Before the benches were shortened
+a run cost about 74 s (core_imbalance), 30 s (imbalance) and 47 s (slicer) at tt on this machine.
+The design notes give each shortened bench's comparison with its former form on the same samples.
+The table adds up to 120 CPU-minutes, so by difference the rest of the run (the environment, the
+netlists and the core layout, pytest, DRC, LVS, extraction and the faults' builds) and the load of
+running eight simulations side by side took about 5 CPU-minutes.

@@ -90,31 +90,31 @@ corners and samples named, from run A or B below.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.61 to 9.90% | ss_cold, 30 samples (tt -9.19 to 8.96%, ff_hot -8.20 to 8.69%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -16.82 to 8.17% | ss_cold, 30 samples | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.65 to 9.88% | ss_cold, 30 samples (tt -9.21 to 8.95%, ff_hot -8.21 to 8.70%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -15.87 to 7.86% | ss_cold, 30 samples (tt -8.61 to 2.66%, ff_hot -11.20 to 1.09%) | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
 | pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
 | supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.28% | ff_hot (tt -0.82%, ss_cold -4.19%) | model against extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.33% | ff_hot (tt -0.88%, ss_cold -4.08%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.86 to 2.35% | tt, 30 samples (ss_cold -1.70 to 2.08%, ff_hot -1.62 to 2.18%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.89 to 2.33% | tt, 30 samples (ss_cold -1.69 to 2.08%, ff_hot -1.66 to 2.16%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 43.8 mV | ff_hot, 30 samples | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 48.9 mV | ss_cold, 30 samples (tt 54.3, ff_hot 49.9 mV) | extracted | A | met |
 | rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
-| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.15%, ss_cold -0.47%) | extracted | A | met |
-| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.3 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
+| rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.14%, ss_cold -0.51%) | extracted | A | met |
+| sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.4 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
 | env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
 | step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
 | bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` (`make check`) on a clean clone of commit 54c2b55 with an empty HOME, on
+run once by `.ci/run` (`make check`) on a clean clone of commit f95dd41 with an empty HOME, on
 8 cores, at tt (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R
 and C), with 30 fixed-seed mismatch samples where a row asks for them. Run A ended SIGNOFF OPEN
 (rect_imbalance and bp_noise missed, both on the pending list) and run B SIGNOFF PASS. The design
@@ -179,11 +179,11 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 | parameter | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | rectifier gain at 200 mV | uA/V | 37.5 | 32.5 | 42.6 |
-| rectifier standing current at 200 mV | uA | 0.95 | 0.70 | 1.34 |
+| rectifier standing current at 200 mV | uA | 0.94 | 0.70 | 1.34 |
 | detector log slope at 200 mV | mV | 47.4 | 43.2 | 51.4 |
 | detector log slope at 100 mV | mV | 49.8 | 46.6 | 52.9 |
 | attack time constant at 200 mV | us | 0.33 | 0.43 | 0.51 |
-| release time constant at 200 mV | us | 69.9 | 81.2 | 76.2 |
+| release time constant at 200 mV | us | 69.9 | 81.1 | 76.2 |
 | detector delay at 200 mV | us | 0.50 | 0.55 | 0.40 |
 | env at 200 mV | V | 1.331 | 1.424 | 1.200 |
 | band-pass gain, small signal | V/V | 210 | 206 | 214 |
@@ -196,10 +196,10 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 | comparator hysteresis at bp | mV | 38.6 | 38.1 | 39.2 |
 | noise at bp, estimate | mV rms | 4.42 | 3.90 | 5.16 |
 | chain step at bp, 5% at 200 mV | mV | 199.5 | 180.8 | 187.0 |
-| model step at bp | mV | 197.8 | 173.3 | 198.8 |
-| step_error_pct (model_agreement, -10 to 10) | % | -0.82 | -4.19 | +6.28 |
+| model step at bp | mV | 197.7 | 173.5 | 198.9 |
+| step_error_pct (model_agreement, -10 to 10) | % | -0.88 | -4.08 | +6.33 |
 | prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 22 |
-| `env` overshoot of the detector's return step at 200 mV (printed only) | % | 0.69 | 0.39 | 0.11 |
+| `env` overshoot of the detector's return step at 200 mV (printed only) | % | 0.70 | 0.39 | 0.09 |
 
 These are from the model bench of run A.
 
