@@ -836,6 +836,21 @@ signoff's own share included.
   deck and post script of commit d6dfa2d with `--out build/old_tt` and `build/old_ss_cold`. The
   reltol=1e-4 runs are those old run decks with the option added, run with `ngspice -b`.
 
+- Cascoded input drains (not kept). The kick was read against a band-pass copy that drives
+  0.34 pF, the comparator's input capacitance at tt (0.32 pF with `data` high, 0.36 pF low): the
+  comparator as built pushes `bp` back by about 40 mV after a rising `data` edge, through the
+  0.9 MOhm ripple resistor, because its latch nodes swing by about 1 V under the input pair's
+  drains. Cascodes of W/L 20/0.5 on both drains, their gates at two diode drops (two W/L 40/1
+  diodes fed 2.5 uA from a pfet mirror, about 1.15 V at tt), cut the kick to 0.7, 0.6 and 2.3 mV at
+  tt, ss_cold and ff_hot without mismatch, and a load ratio of 1.21 gave 31.6, 31.3 and 38.9 mV of
+  hysteresis from a 1 mV/us ramp through 0.9 MOhm, centred within 0.94 mV on the quiescent `bp`.
+  The whole sign-off run on that design (commit dfac244, not kept) failed: in 2 of 30 tt samples of
+  the imbalance bench, which loads `bp` with the comparator, the operating point converged only by
+  ngspice's transient fallback and the imbalance read 11.4 and 29.3% (against -3.0 and -3.3%),
+  the noise bench's operating point fell back at ss_cold, and at ff_hot sample 3 the upper trip
+  lay beyond the 25 mV that the slow ramp reached. The cascode bias needs a start that leaves one
+  operating point, and the ramp a wider slow span, before the change can be tried again.
+
 ## core
 
 - LVS found a `res_generic_po` in place of the `res_high_po` of `Renv`, because the GDS had no RPM
