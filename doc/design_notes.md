@@ -844,7 +844,7 @@ signoff's own share included.
   diodes fed 2.5 uA from a pfet mirror, about 1.15 V at tt), cut the kick to 0.7, 0.6 and 2.3 mV at
   tt, ss_cold and ff_hot without mismatch, and a load ratio of 1.21 gave 31.6, 31.3 and 38.9 mV of
   hysteresis from a 1 mV/us ramp through 0.9 MOhm, centred within 0.94 mV on the quiescent `bp`.
-  The whole sign-off run on that design (commit dfac244, not kept) failed: in 2 of 30 tt samples of
+  A clean-clone `.ci/run` on that design failed: in 2 of 30 tt samples of
   the imbalance bench, which loads `bp` with the comparator, the operating point converged only by
   ngspice's transient fallback and the imbalance read 11.4 and 29.3% (against -3.0 and -3.3%),
   the noise bench's operating point fell back at ss_cold, and at ff_hot sample 3 the upper trip
