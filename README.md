@@ -328,7 +328,9 @@ printed 27.55 s, which makes the budget 184 CPU-minutes there. `.ci/run` on a cl
 commit f95dd41 with an empty HOME, with nothing else running on 8 cores, took 19.8 minutes and
 125.2 CPU-minutes (7404 s user and 107 s system), about 164 CPU-minutes at the reference speed.
 A 2-core machine of the reference speed would need about 82 minutes of wall time, within CI's
-120.
+120. A second clean-clone run on commit a7b28cc, which changes only documents and the wording of
+`signoff/pending`, took 18.8 minutes and 120.9 CPU-minutes (7157 s user and 98 s system) with the
+same verdicts.
 
 | bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
 |---|---|---|---|
