@@ -391,6 +391,12 @@ Review of the changes to the plan
        the trip levels come from a ramp of 1 mV/us or slower, centred on ``bp`` in a long run
        of equal bits.
      - Own row ``kick`` and the trip centre of the slicer bench, not built yet (pending).
+   * - Z6
+     - After an outage to 0 V the bias cell kept its timer state, so the sequence skipped its
+       holds.
+     - high
+     - A reset from the reference current empties the ramp and holds the outputs low.
+     - Own row ``startup_bits_restart``.
 
 The same review found that the rectifier's uncascoded output mirror moves ``env`` by 9 to 17 uV
 for a 2 mV supply step through its Early effect, so the supply budget gives it a share. It is

@@ -205,6 +205,18 @@ def settle_time(time, value, final_start, final_stop, tolerance=0.01):
     return float(time[last + 1]), final
 
 
+def settled_high(time, value, level, start, stop):
+    """Time within [start, stop] from which value stays above level to stop, found by interpolation."""
+    t, v = window(time, value, start, stop)
+    if v[-1] <= level:
+        raise MeasureError(f"the value is not above {level:g} at {stop * 1e6:.3f} us")
+    below = np.nonzero(v <= level)[0]
+    if len(below) == 0:
+        return float(t[0])
+    k = below[-1]
+    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
 def phase_margin(frequency, loop_gain):
     """Worst phase margin in degrees over every downward unity crossing, and its frequency."""
     magnitude = np.abs(loop_gain)

@@ -10,32 +10,53 @@ from . import bits, measure, stimulus, tail, waveform
 CHAIN_END = 160e-6
 FINAL_WINDOW = (150e-6, 160e-6)
 PATTERN_WINDOW = (60e-6, 160e-6)
+SEQUENCE = ("ready", "acquire", "run")
+CHAIN_NAMES = ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"] + \
+    [f"v(xdut.{signal})" for signal in SEQUENCE]
 
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def decisions(time, data, vdd, sequence, label):
+    """Errors over the payload after the preamble, each decision printed; time counts from the bits' start."""
+    print(f"counting {len(sequence) - len(stimulus.PREAMBLE)} payload bits {label}")
+    result = bits.count(time, data, vdd, sequence, len(stimulus.PREAMBLE))
+    for t, bit, seen in zip(stimulus.decision_times(sequence), sequence, result.decisions):
+        print(f"  {t * 1e6:6.1f} us  bit {bit}  data {'-' if seen is None else seen}")
+    return result
+
+
+def start_up(time, c, vdd, start, stop, final, prefix=""):
+    """Bias settling and the times of ready, acquire and run, each from the supply's start at `start`."""
+    inside = (time >= start) & (time <= stop)
+    settle, _ = measure.settle_time(time[inside], c["v(xdut.xbias.vr)"][inside], *final)
+    report(f"{prefix}bias_settle_us", (settle - start) * 1e6)
+    for signal in SEQUENCE:
+        rise = measure.settled_high(time, c[f"v(xdut.{signal})"], vdd / 2, start, stop)
+        report(f"{prefix}{signal}_us", (rise - start) * 1e6)
+
+
 def chain(folder):
     path = os.path.join(folder, "wave.txt")
-    time, c = waveform.read(path, ["v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"])
-    waveform.require_span(time, CHAIN_END, path)
+    time, c = waveform.read(path, CHAIN_NAMES)
     key = int(round(c["v(patid)"][-1]))
+    if key == stimulus.RESTART:
+        restart(time, c, path)
+        return
+    waveform.require_span(time, CHAIN_END, path)
     if key not in stimulus.PATTERNS:
         raise waveform.WaveformError(f"unknown pattern {key}")
     sequence = stimulus.sequence(stimulus.PATTERNS[key])
     vdd = float(c["v(vdd)"][-1])
 
-    print(f"counting {len(sequence) - len(stimulus.PREAMBLE)} payload bits of pattern {key}")
-    result = bits.count(time, c["v(data)"], vdd, sequence, len(stimulus.PREAMBLE))
-    for t, bit, seen in zip(stimulus.decision_times(sequence), sequence, result.decisions):
-        print(f"  {t * 1e6:6.1f} us  bit {bit}  data {'-' if seen is None else seen}")
-    settle, _ = measure.settle_time(time, c["v(xdut.xbias.vr)"], *FINAL_WINDOW)
+    result = decisions(time, c["v(data)"], vdd, sequence, f"of pattern {key}")
     idd = -measure.mean(time, c["i(vsupply)"], *PATTERN_WINDOW)
 
     report("errors", result.errors)
     report("first_good_us", result.first_good_us)
-    report("bias_settle_us", settle * 1e6)
+    start_up(time, c, vdd, 0.0, CHAIN_END, FINAL_WINDOW)
     report("idd_ua", idd * 1e6)
 
     # read the env tail last, so the other figures stand if it fails
@@ -44,6 +65,26 @@ def chain(folder):
         print(f"  env tail after the {r.kind} edge at {r.edge * 1e6:.1f} us, {r.start * 1e6:.1f} to {r.stop * 1e6:.1f} us: "
               f"{r.movement * 1e3:.4f} mV of a {r.step * 1e3:+.4f} mV step, {r.share_pct:.2f}%")
     report("env_tail_pct", worst_tail)
+
+
+def restart(time, c, path):
+    """First power-up with ONES_FIRST, the outage, and the return with its own preamble and payload.
+
+    Figures of the return count from the start of its supply ramp.
+    """
+    end = stimulus.RESTART_END_S
+    waveform.require_span(time, end, path)
+    vdd = float(c["v(vdd)"][-1])
+    before = decisions(time, c["v(data)"], vdd, stimulus.sequence(stimulus.ONES_FIRST), "before the outage")
+    report("errors", before.errors)
+    start_up(time, c, vdd, 0.0, stimulus.OUTAGE_S, FINAL_WINDOW)
+
+    back = stimulus.RETURN_S
+    print(f"supply back from {back * 1e6:g} us; times below count from there")
+    after = decisions(time - back, c["v(data)"], vdd, stimulus.sequence(stimulus.RESTART_PAYLOAD), "after the return")
+    report("restart_errors", after.errors)
+    report("restart_first_good_us", after.first_good_us)
+    start_up(time, c, vdd, back, end, (end - 10e-6, end), prefix="restart_")
 
 
 # The chain's front end is read over three half-cycle pairs once the C_z loop has settled from the

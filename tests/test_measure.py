@@ -115,6 +115,26 @@ def test_settle_fails_when_still_outside_at_the_end():
         measure.settle_time(time, value, 150e-6, 160e-6)
 
 
+def test_settled_high_takes_the_last_rise_after_a_glitch():
+    time = np.linspace(0, 40e-6, 4001)
+    value = np.where((time > 3e-6) & (time < 4e-6), 1.8, 0.0)
+    value = np.where(time >= 24.05e-6, 1.8, value)
+    assert measure.settled_high(time, value, 0.9, 0, 40e-6) == pytest.approx(24.05e-6, abs=1e-8)
+
+
+def test_settled_high_interpolates_a_ramp():
+    time = np.linspace(0, 10e-6, 11)
+    value = 0.2 * time * 1e6
+    assert measure.settled_high(time, value, 0.9, 0, 10e-6) == pytest.approx(4.5e-6)
+
+
+def test_settled_high_fails_when_low_at_the_end():
+    time = np.linspace(0, 40e-6, 401)
+    value = np.where(time < 30e-6, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_high(time, value, 0.9, 0, 40e-6)
+
+
 def test_phase_margin_of_two_pole_loops():
     f = np.logspace(0, 9, 900)
     margin, crossing = measure.phase_margin(f, two_pole(f, 1e3, 1e3, 1e6))

@@ -6,18 +6,51 @@ import pytest
 from ronask import post, stimulus
 from waves import comparator, data_wave, triangle, two_pole, write
 
-NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"]
+NAMES = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)",
+         "v(xdut.ready)", "v(xdut.acquire)", "v(xdut.run)"]
+SEQUENCE_US = (24, 33, 41)
+
+
+def start_up(time, start=0.0):
+    """Bias reference and ready, acquire and run of one power-up from `start`."""
+    since = np.clip(time - start, 0, None)
+    vr = 0.1 * (1 - np.exp(-since / 2e-6))
+    signals = [np.where(since >= at * 1e-6, 1.8, 0.0) for at in SEQUENCE_US]
+    return vr, signals
 
 
 def chain_folder(tmp_path, key=0, end=160e-6, invert=False):
     bits = stimulus.sequence(stimulus.PATTERNS[key])
     time, data = data_wave(bits, end=end, invert=invert)
     vdd = np.full_like(time, 1.8)
-    vr = 0.1 * (1 - np.exp(-time / 2e-6))
+    vr, signals = start_up(time)
     idd = np.full_like(time, -300e-6)
     level = np.array(bits)[np.clip((time // stimulus.BIT_S).astype(int), 0, len(bits) - 1)]
     env = 1.0 + 1.7e-3 * level
-    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key), env])
+    write(tmp_path / "wave.txt", NAMES, [time, data, vdd, vr, idd, np.full_like(time, key), env] + signals)
+    return tmp_path
+
+
+def restart_folder(tmp_path, stuck=False):
+    """The restart case: data of an ideal slicer before the outage and from the return, or stuck high after it."""
+    before = stimulus.sequence(stimulus.ONES_FIRST)
+    after = stimulus.sequence(stimulus.RESTART_PAYLOAD)
+    time, first = data_wave(before, end=stimulus.RESTART_END_S)
+    _, second = data_wave(after, end=stimulus.RESTART_END_S)
+    back = stimulus.RETURN_S
+    second = np.interp(time - back, time, second, left=0.0)
+    data = np.where(time < stimulus.OUTAGE_S, first, 0.0)
+    data = np.where(time >= back, 1.8 if stuck else second, data)
+    vdd = np.interp(time, [0, 10e-6, stimulus.OUTAGE_S, stimulus.OUTAGE_S + stimulus.FALL_S, back, back + 10e-6],
+                    [0, 1.8, 1.8, 0, 0, 1.8])
+    vr_first, first_signals = start_up(time)
+    vr_second, second_signals = start_up(time, back)
+    on = (time < stimulus.OUTAGE_S) | (time >= back)
+    vr = np.where(time < back, vr_first, vr_second) * on
+    signals = [np.where(time < back, a, b) * on for a, b in zip(first_signals, second_signals)]
+    columns = [time, data, vdd, vr, np.full_like(time, -300e-6), np.full_like(time, stimulus.RESTART),
+               np.full_like(time, 1.0)] + signals
+    write(tmp_path / "wave.txt", NAMES, columns)
     return tmp_path
 
 
@@ -35,6 +68,49 @@ def test_chain_figures_of_a_clean_run(tmp_path, capsys, key):
     assert got["idd_ua"] == pytest.approx(300)
     assert got["bias_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
     assert got["env_tail_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_chain_gives_the_times_of_the_sequence(tmp_path, capsys):
+    assert post.main(["chain", str(chain_folder(tmp_path))]) == 0
+    got = figures(capsys.readouterr().out)
+    for signal, at in zip(("ready", "acquire", "run"), SEQUENCE_US):
+        assert got[f"{signal}_us"] == pytest.approx(at, abs=0.06)
+
+
+def test_restart_counts_the_payload_after_the_return(tmp_path, capsys):
+    print("restart case decoded on both sides of the outage")
+    assert post.main(["chain", str(restart_folder(tmp_path))]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["errors"] == 0
+    assert got["restart_errors"] == 0
+    assert got["restart_first_good_us"] == 0
+    assert got["restart_bias_settle_us"] == pytest.approx(2 * np.log(100), rel=0.01)
+    for signal, at in zip(("ready", "acquire", "run"), SEQUENCE_US):
+        assert got[f"restart_{signal}_us"] == pytest.approx(at, abs=0.06)
+    assert "env_tail_pct" not in got
+
+
+def test_restart_stuck_high_after_the_return_counts_every_zero(tmp_path, capsys):
+    assert post.main(["chain", str(restart_folder(tmp_path, stuck=True))]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["errors"] == 0
+    assert got["restart_errors"] == stimulus.RESTART_PAYLOAD.count(0)
+
+
+def test_restart_run_that_ends_at_the_pattern_end_gives_no_figure(tmp_path, capsys):
+    chain_folder(tmp_path, key=0)
+    path = tmp_path / "wave.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("v(patid)")
+    rows = []
+    for line in lines[1:]:
+        values = line.split()
+        values[column] = f"{float(stimulus.RESTART):.9e}"
+        rows.append(" ".join(values))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    assert post.main(["chain", str(tmp_path)]) != 0
+    assert "restart_errors" not in figures(capsys.readouterr().out)
 
 
 def test_chain_inverted_polarity_counts_every_bit(tmp_path, capsys):

@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from ronask import stimulus
 
@@ -39,6 +40,23 @@ def test_pwl_source_names_levels_by_parameter(tmp_path):
     assert "venv0 envelope0 0 pwl(0.0000u {alo}" in text
     assert "60.0000u {ahi} 60.5000u {alo}" in text
     assert "venv1 envelope1" in text
+
+
+def test_restart_envelope_falls_with_the_supply_and_returns_with_its_ramp(tmp_path):
+    path = tmp_path / "stim.inc"
+    stimulus.write_include(path)
+    text = path.read_text()
+    assert "160.0000u {alo} 161.0000u {0} 180.0000u {0} 180.5000u {alo}" in text
+    assert text.rstrip().endswith("t_restart_end=0.00034")
+    points = stimulus.restart_points()
+    assert points[-1] == (pytest.approx(340e-6), "alo")
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+
+
+def test_restart_payload_starts_after_the_preamble_of_the_return():
+    assert stimulus.RETURN_S + len(stimulus.PREAMBLE) * stimulus.BIT_S == pytest.approx(240e-6)
+    assert stimulus.RESTART_END_S == pytest.approx(340e-6)
 
 
 def test_prbs10_follows_its_polynomial():

@@ -123,11 +123,13 @@ def test_ones_first_pattern():
 
 def chain_file(folder, drop_env=False, end=None):
     time, env = env_wave(end=end)
-    names = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.env)"]
+    names = ["time", "v(data)", "v(vdd)", "v(xdut.xbias.vr)", "i(vsupply)", "v(patid)", "v(xdut.ready)",
+             "v(xdut.acquire)", "v(xdut.run)", "v(xdut.env)"]
     index = np.clip(((time - 1.5e-6) // stimulus.BIT_S).astype(int), 0, len(SEQUENCE) - 1)
     data = np.array(SEQUENCE)[index] * 1.8
+    sequence = [np.where(time >= at, 1.8, 0.0) for at in (24e-6, 33e-6, 41e-6)]
     columns = [time, data, np.full_like(time, 1.8), np.full_like(time, 0.5), np.full_like(time, -3e-4),
-               np.zeros_like(time), env]
+               np.zeros_like(time)] + sequence + [env]
     if drop_env:
         names, columns = names[:-1], columns[:-1]
     path = os.path.join(folder, "wave.txt")

@@ -151,10 +151,10 @@ C {lab_pin.sym} -20 960 0 0 {name=l57 lab=pgate}
 C {lab_pin.sym} 20 930 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 20 960 0 1 {name=l59 lab=vdd}
 T {W/L 1/20, a tenth of a unit into CRAMP} -60 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CRAMP model=cap_mim_m3_1 W=69 L=69 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 960 0 0 {name=CRAMP model=cap_mim_m3_1 W=68 L=68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l60 lab=ramp}
 C {lab_pin.sym} 320 990 0 1 {name=l61 lab=vss}
-T {W=L=69 sets ready near 22 us} 260 1010 0 0 0.2 0.2 {}
+T {W=L=68 sets ready near 24 us} 260 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 960 0 0 {name=MC2 L=4 W=10 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,10 +248,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l103 lab=gain1}
-C {lab_pin.sym} -20 1600 0 0 {name=l104 lab=start}
+C {lab_pin.sym} -20 1600 0 0 {name=l104 lab=rst}
 C {lab_pin.sym} 20 1630 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l106 lab=vss}
-T {holds the output low until the core starts} -60 1650 0 0 0.2 0.2 {}
+T {holds the output low while rst is high} -60 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1600 0 0 {name=MI1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -361,10 +361,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l153 lab=gain2}
-C {lab_pin.sym} -20 2240 0 0 {name=l154 lab=start}
+C {lab_pin.sym} -20 2240 0 0 {name=l154 lab=rst}
 C {lab_pin.sym} 20 2270 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 20 2240 0 1 {name=l156 lab=vss}
-T {holds the output low until the core starts} -60 2290 0 0 0.2 0.2 {}
+T {holds the output low while rst is high} -60 2290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2240 0 0 {name=MI2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -474,10 +474,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2850 0 1 {name=l203 lab=gain3}
-C {lab_pin.sym} -20 2880 0 0 {name=l204 lab=start}
+C {lab_pin.sym} -20 2880 0 0 {name=l204 lab=rst}
 C {lab_pin.sym} 20 2910 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 20 2880 0 1 {name=l206 lab=vss}
-T {holds the output low until the core starts} -60 2930 0 0 0.2 0.2 {}
+T {holds the output low while rst is high} -60 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 2880 0 0 {name=MI3 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -518,3 +518,85 @@ C {lab_pin.sym} 1580 2880 0 0 {name=l222 lab=inv3}
 C {lab_pin.sym} 1620 2910 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1620 2880 0 1 {name=l224 lab=vss}
 T {drives 20 fF of switch gates} 1540 2930 0 0 0.2 0.2 {}
+T {Reset: every return of the supply restarts the sequence} -60 3070 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3200 0 0 {name=MBP L=4 W=8 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3170 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} -20 3200 0 0 {name=l302 lab=pgate}
+C {lab_pin.sym} 20 3230 0 1 {name=l303 lab=good}
+C {lab_pin.sym} 20 3200 0 1 {name=l304 lab=vdd}
+T {four 1 uA units, good rises once the reference runs} -60 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 3200 0 0 {name=MBN1 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 3170 0 1 {name=l305 lab=good}
+C {lab_pin.sym} 300 3200 0 0 {name=l306 lab=vdd}
+C {lab_pin.sym} 340 3230 0 1 {name=l307 lab=sink}
+C {lab_pin.sym} 340 3200 0 1 {name=l308 lab=vss}
+T {with MBN2 1.4 to 1.8 uA at full supply, under half of MBP} 260 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3200 0 0 {name=MBN2 L=20 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 3170 0 1 {name=l309 lab=sink}
+C {lab_pin.sym} 620 3200 0 0 {name=l310 lab=vdd}
+C {lab_pin.sym} 660 3230 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 660 3200 0 1 {name=l312 lab=vss}
+T {gates at vdd pull good low from 0.6 V} 580 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 3200 0 0 {name=MRP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 3170 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 940 3200 0 0 {name=l314 lab=good}
+C {lab_pin.sym} 980 3230 0 1 {name=l315 lab=rst}
+C {lab_pin.sym} 980 3200 0 1 {name=l316 lab=vdd}
+T {low threshold, rst follows vdd from 0.5 V} 900 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 3200 0 0 {name=MRN L=0.5 W=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 3170 0 1 {name=l317 lab=rst}
+C {lab_pin.sym} 1260 3200 0 0 {name=l318 lab=good}
+C {lab_pin.sym} 1300 3230 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1300 3200 0 1 {name=l320 lab=vss}
+T {inverter, rst low while the reference runs} 1220 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3200 0 0 {name=MDR L=1 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 3170 0 1 {name=l321 lab=ramp}
+C {lab_pin.sym} 1580 3200 0 0 {name=l322 lab=rst}
+C {lab_pin.sym} 1620 3230 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 1620 3200 0 1 {name=l324 lab=vss}
+T {W/L 4 empties CRAMP before the reference starts} 1540 3250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3520 0 0 {name=MX1 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3490 0 1 {name=l325 lab=ready}
+C {lab_pin.sym} -20 3520 0 0 {name=l326 lab=rst}
+C {lab_pin.sym} 20 3550 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 20 3520 0 1 {name=l328 lab=vss}
+T {holds ready low while rst is high} -60 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 3520 0 0 {name=MX2 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 3490 0 1 {name=l329 lab=acquire}
+C {lab_pin.sym} 300 3520 0 0 {name=l330 lab=rst}
+C {lab_pin.sym} 340 3550 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 340 3520 0 1 {name=l332 lab=vss}
+T {holds acquire low while rst is high} 260 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 3520 0 0 {name=MX3 L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 3490 0 1 {name=l333 lab=run}
+C {lab_pin.sym} 620 3520 0 0 {name=l334 lab=rst}
+C {lab_pin.sym} 660 3550 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 660 3520 0 1 {name=l336 lab=vss}
+T {holds run low while rst is high} 580 3570 0 0 0.2 0.2 {}

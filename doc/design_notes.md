@@ -160,6 +160,41 @@ and commit below the plot.
   pairs are 16 um2 and their loads 8 um2.
 - The wrdata output held kilovolt values and idle outputs rang with `option interp` and
   trapezoidal integration in the block deck. The block deck uses gear integration without interp.
+- After a supply outage to 0 V the receiver stayed stuck. The restart case of the chain bench
+  (supply and carrier fall to 0 V at 160 us, supply back over 10 us from 180 us, second preamble
+  and payload 0 0 1 0 1 1 1 0 1 0) read `restart_errors` = 5 at tt, ss_cold and ff_hot on the
+  design files of commit fc6317e (`signoff sim signoff/ronask.toml chain --corner X --samples 0
+  --at amp_mv=100 --at index_pct=5 --at pattern=2`, extracted core): `data` stayed high from
+  186 us to the end. The ramp capacitor had no discharge path and kept 0.59 V through the outage
+  at tt, the gain nodes of the threshold comparators kept 0.34 V, and `ngate` kept 0.26 V, so
+  `start` never rose at the return. `ready`, `acquire` and `run` rose together 6.5 us (tt), 7.2 us
+  (ss_cold) and 5.8 us (ff_hot) after the return, before the reference had settled, and none of
+  the holds took place. The fix is a reset from the reference current itself: a 4 uA copy of the
+  pfet reference (MBP) against two 0.5/20 nfets with their gates at vdd (MBN1, MBN2, 1.4 to
+  1.8 uA at full supply) gives `good`, high only while the reference runs, whatever the nodes
+  kept. Its inverter drives `rst`, which empties the ramp capacitor (MDR), holds the gain nodes low
+  (MZ1 to MZ3, formerly on `start`) and holds the three outputs low (MX1 to MX3). The restart then
+  decodes with 0 errors at every corner, and the sequence after the return matches the first
+  power-up within 10 ns. Four steps on the bias cell alone (scratch decks at the three corners,
+  not kept) led there:
+  - A copy of `ngate` as the pull-down of `good` left `good` at the 0.35 V it kept through the
+    outage, because `ngate` itself kept 0.29 V. The pull-down now has its gates at vdd.
+  - With `rst` on `start`'s former loads, the outputs still followed the supply to 0.9 V after the
+    return, because the MIM that holds each inverter node high during the ramp pulls it 0.6 V
+    below ground when the supply falls, and a standard pfet inverter raises `rst` only from
+    0.9 V. The inverter's pfet is low-threshold (`rst` follows vdd from about 0.5 V), and MX1 to
+    MX3 hold the outputs low from there. Below 0.5 V of supply they can still follow it up to
+    0.44 V, as at the first power-up before (0.43 V).
+  - Two 0.42/20 nfets in series stop ngspice's operating point at ss with NaN node voltages. They
+    are 0.5/20.
+  - Holding the ramp empty until the reference runs removed the 10 mV that the ramp gathered
+    during the supply ramp, and `ready` came 0.9 us later. The ramp capacitor is 68 um by 68 um,
+    which puts `run` no later than before at every corner.
+  Outages of 1, 5, 20 and 200 us at 0 V all gave the sequence of the first power-up within 20 ns
+  on the bias cell alone. With the carrier on throughout the outage, the chain at tt and ss_cold
+  decoded the restart with 0 errors as well (the same deck with the carrier held, run by hand);
+  the bench keeps the case of the carrier falling with the supply. The planted bug
+  `tests/faults/ramp_reset.patch` ties MDR's gate to vss and gives 5 errors at tt.
 
 ## s2d
 
