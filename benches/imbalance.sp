@@ -10,14 +10,17 @@ vsupply vdd 0 {vdd}
 bcarrier src 0 v = time > 0 ? {amp} * cos(2 * pi * 2e6 * time) : 0
 rsource src rf_in 1k
 
+* The blocks run released, as after the start-up sequence, so their holds are tied to vdd and the
+* sequence's outputs load nothing: the operating point then does not have to pass the bias cell's
+* start-up reset, through which ngspice's Newton steps fail on some mismatch samples
 xbias vdd 0 ib_s2d ib_rect ib_att ib_rel ib_bpf ib_comp ready acquire run bias
-xs2d vdd 0 rf_in outp outn ib_s2d ready senz senc s2d
-xcore vdd 0 outp outn crel env imon ib_rect ib_att ib_rel acquire senz senc core
+xs2d vdd 0 rf_in outp outn ib_s2d vdd senz senc s2d
+xcore vdd 0 outp outn crel env imon ib_rect ib_att ib_rel vdd senz senc core
 * hold imon near the detector input level
 vimon imon 0 0.5
 
 * next stages
-xbpf vdd 0 env bp ref ib_bpf run bpf
+xbpf vdd 0 env bp ref ib_bpf vdd bpf
 xcomp vdd 0 ref bp data ib_comp comp
 cdata data 0 100f
 ccrel crel 0 125p

@@ -24,16 +24,18 @@ cw_env env 0 20f
 cw_bp bp 0 20f
 cdata data 0 100f
 
-* front end: S2D into the core, each output current sensed on its way to the rectifier
+* front end: S2D into the core, each output current sensed on its way to the rectifier. Its holds
+* are tied released to vdd like the back end's, so the operating point does not have to pass the
+* bias cell's start-up reset, through which ngspice's Newton steps fail
 xbiasf vdd 0 ib_s2df ib_rectf ib_attf ib_relf ib_bpff ib_compf readyf acquiref runf bias
 rsource rf_in 0 1k
 cw_rf rf_in 0 30f
-xs2d vdd 0 rf_in outp outn ib_s2df readyf senz senc s2d
+xs2d vdd 0 rf_in outp outn ib_s2df vdd senz senc s2d
 vsensep outp rectp 0
 vsensen outn rectn 0
-xcore vdd 0 rectp rectn crelf envf vdd ib_rectf ib_attf ib_relf acquiref senz senc core
+xcore vdd 0 rectp rectn crelf envf vdd ib_rectf ib_attf ib_relf vdd senz senc core
 ccrelf crelf 0 125p
-xbpff vdd 0 envf bpf reff ib_bpff runf bpf
+xbpff vdd 0 envf bpf reff ib_bpff vdd bpf
 xcompf vdd 0 reff bpf dataf ib_compf comp
 cdataf dataf 0 100f
 cw_outp outp 0 20f

@@ -600,3 +600,12 @@ C {lab_pin.sym} 620 3520 0 0 {name=l334 lab=rst}
 C {lab_pin.sym} 660 3550 0 1 {name=l335 lab=vss}
 C {lab_pin.sym} 660 3520 0 1 {name=l336 lab=vss}
 T {holds run low while rst is high} 580 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 3520 0 0 {name=MKP L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 3490 0 1 {name=l340 lab=vdd}
+C {lab_pin.sym} 940 3520 0 0 {name=l341 lab=inv3}
+C {lab_pin.sym} 980 3550 0 1 {name=l342 lab=ramp}
+C {lab_pin.sym} 980 3520 0 1 {name=l343 lab=vdd}
+T {ties the ramp to vdd once run is up} 900 3570 0 0 0.2 0.2 {}

@@ -195,6 +195,24 @@ and commit below the plot.
   decoded the restart with 0 errors as well (the same deck with the carrier held, run by hand);
   the bench keeps the case of the carrier falling with the supply. The planted bug
   `tests/faults/ramp_reset.patch` ties MDR's gate to vss and gives 5 errors at tt.
+- With the reset, ngspice's operating point with the supply up fell back to its transient in the
+  CI run of commit cfe9180: all three runs of the noise bench (so the model bench too), 10 of the
+  96 imbalance runs and 1 of the 90 slicer runs. The fallback ran 10 us from a state with the ramp
+  low, so `ready` was still low, the S2D held, and those runs read garbage (an imbalance of 11.8%,
+  a step of -26.6 mV). Direct Newton steps already failed in most of these benches before the
+  reset, which converged by gmin or source stepping; every device that the reset drives on a timer
+  node (MDR on the ramp, MZ1 to MZ3 on the gain nodes) tipped some of them over, while the reset
+  drivers alone and MX1 to MX3 on the outputs hardly did. On the operating points of all 195 of
+  those runs, replayed by hand with the CI run's netlists and each variant of the bias cell, the
+  former bias cell gave 0 fallbacks, the reset 11, and each reset device alone 2 to 11. A dynamic
+  reset fed through a MIM from vdd, inactive in every DC state, still gave 11. Two changes give 0
+  fallbacks over the 195: the imbalance and noise benches tie the holds of their S2D, core and
+  band-pass to vdd (released, as in operation; the noise bench's back end already did), so their
+  operating point no longer passes the reset, and MKP ties the ramp to vdd once `run` is up, so the
+  finished timer is a firm DC state rather than a node fed by 0.1 uA. On the nominal runs at tt the
+  figures are unchanged: imbalance 0.81123% and bp_noise 4.4218 mV, as before the reset. The
+  slicer bench, which starts its timer from `.ic`, and the loops and loopstep benches keep the
+  sequence's outputs.
 
 ## s2d
 
