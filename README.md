@@ -25,10 +25,13 @@ DC less a small target, which trims the S2D's class-A sinks. The detector holds 
 peak current on the external `crel`, and a pfet follower of about 2 kOhm drives `env` from it.
 
 The supply ramps from 0 V with the carrier already present. The bias cell starts its PTAT
-reference and then raises `ready` (about 22 us), `acquire` (about 30 us) and `run` (about 38 us).
+reference and then raises `ready` (24.3 us at tt), `acquire` (32.7 us) and `run` (41.0 us).
 Until `ready` the S2D holds C_z and the common-mode capacitor at their bias, until `acquire` the
 detector holds `crel` empty with its attack off, and until `run` the band-pass holds its output at
 `ref`. The preamble 0 1 0 1 0 1 ends on a 1 at 50 us, and every decision from 60 us on is correct.
+Until the reference runs, a reset taken from the reference current holds the timer capacitor
+empty and the three signals low, so every return of the supply from 0 V after an outage restarts
+the sequence from its beginning.
 
 ## Ports
 
@@ -56,37 +59,40 @@ the core is drawn. Every chain row is of that kind.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.65 to 9.88% | ss_cold, 30 samples (tt -9.21 to 8.95%, ff_hot -8.21 to 8.70%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -15.87 to 7.86% | ss_cold, 30 samples (tt -8.61 to 2.66%, ff_hot -11.20 to 1.09%) | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.44 to 10.21% | ss_cold, 30 samples (tt -8.94 to 9.23%, ff_hot -7.96 to 8.86%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -10.88 to 2.65% | ss_cold, 30 samples (tt -8.07 to 3.54%, ff_hot -10.06 to 1.29%) | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
 | pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
-| supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.33% | ff_hot (tt -0.88%, ss_cold -4.08%) | model against extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 387 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.94% | ff_hot (tt -0.89%, ss_cold -3.48%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.89 to 2.33% | tt, 30 samples (ss_cold -1.69 to 2.08%, ff_hot -1.66 to 2.16%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.67 to 1.88% | tt, 30 samples (ss_cold -1.53 to 1.69%, ff_hot -1.52 to 1.80%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| startup_bits_restart (own): every payload decision from 60 us after the supply returns from a 19 us outage at 0 V, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 48.9 mV | ss_cold, 30 samples (tt 54.3, ff_hot 49.9 mV) | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 49.0 mV | ss_cold, 30 samples (tt 54.6, ff_hot 50.3 mV) | extracted | A | met |
 | rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
 | rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.14%, ss_cold -0.51%) | extracted | A | met |
 | sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.4 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
-| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
+| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.47% | tt, 100 mV (0.32 to 1.98% elsewhere) | extracted | A | met |
 | step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
-| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.15 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml` and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` on a clean clone of commit f95dd41 with an empty HOME, on 8 cores, at tt
+run once by `.ci/run` on a clean clone of commit 6c3374c with an empty HOME, on 8 cores, at tt
 (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R and C). Run A
 ended SIGNOFF OPEN, with rect_imbalance and bp_noise missed and listed in `signoff/pending`, and
-run B ended SIGNOFF PASS. Both planted faults of run A are caught: the finger dropped from the
-rectifier's copy mirror M5 (schematic and layout alike) moves `rect_imbalance_nominal` to
--18.3% at ff_hot, and the swap of the release and band-pass references moves `model_agreement`
-to -22.4% at ff_hot. Run B's strap left off one unit of the output mirror fails LVS. The noise
+run B ended SIGNOFF PASS. The three planted faults of run A are caught: the finger dropped from
+the rectifier's copy mirror M5 (schematic and layout alike) moves `rect_imbalance_nominal` to
+-18.3% at ff_hot, the swap of the release and band-pass references moves `model_agreement` to
+-21.1% at ff_hot, and the bias cell's ramp discharge held off leaves 5 errors after the return in
+`startup_bits_restart` at every corner. Run B's strap left off one unit of the output mirror fails
+LVS. The noise
 bench holds the detector, band-pass and comparator as schematic and loads the S2D with the drawn
 core, so `bp_noise` is labelled by its back end.
 
@@ -163,7 +169,7 @@ transfer from the detector input to `bp`. The rectifier's own mirrors are not in
 | S2D near the carrier | 2.45 | 1.83 | 3.14 |
 | S2D near 6 MHz | 0.78 | 0.58 | 1.01 |
 | S2D common part | 0.18 | 0.13 | 0.24 |
-| total (bp_noise) | 4.42 | 3.90 | 5.16 |
+| total (bp_noise) | 4.42 | 3.90 | 5.15 |
 
 The shares are from the noise bench of run A (an estimate, with the detector, band-pass and
 comparator as schematic and the drawn core, extracted, loading the S2D).
@@ -256,8 +262,8 @@ environment. signoff itself runs on its own Python.
 
 | bench | circuit | prints |
 |---|---|---|
-| chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us | errors, first_good_us, bias_settle_us, idd_ua, env_tail_pct |
-| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up, carrier in cosine phase, 19.625 us at 3 ns steps, read from 17.375 to 19.625 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
+| chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us; or the restart case (pattern 2): the ones-first payload, the supply and carrier at 0 V from 161 to 180 us, a second 10 us ramp, preamble and payload, 340 us | errors, first_good_us, bias_settle_us, the times of `ready`, `acquire` and `run`, idd_ua, env_tail_pct; for the restart, errors before the outage and restart_errors, restart_first_good_us, restart_bias_settle_us and the times of the sequence, counted from the return |
+| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up and their holds tied released to vdd, carrier in cosine phase, 19.625 us at 3 ns steps, read from 17.375 to 19.625 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
 | slicer | two runs of one deck: ronask from the operating point with the supply up to a 1% dip at 25 us, 30.5 us at 10 ns steps, then bias, bpf and comp from their own supply ramp swept by a 100 kHz triangle from 60 us, 90 us with the chain unpowered | error_pct, step_mv, hysteresis_mv |
 | loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
@@ -274,8 +280,8 @@ gives no figure.
 The imbalance benches take each half cycle between two notches of `imon` itself, and a half cycle
 whose maximum lies on its edge gives no figure. Half a is the half that the positive carrier half
 drives. The notches alone repeat every half period, so they are assumed to lag the carrier's zero
-crossings by -50 to 200 ns, and the bench prints the delay it finds (46 to 71 ns in the imbalance
-bench and 75 to 81 ns in core_imbalance over the samples at tt of run A and run B). The standing current is the mean of the notch minima.
+crossings by -50 to 200 ns, and the bench prints the delay it finds (65 to 70 ns in the imbalance
+bench and 74 to 80 ns in core_imbalance over the samples at tt of run A and run B). The standing current is the mean of the notch minima.
 
 `sense_margin_mv` is the smallest V_DS - V_DSsat over the read window of ten sense copies of the
 rectifier (M21, M22, M46, M51 and M63, nfet, and M28, M29, M31, M44 and M61, pfet). The extracted
@@ -302,7 +308,9 @@ without overshoot (their sense diodes are then far faster than without a carrier
 Decisions are taken 7 us into each bit, at times that come from the stimulus. A decision is wrong
 when `data` is at the other level or between 10% and 90% of the supply, and a missing decision
 is an error. Between two correct decisions, every `data` edge that the pattern does not call for
-is one more error. A run that ends before 160 us gives no figure.
+is one more error. A run that ends before 160 us (340 us for the restart) gives no figure. The
+restart case takes its decisions 7 us into each bit of its second preamble and payload, counted
+from the return at 180 us, so the payload decisions start 60 us after the return.
 
 The half-cycle gain of each half is its peak at `imon` above the standing current, the mean of
 the minima of `imon` about each half-cycle boundary, and `imbalance_pct` is the difference of the
@@ -324,13 +332,11 @@ far threshold with noise.
 The whole `.ci/run` must stay within 240 CPU-minutes (user plus system) on a machine where
 `../shared/speed-reference/run`, a fixed kit transient run alone, prints 36 CPU seconds. Scale
 that budget by what the reference prints on your machine. On the machine of the last run it
-printed 27.55 s, which makes the budget 184 CPU-minutes there. `.ci/run` on a clean clone of
-commit f95dd41 with an empty HOME, with nothing else running on 8 cores, took 19.8 minutes and
-125.2 CPU-minutes (7404 s user and 107 s system), about 164 CPU-minutes at the reference speed.
-A 2-core machine of the reference speed would need about 82 minutes of wall time, within CI's
-120. A second clean-clone run on commit a7b28cc, which changes only documents and the wording of
-`signoff/pending`, took 18.8 minutes and 120.9 CPU-minutes (7157 s user and 98 s system) with the
-same verdicts.
+printed 25.76 s, run alone, which makes the budget 172 CPU-minutes there. `.ci/run` on a clean
+clone of commit 6c3374c with an empty HOME, with nothing else running on 8 cores, took 19.1
+minutes and 114.3 CPU-minutes (6690 s user and 167 s system), about 160 CPU-minutes at the
+reference speed. A 2-core machine of the reference speed would need about 80 minutes of wall
+time, within CI's 120.
 
 | bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
 |---|---|---|---|
@@ -338,16 +344,18 @@ same verdicts.
 | imbalance | 96, and 3 under the rect_finger fault | 17 s | 28 min |
 | slicer | 90 | 19 s | 29 min |
 | chain | 16 | 53 s | 14 min |
+| chain, restart case | 3, and 3 under the ramp_reset fault | 93 s | 9 min |
 | model | 3, and 3 under the refswap fault | 121 s | 12 min |
 | loopstep | 3 | 141 s | 7 min |
 | noise | 3 | 32 s | 2 min |
 | loops | 3 | 23 s | 1 min |
 
 Each figure of one run is user plus system time of `signoff sim` on that bench at tt, run alone
-on the same machine after the CI run, divided by its number of runs, so it includes signoff's own
-share (for core_imbalance, its extraction and LVS of the core). Before the benches were shortened
-a run cost about 74 s (core_imbalance), 30 s (imbalance) and 47 s (slicer) at tt on this machine.
-The design notes give each shortened bench's comparison with its former form on the same samples.
-The table adds up to 120 CPU-minutes, so by difference the rest of the run (the environment, the
-netlists and the core layout, pytest, DRC, LVS, extraction and the faults' builds) and the load of
-running eight simulations side by side took about 5 CPU-minutes.
+after a CI run, divided by its number of runs, so it includes signoff's own share (for
+core_imbalance, its extraction and LVS of the core). The restart case was measured alone with one
+run (`signoff sim signoff/ronask.toml chain --corner tt --samples 0 --at amp_mv=100 --at
+index_pct=5 --at pattern=2`) after the CI run of 6c3374c. The other rows are from the CI run of
+commit f95dd41, on its machine, where the reference printed 27.55 s and `.ci/run` took 125.2
+CPU-minutes. Before the benches were shortened a run cost about 74 s (core_imbalance), 30 s
+(imbalance) and 47 s (slicer) at tt on that machine. The design notes give each shortened bench's
+comparison with its former form on the same samples.

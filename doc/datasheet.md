@@ -28,7 +28,7 @@ rf_in --[s2d]==outp/outn==>[rect]--irect-->[peakdet]--env-->[bpf]--bp-->[comp]--
 | peakdet | log-domain peak detector: attack on chip, release into the external `crel`, and a pfet follower that drives `env` from `crel` at about 2 kOhm |
 | bpf | first-order band-pass with capacitive feedback, about 46 dB, high-pass near 36 kHz, low-pass near 350 kHz and a ripple pole near 300 kHz after the loop |
 | comp | continuous-time comparator with about 38 mV of hysteresis at `bp`, and a rail-to-rail output buffer |
-| bias | PTAT reference with start-up, one reference current for each block, and the start-up sequence `ready`, `acquire`, `run` |
+| bias | PTAT reference with start-up, one reference current for each block, the start-up sequence `ready`, `acquire`, `run`, and a reset from the reference current that restarts the sequence at every return of the supply from 0 V |
 
 The rectifier and the peak detector are drawn as one core (see Layout).
 
@@ -65,18 +65,32 @@ low R and C).
 ## Start-up
 
 The carrier is present from the start, because it is the implant's supply. After the supply
-ramps (10 us in every bench) the bias reference settles within 1% by about 9.4 us, and the bias
-cell then raises three signals in turn.
+ramps from 0 V (10 us in every bench) the bias reference settles within 1% by 9.29 to 9.37 us, and
+the bias cell then raises three signals in turn. Until the reference runs, a reset taken from the
+reference current holds the timer capacitor empty and the three signals low.
 
-| signal | time at tt | until then |
-|---|---|---|
-| `ready` | about 22 us | the S2D holds C_z and its common-mode capacitor at their bias |
-| `acquire` | about 30 us | the detector holds `crel` empty with its attack off |
-| `run` | about 38 us | the band-pass holds its output at `ref` |
+| signal | tt | ss_cold | ff_hot | until then |
+|---|---|---|---|---|
+| `ready` | 24.27 us | 29.44 us | 19.93 us | the S2D holds C_z and its common-mode capacitor at their bias |
+| `acquire` | 32.68 us | 39.98 us | 26.59 us | the detector holds `crel` empty with its attack off |
+| `run` | 41.04 us | 50.46 us | 33.20 us | the band-pass holds its output at `ref` |
+
+Each time runs from the start of the supply ramp to the signal's last rise through half the
+supply, in the restart case of the chain bench at 100 mV and 5% (run A, extracted core).
 
 Send a preamble of 0 1 0 1 0 1 (60 us) ahead of the payload. Its last edge, at 50 us, sets the
 slicer, and every decision from 60 us on is correct at every corner. Sample `data` 7 us into each
 bit.
+
+The supply falls to 0 V whenever the link drops, and every return of the supply from 0 V
+restarts the sequence from its beginning. In the restart case the supply and the carrier fall to
+0 V at 160 us, stay there for 19 us and come back with a 10 us supply ramp from 180 us, followed by
+a second preamble and a payload. Counted from the return, the bias settles within 1% by 9.29 to
+9.37 us, `ready`, `acquire` and `run` rise within 6 ns of the times in the table, and every
+decision from 60 us after the return is correct at every corner (own row `startup_bits_restart`,
+run A, extracted core). While the supply is below about 0.5 V on its way back, the three signals
+can follow it up to 0.35 V (ff_hot, run A); no block is biased there. Only returns from 0 V are
+covered: a dip that stays above 0 V was not simulated.
 
 ## Performance
 
@@ -90,31 +104,32 @@ corners and samples named, from run A or B below.
 |---|---|---|---|---|---|---|
 | chain_5pct: 10-bit pattern after the preamble, 5% index, 100, 200 and 400 mV | 0 errors | 0 errors | every corner and amplitude | extracted | A | met |
 | chain_1pct: 10-bit pattern, 1% index, 100 mV | 0 errors | 0 errors | tt | extracted | A | met |
-| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.65 to 9.88% | ss_cold, 30 samples (tt -9.21 to 8.95%, ff_hot -8.21 to 8.70%) | extracted | A | missed |
-| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -15.87 to 7.86% | ss_cold, 30 samples (tt -8.61 to 2.66%, ff_hot -11.20 to 1.09%) | extracted | A | met |
+| rect_imbalance: rectifier half-cycle gain imbalance at 100 mV, untrimmed, mean and three sigma | -4 to 4% | -10.44 to 10.21% | ss_cold, 30 samples (tt -8.94 to 9.23%, ff_hot -7.96 to 8.86%) | extracted | A | missed |
+| slicer_error: threshold error over the 1% step at 100 mV, untrimmed, mean and three sigma | -30 to 30% | -10.88 to 2.65% | ss_cold, 30 samples (tt -8.07 to 3.54%, ff_hot -10.06 to 1.29%) | extracted | A | met |
 | pm_replica: replica tail-bias loop | at least 50 deg | 86.2 deg | ff_hot | extracted | A | met |
 | pm_cz: C_z loop | at least 50 deg | 55.4 deg | ff_hot | extracted | A | met |
 | pm_bandpass: band-pass loop | at least 50 deg | 99.9 deg | ss_cold | schematic | A | met |
 | startup_bias: bias within 1% of final, after a 10 us ramp | at most 20 us | 9.37 us | ss_cold | extracted | A | met |
 | startup_bits: every decision correct from | at most 60 us | 50 us | ss_cold | extracted | A | met |
-| supply_current: mean over the pattern at 250 mV | at most 700 uA | 385 uA | tt | extracted | A | met |
-| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 6.33% | ff_hot (tt -0.88%, ss_cold -4.08%) | model against extracted | A | met |
+| supply_current: mean over the pattern at 250 mV | at most 700 uA | 387 uA | tt | extracted | A | met |
+| model_agreement: model's `bp` step against transistors, 5% at 200 mV | -10 to 10% | 5.94% | ff_hot (tt -0.89%, ss_cold -3.48%) | model against extracted | A | met |
 | chain_1pct_corners (stretch): 1% index, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | model_prbs (stretch): 1023-bit PRBS, 2% index, 100 mV, with seeded noise at `bp` | 0 errors | 22 errors | ff_hot (tt 1, ss_cold 0) | model | A | missed (stretch) |
-| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.89 to 2.33% | tt, 30 samples (ss_cold -1.69 to 2.08%, ff_hot -1.66 to 2.16%) | extracted | B | met |
+| core_imbalance: the drawn core alone, mean and three sigma | -4 to 4% | -1.67 to 1.88% | tt, 30 samples (ss_cold -1.53 to 1.69%, ff_hot -1.52 to 1.80%) | extracted | B | met |
 | core DRC (Magic and KLayout) and LVS | clean, match | clean, 99 devices match | | extracted | B | met |
 | chain_ones_first (own): payload 1 1 0 1 0 0 0 1 1 0, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
+| startup_bits_restart (own): every payload decision from 60 us after the supply returns from a 19 us outage at 0 V, 5%, 100 mV | 0 errors | 0 errors | every corner | extracted | A | met |
 | pm_cm (own): S2D output common-mode loop | at least 50 deg | 54.3 deg | ff_hot | extracted | A | met |
-| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 48.9 mV | ss_cold, 30 samples (tt 54.3, ff_hot 49.9 mV) | extracted | A | met |
+| step_1pct (own): 1% step at `bp` at 100 mV, mean minus three sigma | at least 40 mV | 49.0 mV | ss_cold, 30 samples (tt 54.6, ff_hot 50.3 mV) | extracted | A | met |
 | rect_imbalance_nominal (own): imbalance without mismatch, 100 mV | -4 to 4% | 1.09% | ff_hot | extracted | A | met |
 | rect_imbalance_400 (own): imbalance without mismatch, 400 mV | -4 to 4% | 0.53% | ff_hot (tt 0.14%, ss_cold -0.51%) | extracted | A | met |
 | sense_headroom_400 (own): smallest V_DS - V_DSsat of the rectifier's sense copies, 400 mV | at least 0 mV | 39.4 mV | ss_cold (tt 86.6, ff_hot 87.6 mV) | extracted | A | met |
-| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.61% | tt, 100 mV (0.30 to 2.00% elsewhere) | extracted | A | met |
+| env_tail (own): slow tail of `env` after the data edges, share of the step, 5%, 100 and 400 mV | at most 5% | 2.47% | tt, 100 mV (0.32 to 1.98% elsewhere) | extracted | A | met |
 | step_replica, step_cz, step_cm (own): overshoot of each S2D loop for a current step with the 100 mV carrier | at most 34% | 12.1%, 0.004%, 0.16% | ss_cold, ss_cold, ff_hot | extracted | A | met |
-| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.16 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
+| bp_noise (own): `bp` noise, 1 kHz to 10 MHz, whole chain | at most 1.4 mV rms | 5.15 mV | ff_hot (tt 4.42, ss_cold 3.90 mV) | schematic back end, estimate | A | missed |
 
 Run A is `signoff run signoff/ronask.toml`, and run B is `signoff run signoff/core.toml`, both
-run once by `.ci/run` (`make check`) on a clean clone of commit f95dd41 with an empty HOME, on
+run once by `.ci/run` (`make check`) on a clean clone of commit 6c3374c with an empty HOME, on
 8 cores, at tt (27 C, 1.8 V), ss_cold (0 C, 1.7 V, high R and C) and ff_hot (70 C, 1.9 V, low R
 and C), with 30 fixed-seed mismatch samples where a row asks for them. Run A ended SIGNOFF OPEN
 (rect_imbalance and bp_noise missed, both on the pending list) and run B SIGNOFF PASS. The design
@@ -131,7 +146,7 @@ what would close the row.
 
 ## Curves
 
-The curves are from `make figures` on commit 603179f at tt (the design files of run A). Each names its bench below the plot.
+The curves are from `make figures` on commit 603179f at tt. Its design files differ from those of run A only in the bias cell, whose reset and timer capacitor came later, so the chain curve's start-up runs on the former bias cell. Each names its bench below the plot.
 Those that simulate the chain use the drawn core's extracted netlist, and the ripple comes from the
 noise check's run, which simulates the schematic core.
 
@@ -155,7 +170,7 @@ ln(1/(1 - m)) with n = 1 at 27 C. The log devices sit near moderate inversion, a
 the slope at each amplitude (47.4 mV per neper at 200 mV at tt). `env` falls at the release slope, about
 0.5 mV/us, and rises at the attack within a microsecond, without overshoot, so the detector's hold
 loop is stable. At every amplitude `env` holds its level within the bit once the release has
-finished and returns without a slow tail (own row `env_tail`, at most 2.61% of the step at 5%
+finished and returns without a slow tail (own row `env_tail`, at most 2.47% of the step at 5%
 in run A). With the former sense devices the 400 mV step slowed after about 1.6 mV and returned
 over more than 10 us, because the rectifier's sense copies left saturation at each carrier peak
 and the S2D's common-mode loop followed the data (design notes, env_tail attempts).
@@ -181,7 +196,7 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 | rectifier gain at 200 mV | uA/V | 37.5 | 32.5 | 42.6 |
 | rectifier standing current at 200 mV | uA | 0.94 | 0.70 | 1.34 |
 | detector log slope at 200 mV | mV | 47.4 | 43.2 | 51.4 |
-| detector log slope at 100 mV | mV | 49.8 | 46.6 | 52.9 |
+| detector log slope at 100 mV | mV | 49.8 | 46.7 | 53.1 |
 | attack time constant at 200 mV | us | 0.33 | 0.43 | 0.51 |
 | release time constant at 200 mV | us | 69.9 | 81.1 | 76.2 |
 | detector delay at 200 mV | us | 0.50 | 0.55 | 0.40 |
@@ -190,14 +205,14 @@ compares the model's `bp` step for a 5% dip at 200 mV with a transistor chain ru
 | band-pass high-pass, small signal | kHz | 36.1 | 29.4 | 48.0 |
 | band-pass low-pass | kHz | 352 | 280 | 449 |
 | ripple pole | kHz | 300 | 263 | 348 |
-| band-pass gain, rising and falling excursion at 200 mV | V/V | 251 and 220 | 231 and 211 | 254 and 205 |
-| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 106 and 215 | 87 and 156 | 100 and 199 |
+| band-pass gain, rising and falling excursion at 200 mV | V/V | 250 and 220 | 231 and 211 | 254 and 205 |
+| band-pass high-pass, rising and falling excursion at 200 mV | kHz | 106 and 216 | 87 and 156 | 100 and 200 |
 | comparator trip levels about the quiescent bp | mV | -23.0 and 15.6 | -22.6 and 15.6 | -23.6 and 15.6 |
 | comparator hysteresis at bp | mV | 38.6 | 38.1 | 39.2 |
-| noise at bp, estimate | mV rms | 4.42 | 3.90 | 5.16 |
-| chain step at bp, 5% at 200 mV | mV | 199.5 | 180.8 | 187.0 |
+| noise at bp, estimate | mV rms | 4.42 | 3.90 | 5.15 |
+| chain step at bp, 5% at 200 mV | mV | 199.5 | 179.7 | 187.7 |
 | model step at bp | mV | 197.7 | 173.5 | 198.9 |
-| step_error_pct (model_agreement, -10 to 10) | % | -0.88 | -4.08 | +6.33 |
+| step_error_pct (model_agreement, -10 to 10) | % | -0.89 | -3.48 | +5.94 |
 | prbs_errors (model_prbs, stretch, 0) | bits | 1 | 0 | 22 |
 | `env` overshoot of the detector's return step at 200 mV (printed only) | % | 0.70 | 0.39 | 0.09 |
 
@@ -229,7 +244,7 @@ transfer from the detector input.
 | S2D near the carrier | 2.45 | 1.83 | 3.14 |
 | S2D near 6 MHz | 0.78 | 0.58 | 1.01 |
 | S2D common part | 0.18 | 0.13 | 0.24 |
-| total (bp_noise) | 4.42 | 3.90 | 5.16 |
+| total (bp_noise) | 4.42 | 3.90 | 5.15 |
 
 The shares are from the noise bench of run A (an estimate, with the detector, band-pass and
 comparator as schematic and the drawn core, extracted, loading the S2D).
@@ -320,6 +335,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 | the C_z loop integrates a current difference (`senz`) from the rectifier, in place of the filtered output voltages | the rectifier's input nodes are logarithmic in current, so a loop on their voltages left 5 to 6.6% of half-cycle imbalance |
 | an output common-mode loop in the S2D (`senc` onto a 34 pF capacitor that trims the class-A sinks) | the common DC of the outputs would otherwise add to every half-cycle peak and dilute a 1% dip by a factor that changes with corner and mismatch |
 | PTAT bias cell with start-up and the sequence `ready`, `acquire`, `run` | the original takes its bias from outside. The log-domain time constants are C n UT / I, so a PTAT current holds them nearly constant over temperature, and the loops, the detector and the band-pass must not start on a false state |
+| a reset from the reference current that empties the timer capacitor and holds the sequence low until the reference runs | an implant's supply falls to 0 V whenever the link drops, and the timer capacitor and comparator nodes would otherwise keep their charge through the outage, so that `ready`, `acquire` and `run` rose together at the return before the bias had settled |
 | fixed-gain first-order band-pass in place of the variable-gain amplifier | the log step does not depend on the carrier amplitude, so no gain control is needed |
 | band-pass OTA with an nfet input pair and pfet folding cascodes, a pseudo-resistor high-pass biased by a replica with an nfet path beside it, and an RC ripple pole after the loop, in place of the self-biased differential cascode | a pfet pair needs about 0.9 V of gate drive at a 0.9 V common mode from 1.8 V, the replica holds the non-inverting input at `ref`, the nfet path recovers a large negative swing, and the ripple pole filters the carrier outside the loop so the phase margin is kept |
 | band-pass held at `ref` until `run` | its high-pass node would otherwise start far from `ref` behind tens of megaohms |
