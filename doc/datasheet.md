@@ -167,9 +167,11 @@ loop are stable in the large signal as well.
 
 The `env` step for a 5% dip is 2.10 to 2.27 mV from 100 to 400 mV, against 1.3 mV for n UT
 ln(1/(1 - m)) with n = 1 at 27 C. The log devices sit near moderate inversion, and the model fits
-the slope at each amplitude (47.4 mV per neper at 200 mV at tt). `env` falls at the release slope, about
-0.5 mV/us, and rises at the attack within a microsecond, without overshoot, so the detector's hold
-loop is stable. At every amplitude `env` holds its level within the bit once the release has
+the slope at each amplitude (47.4 mV per neper at 200 mV at tt). `env` falls at the release slope, 0.68 to
+0.70 mV/us at tt, 0.56 at ss_cold and 0.52 to 0.57 at ff_hot (run A, extracted core: the 5% chain
+at 100 to 400 mV, each dip's fall from 20% to 80% of its step, averaged over carrier periods),
+and rises at the attack within a microsecond, without overshoot, so the detector's hold loop is
+stable. At every amplitude `env` holds its level within the bit once the release has
 finished and returns without a slow tail (own row `env_tail`, at most 2.47% of the step at 5%
 in run A). With the former sense devices the 400 mV step slowed after about 1.6 mV and returned
 over more than 10 us, because the rectifier's sense copies left saturation at each carrier peak
@@ -327,7 +329,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 | change | reason |
 |---|---|
 | SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um | the open kit of this IP |
-| 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by about 0.5 mV/us, so it follows a 5% dip within about 4 us of the 10 us bit, and the held peak barely droops between carrier peaks |
+| 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by 0.52 to 0.70 mV/us over the corners, so it is within 10% of a 5% dip's step by 4.25 us into the 10 us bit at every corner, and by 3.75 us at tt (run A, extracted core, the 5% chain at 100 to 400 mV, averaged over carrier periods), and the held peak barely droops between carrier peaks |
 | attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, the same ratio of current to capacitor. The fitted attack time constant is 0.33 to 0.51 us at 200 mV (model bench of run A), not the 0.11 us of that ratio, because the follower's transconductance is that of one input device | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
 | hold comparator that charges `crel` only while the attack node is above it, through a 1:8 charge mirror of long units | exponential charging without a dead zone held the log average rather than the peak, a 1:50 mirror rang on each step, and short units leaked the release current at ff_hot and 70 C |
 | pfet follower with its own reference drives `env` from `crel` | a resistor of about 30 kOhm in the `env` path gave about 2 mV rms at `bp` on its own, and the band-pass input would otherwise load `crel` |
