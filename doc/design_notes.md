@@ -191,10 +191,11 @@ and commit below the plot.
     during the supply ramp, and `ready` came 0.9 us later. The ramp capacitor is 68 um by 68 um,
     which puts `run` no later than before at every corner.
   Outages of 1, 5, 20 and 200 us at 0 V all gave the sequence of the first power-up within 20 ns
-  on the bias cell alone. With the carrier on throughout the outage, the chain at tt and ss_cold
-  decoded the restart with 0 errors as well (the same deck with the carrier held, run by hand);
-  the bench keeps the case of the carrier falling with the supply. The planted bug
-  `tests/faults/ramp_reset.patch` ties MDR's gate to vss and gives 5 errors at tt.
+  on the bias cell alone, with and without MKP (below). With the carrier on throughout the outage,
+  the chain at tt and ss_cold decoded the restart with 0 errors as well (the same deck with the
+  carrier held, run by hand on the bias cell of commit cfe9180, before MKP); the bench keeps the
+  case of the carrier falling with the supply. The planted bug `tests/faults/ramp_reset.patch`
+  ties MDR's gate to vss and gives 5 errors at every corner (CI run of commit 6c3374c).
 - With the reset, ngspice's operating point with the supply up fell back to its transient in the
   CI run of commit cfe9180: all three runs of the noise bench (so the model bench too), 10 of the
   96 imbalance runs and 1 of the 90 slicer runs. The fallback ran 10 us from a state with the ramp
