@@ -336,7 +336,9 @@ printed 25.76 s, run alone, which makes the budget 172 CPU-minutes there. `.ci/r
 clone of commit 6c3374c with an empty HOME, with nothing else running on 8 cores, took 19.1
 minutes and 114.3 CPU-minutes (6690 s user and 167 s system), about 160 CPU-minutes at the
 reference speed. A 2-core machine of the reference speed would need about 80 minutes of wall
-time, within CI's 120.
+time, within CI's 120. A second clean-clone run on commit bb8ee4e, which changes only documents
+since 6c3374c, took 18.9 minutes and 109.4 CPU-minutes (6409 s user and 154 s system) with the
+same verdicts and figures.
 
 | bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
 |---|---|---|---|
