@@ -210,11 +210,8 @@ def settled_high(time, value, level, start, stop):
     t, v = window(time, value, start, stop)
     if v[-1] <= level:
         raise MeasureError(f"the value is not above {level:g} at {stop * 1e6:.3f} us")
-    below = np.nonzero(v <= level)[0]
-    if len(below) == 0:
-        return float(t[0])
-    k = below[-1]
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    rising, _ = crossings(t, v, level)
+    return float(rising[-1]) if len(rising) else float(t[0])
 
 
 def phase_margin(frequency, loop_gain):
