@@ -338,7 +338,9 @@ minutes and 114.3 CPU-minutes (6690 s user and 167 s system), about 160 CPU-minu
 reference speed. A 2-core machine of the reference speed would need about 80 minutes of wall
 time, within CI's 120. A second clean-clone run on commit bb8ee4e, which changes only documents
 since 6c3374c, took 18.9 minutes and 109.4 CPU-minutes (6409 s user and 154 s system) with the
-same verdicts and figures.
+same verdicts and figures. A third, on commit 7227225, where the chain post script finds the last
+rise of the start-up signals with `measure.crossings`, took 17.4 minutes and 105.1 CPU-minutes
+(`time`: 6152 s user and 155 s system) with the same verdicts and figures.
 
 | bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
 |---|---|---|---|
