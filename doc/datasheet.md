@@ -328,7 +328,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 
 | change | reason |
 |---|---|
-| SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um | the open kit of this IP |
+| SKY130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po at 1.8 V in place of TSMC 0.18 um, and one pfet_01v8_lvt in the bias cell's reset | the open kit of this IP. The reset's inverter needs a low threshold (below) |
 | 100 kbps at 1% to 5% index, release 100 nA into 125 pF off chip | the link's data rate. The release lets `env` fall by 0.52 to 0.70 mV/us over the corners, so it is within 10% of a 5% dip's step by 4.25 us into the 10 us bit at every corner, and by 3.75 us at tt (run A, extracted core, the 5% chain at 100 to 400 mV, averaged over carrier periods), and the held peak barely droops between carrier peaks |
 | attack of 12 uA pairs into 40 pF in place of 300 nA into 1 pF, the same ratio of current to capacitor. The fitted attack time constant is 0.33 to 0.51 us at 200 mV (model bench of run A), not the 0.11 us of that ratio, because the follower's transconductance is that of one input device | the 300 nA attack follower and the hold comparator gave 15.7 mV rms at `bp` (`.noise` estimate, schematic, tt), ten times the noise budget. At ten times the current into ten times the capacitor the estimate fell to 4.8 mV, and at 12 and 16 uA in the attack and hold pairs the detector's share fell from 4.1 to 2.9 mV |
 | hold comparator that charges `crel` only while the attack node is above it, through a 1:8 charge mirror of long units | exponential charging without a dead zone held the log average rather than the peak, a 1:50 mirror rang on each step, and short units leaked the release current at ff_hot and 70 C |
@@ -337,7 +337,7 @@ every port is labelled on metal 4. DRC (Magic and KLayout) is clean and LVS matc
 | the C_z loop integrates a current difference (`senz`) from the rectifier, in place of the filtered output voltages | the rectifier's input nodes are logarithmic in current, so a loop on their voltages left 5 to 6.6% of half-cycle imbalance |
 | an output common-mode loop in the S2D (`senc` onto a 34 pF capacitor that trims the class-A sinks) | the common DC of the outputs would otherwise add to every half-cycle peak and dilute a 1% dip by a factor that changes with corner and mismatch |
 | PTAT bias cell with start-up and the sequence `ready`, `acquire`, `run` | the original takes its bias from outside. The log-domain time constants are C n UT / I, so a PTAT current holds them nearly constant over temperature, and the loops, the detector and the band-pass must not start on a false state |
-| a reset from the reference current that empties the timer capacitor and holds the sequence low until the reference runs | an implant's supply falls to 0 V whenever the link drops, and the timer capacitor and comparator nodes would otherwise keep their charge through the outage, so that `ready`, `acquire` and `run` rose together at the return before the bias had settled |
+| a reset from the reference current that empties the timer capacitor and holds the sequence low until the reference runs | an implant's supply falls to 0 V whenever the link drops, and the timer capacitor and comparator nodes would otherwise keep their charge through the outage, so that `ready`, `acquire` and `run` rose together at the return before the bias had settled. The pfet of the inverter that makes `rst` is a pfet_01v8_lvt, so that `rst` holds the sequence low from about 0.5 V of supply, where a standard pfet raises it only from 0.9 V |
 | fixed-gain first-order band-pass in place of the variable-gain amplifier | the log step does not depend on the carrier amplitude, so no gain control is needed |
 | band-pass OTA with an nfet input pair and pfet folding cascodes, a pseudo-resistor high-pass biased by a replica with an nfet path beside it, and an RC ripple pole after the loop, in place of the self-biased differential cascode | a pfet pair needs about 0.9 V of gate drive at a 0.9 V common mode from 1.8 V, the replica holds the non-inverting input at `ref`, the nfet path recovers a large negative swing, and the ripple pole filters the carrier outside the loop so the phase margin is kept |
 | band-pass held at `ref` until `run` | its high-pass node would otherwise start far from `ref` behind tens of megaohms |
