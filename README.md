@@ -331,16 +331,19 @@ far threshold with noise.
 
 The whole `.ci/run` must stay within 240 CPU-minutes (user plus system) on a machine where
 `../shared/speed-reference/run`, a fixed kit transient run alone, prints 36 CPU seconds. Scale
-that budget by what the reference prints on your machine. On the machine of the last run it
-printed 25.76 s, run alone, which makes the budget 172 CPU-minutes there. `.ci/run` on a clean
-clone of commit 6c3374c with an empty HOME, with nothing else running on 8 cores, took 19.1
-minutes and 114.3 CPU-minutes (6690 s user and 167 s system), about 160 CPU-minutes at the
-reference speed. A 2-core machine of the reference speed would need about 80 minutes of wall
-time, within CI's 120. A second clean-clone run on commit bb8ee4e, which changes only documents
-since 6c3374c, took 18.9 minutes and 109.4 CPU-minutes (6409 s user and 154 s system) with the
-same verdicts and figures. A third, on commit 7227225, where the chain post script finds the last
-rise of the start-up signals with `measure.crossings`, took 17.4 minutes and 105.1 CPU-minutes
-(`time`: 6152 s user and 155 s system) with the same verdicts and figures.
+that budget by what the reference prints on your machine. On the machine of the last runs it
+printed 25.57 s, run alone, just before them, which makes the budget 170 CPU-minutes there, and
+30.1 to 34.0 s in four runs alone just after them (budget 201 to 227 CPU-minutes), so the machine's
+speed drifts by a third within an hour. `.ci/run` on a clean clone of commit 92839e0 with an
+empty HOME, with nothing else running on 8 cores, took 27.8 minutes and 160.9 CPU-minutes (`time`:
+9451 s user and 206 s system), and a second clean clone of the same commit took 25.7 minutes and
+151.6 CPU-minutes (8902 s user and 192 s system), with the same verdicts and figures. The chain
+run at tt, 5% and 100 mV, replayed alone from the first of them between the two, took 52 s,
+as in the table below, so the rise over the 105.1 to 114.3 CPU-minutes of the clean-clone runs on
+commits 6c3374c to 7227225 (reference 25.76 s then) points to the machine's speed, not to the
+design. At the reference speed of 36 s the first run is about 171 to 227 CPU-minutes,
+depending on which of the readings of the reference it is scaled by; a 2-core machine of the
+reference speed would need about 85 to 113 minutes of wall time, within CI's 120.
 
 | bench | runs in `.ci/run` | CPU of one run alone, tt | CPU in all |
 |---|---|---|---|
