@@ -263,7 +263,7 @@ environment. signoff itself runs on its own Python.
 | bench | circuit | prints |
 |---|---|---|
 | chain | ronask from the supply ramp, preamble and 10-bit payload, 160 us; or the restart case (pattern 2): the ones-first payload, the supply and carrier at 0 V from 161 to 180 us, a second 10 us ramp, preamble and payload, 340 us | errors, first_good_us, bias_settle_us, the times of `ready`, `acquire` and `run`, idd_ua, env_tail_pct; for the restart, errors before the outage and restart_errors, restart_first_good_us, restart_bias_settle_us and the times of the sequence, counted from the return |
-| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up and their holds tied released to vdd, carrier in cosine phase, 19.625 us at 3 ns steps, read from 17.375 to 19.625 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
+| imbalance | bias, s2d and core at 100 or 400 mV from the operating point with the supply up and their holds released (tied to vdd), carrier in cosine phase, 19.625 us at 3 ns steps, read from 17.375 to 19.625 us | imbalance_pct, standing_ua and standing_pct at `imon`, sense_margin_mv |
 | slicer | two runs of one deck: ronask from the operating point with the supply up to a 1% dip at 25 us, 30.5 us at 10 ns steps, then bias, bpf and comp from their own supply ramp swept by a 100 kHz triangle from 60 us, 90 us with the chain unpowered | error_pct, step_mv, hysteresis_mv |
 | loops | four loop-break copies, two ac runs from 1 Hz to 1 GHz (Tian's method) | pm_replica_deg, pm_cz_deg, pm_cm_deg, pm_bandpass_deg |
 | loopstep | four copies of bias, s2d and core on one 100 mV carrier, three of them stepped at `rd`, `vx` and `vcm` at 40 us and back at 70 us, 100 us | overshoot_replica_pct, overshoot_cz_pct, overshoot_cm_pct |
